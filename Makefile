@@ -1,0 +1,39 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+CONFIG := signoff/megrim_quad.toml
+CORNER ?= tt
+
+CELLS := gm_cccg switch_core lo_driver tia bias_tree
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+BENCHES := rx iip3 nf core loop gm startup
+
+.PHONY: netlist rx test pytest signoff $(filter-out rx,$(BENCHES)) sweep-rdeg crossings clean
+
+netlist: $(NETLISTS)
+
+# xschem wants its user folder; CI runs with an empty HOME
+build/netlist/%.spice: circuit/%.sch
+	@mkdir -p build/netlist "$${HOME:-/tmp}/.xschem"
+	cd circuit && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build/netlist -N $*.spice $*.sch >/dev/null
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+
+# MAIN JOB
+rx: netlist
+	signoff sim $(CONFIG) rx --corner $(CORNER)
+
+$(filter-out rx,$(BENCHES)): netlist
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+test: netlist pytest
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
