@@ -1,0 +1,414 @@
+"""DSB noise figure estimate of the receiver.
+
+ngspice has no periodic noise analysis, so the figure is an estimate built from
+three kinds of run at the same corner:
+- a switching transient of gm_cccg, the LO path and the core with the IF nodes
+  held at vcm, for the gate levels, the mixer's IF resistance R_mix and its
+  conversion transconductance, at 2 MHz and 8 MHz;
+- .noise of the whole circuit in each of the four frozen LO phases at
+  n f_LO + f_IF (n = 1, 3, 5, 7), giving each RF-side source's density at the
+  core output as a ratio to the RF source resistor's;
+- .noise and .ac of a TIA in place, with R_mix as a noiseless stand-in across its
+  inputs, for the TIA's own output noise and its transimpedance.
+"""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from megrim import spice, tones
+
+BOLTZMANN = 1.380649e-23
+LO_HZ = 2.432e9
+IF_HZ = (2e6, 8e6)
+HARMONICS = (1, 3, 5, 7)
+PHASES = ("0", "90", "180", "270")
+SIDES = ("p", "n")
+SOURCE_OHM = 100.0
+SETTLE = 40e-9
+WINDOW = 500e-9
+
+
+# FOLDING AND NOISE FACTOR
+
+def folding_weight(harmonic):
+    """Conversion power of LO harmonic n relative to the fundamental, differential 25% mixer."""
+    if harmonic < 1 or harmonic % 2 == 0:
+        return 0.0
+    return (math.sin(harmonic * math.pi / 4) / (harmonic * math.sin(math.pi / 4))) ** 2
+
+
+def rf_side_shares(phases):
+    """F - 1 shares of the RF-side sources, averaged over the frozen phases.
+
+    phases: one {harmonic: {group: density in V^2/Hz}} per phase, each holding the
+    group "source" (the RF source resistor). The source's own noise at the
+    fundamental is the reference; at higher harmonics it folds in as excess noise.
+    """
+    if not phases:
+        raise ValueError("no frozen phase")
+    totals = {}
+    for densities in phases:
+        missing = [n for n in HARMONICS if n not in densities]
+        if missing:
+            raise ValueError(f"harmonics {missing} missing")
+        reference = densities[1].get("source", 0.0)
+        if not reference > 0:
+            raise ValueError("the source resistor adds no noise at the fundamental")
+        for harmonic in HARMONICS:
+            weight = folding_weight(harmonic)
+            for group, density in densities[harmonic].items():
+                if group == "source":
+                    if harmonic == 1:
+                        continue
+                    group = "source_folding"
+                totals[group] = totals.get(group, 0.0) + weight * density / reference
+    return {group: value / len(phases) for group, value in totals.items()}
+
+
+def source_output_density(conversion, transimpedance, temperature_c):
+    """DSB output density that the RF source resistor alone gives, V^2/Hz."""
+    kelvin = temperature_c + 273.15
+    return 2 * 4 * BOLTZMANN * kelvin * SOURCE_OHM * abs(conversion) ** 2 * abs(transimpedance) ** 2
+
+
+def noise_figure_db(rf_shares, tia_output_density, source_density):
+    if not source_density > 0:
+        raise ValueError("no source noise at the output")
+    factor = 1 + sum(rf_shares.values()) + tia_output_density / source_density
+    return 10 * math.log10(factor)
+
+
+# NOISE VECTORS
+
+def device_totals(vectors):
+    """Keep one density per device: drop onoise_X_part where onoise_X exists."""
+    names = [name for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"]
+    totals = {}
+    for name in names:
+        if any(name != other and name.startswith(other + "_") for other in names):
+            continue
+        totals[name[len("onoise_"):]] = vectors[name]
+    return totals
+
+
+_GROUPS = [
+    (r"^rs[pn]$", "source"),
+    (r"\.xgm\.xrs", "R_S"),
+    (r"\.xgm\.xrl", "R_L"),
+    (r"\.xgm\.xrb", "R_b"),
+    (r"\.xgm\.xm", "pair"),
+    (r"\.xcore\.xrd", "R_deg"),
+    (r"\.xcore\.xms", "switches"),
+    (r"\.xcore\.", "core_lo"),
+    (r"\.xlod", "lo_driver"),
+    (r"\.xbias\.", "bias"),
+    (r"\.xtia[iq]\.", "tia"),
+    (r"^rlo|\.xload", "bench"),
+]
+
+
+def group_of(device):
+    for pattern, group in _GROUPS:
+        if re.search(pattern, device):
+            return group
+    raise ValueError(f"noise source {device} belongs to no known group")
+
+
+def grouped_densities(vectors, point=0):
+    """Sum the squared densities of each group at one frequency point, V^2/Hz."""
+    groups = {}
+    for device, density in device_totals(vectors).items():
+        group = group_of(device)
+        groups[group] = groups.get(group, 0.0) + float(np.abs(density[point])) ** 2
+    return groups
+
+
+# DECKS
+
+def _includes():
+    parts = []
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = os.environ.get(key)
+        if not path or not Path(path).is_file():
+            raise spice.SpiceError(f"{key} names no file")
+        parts.append(f".include {path}")
+    parts.append(f".include {Path('circuit/mixer_top.spice').resolve()}")
+    return "\n".join(parts)
+
+
+def _supplies():
+    return "vdd vdd 0 {vdd}\nvddlo vddlo 0 {vddlo}\niref vdd ibias 50u"
+
+
+def _lo_sources(switching):
+    lines = [f".param tlo={1 / LO_HZ:.9g} edge=25p"]
+    for index, phase in enumerate(PHASES):
+        if switching:
+            lines.append(f"vlo{phase} l{phase} 0 pulse(0 {{vddlo}} {{{index}*tlo/4}} {{edge}} {{edge}} "
+                         f"{{tlo/4-edge}} {{tlo}})")
+        else:
+            lines.append(f"vlo{phase} l{phase} 0 0")
+        lines.append(f"rlo{phase} l{phase} lo{phase} 100")
+    return "\n".join(lines)
+
+
+def _rf_port(tone_hz, ac=False):
+    """RF source, 50 ohm per side through a DC block; sp and sn carry the EMF."""
+    if ac:
+        sources = "vp sp 0 dc 0 ac 1\nvn sn 0 0"
+    elif tone_hz:
+        sources = "\n".join(
+            [f"vp{index} sp{index} {'0' if index == 0 else f'sp{index - 1}'} sin(0 4.472m {f:.9g})"
+             for index, f in enumerate(tone_hz)]
+            + [f"vn{index} sn{index} {'0' if index == 0 else f'sn{index - 1}'} sin(0 -4.472m {f:.9g})"
+               for index, f in enumerate(tone_hz)]
+            + [f"vpe sp sp{len(tone_hz) - 1} 0", f"vne sn sn{len(tone_hz) - 1} 0"])
+    else:
+        sources = "vp sp 0 0\nvn sn 0 0"
+    return sources + "\nrsp sp bp 50\nrsn sn bn 50\ncbp bp rfp 100p\ncbn bn rfn 100p"
+
+
+GATES = [f"g{phase}{side}" for phase in PHASES for side in SIDES]
+
+
+def switching_deck(name, tone_hz, if_test):
+    """gm_cccg, LO path and core with the IF nodes held at a copy of vcm."""
+    hold = ["ehold hold 0 vcm 0 1"]
+    for path in ("i", "q"):
+        node_p, node_n = "hold", "hold"
+        for index, freq in enumerate(IF_HZ if (if_test and path == "i") else ()):
+            hold.append(f"vt{path}p{index} t{path}p{index} {node_p} sin(0 2.5m {freq:.9g})")
+            hold.append(f"vt{path}n{index} t{path}n{index} {node_n} sin(0 -2.5m {freq:.9g})")
+            node_p, node_n = f"t{path}p{index}", f"t{path}n{index}"
+        hold.append(f"vif{path}p if{path}p {node_p} 0")
+        hold.append(f"vif{path}n if{path}n {node_n} 0")
+    probes = "v(sp) v(sn) v(ifip) v(ifin) i(vifip) i(vifin) " + " ".join(f"v(xcore.{g})" for g in GATES)
+    return f"""{name}
+{_includes()}
+{_supplies()}
+{_rf_port(tone_hz)}
+{_lo_sources(True)}
+xbias ibias vbn vcm vgb ibti ibtq vdd 0 bias_tree
+xloadi ibti ibti 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+xloadq ibtq ibtq 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+xgm rfp rfn mixp mixn vbn vdd 0 gm_cccg
+xlod0 lo0 lob0 vddlo 0 lo_driver
+xlod90 lo90 lob90 vddlo 0 lo_driver
+xlod180 lo180 lob180 vddlo 0 lo_driver
+xlod270 lo270 lob270 vddlo 0 lo_driver
+xcore mixp mixn ifip ifin ifqp ifqn lob0 lob90 lob180 lob270 {' '.join(['vgb'] * 8)} vddlo 0 switch_core
+{chr(10).join(hold)}
+.tran 4p {SETTLE + WINDOW:.9g} {SETTLE:.9g} 4p
+.control
+save {probes}
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata {name}.txt {probes}
+.endc
+.end
+"""
+
+
+def frozen_deck(name, phase, levels):
+    """Whole circuit with one LO phase held on, .noise at the core output."""
+    pins = []
+    for gate in GATES:
+        on = gate[1:-1] == phase
+        pins.append(f"v{gate} pin{gate} 0 {levels[gate]['on' if on else 'off']:.6f}")
+    path = "i" if phase in ("0", "180") else "q"
+    output = f"v(xdut.if{path}p,xdut.if{path}n)"
+    analyses = []
+    for if_hz in IF_HZ:
+        for harmonic in HARMONICS:
+            freq = harmonic * LO_HZ + if_hz
+            analyses.append(f"noise {output} vp lin 1 {freq:.9g} {freq:.9g} 1")
+            analyses.append(f"write {name}_{int(if_hz / 1e6)}_{harmonic}.raw all")
+    return f"""{name}
+{_includes()}
+{_supplies()}
+{_rf_port((), ac=True)}
+{_lo_sources(False)}
+{chr(10).join(pins)}
+xdut rfp rfn lo0 lo90 lo180 lo270 ibias vcm vgb {' '.join('pin' + g for g in GATES)}
++ outip outin outqp outqn vdd vddlo 0 mixer_top
+cip outip 0 2p
+cin outin 0 2p
+cqp outqp 0 2p
+cqn outqn 0 2p
+.control
+set filetype=ascii
+{chr(10).join(analyses)}
+.endc
+.end
+"""
+
+
+def tia_deck(name, off_level, rmix_ohm):
+    """One TIA with bias_tree and the core held off at its inputs; R_mix as a noiseless stand-in."""
+    analyses = []
+    for if_hz in IF_HZ:
+        tag = int(if_hz / 1e6)
+        analyses.append(f"noise v(outp,outn) iin lin 1 {if_hz:.9g} {if_hz:.9g} 1")
+        analyses.append(f"write {name}_noise_{tag}.raw all")
+        analyses.append(f"ac lin 1 {if_hz:.9g} {if_hz:.9g}")
+        analyses.append(f"write {name}_ac_{tag}.raw v(outp) v(outn)")
+    stand_in = "" if rmix_ohm is None else f"rmix inp inn {rmix_ohm:.6g} noisy=0"
+    return f"""{name}
+{_includes()}
+{_supplies()}
+xbias ibias vbn vcm vgb ibti ibtq vdd 0 bias_tree
+xloadq ibtq ibtq 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+xtiai inp inn outp outn vcm ibti vdd 0 tia
+voff voff 0 {off_level:.6f}
+xcore mixp mixn inp inn qp qn vddlo vddlo vddlo vddlo {' '.join(['voff'] * 8)} vddlo 0 switch_core
+rmp mixp vcm 1meg noisy=0
+rmn mixn vcm 1meg noisy=0
+rqp qp vcm 1meg noisy=0
+rqn qn vcm 1meg noisy=0
+{stand_in}
+iin inn inp dc 0 ac 1
+cp outp 0 2p
+cn outn 0 2p
+.control
+set filetype=ascii
+{chr(10).join(analyses)}
+.endc
+.end
+"""
+
+
+# MEASUREMENTS
+
+def _window():
+    return SETTLE, SETTLE + WINDOW
+
+
+def gate_levels(columns):
+    """Steady high and low level of each switch gate over the window."""
+    levels = {}
+    for gate in GATES:
+        wave = columns[f"v(xcore.{gate})"]
+        levels[gate] = {"on": float(np.max(wave)), "off": float(np.min(wave))}
+    return levels
+
+
+def differential_current(columns, freq):
+    """Current that the mixer drives into ifip, differential, at freq."""
+    time = columns["time"]
+    current_p = tones.tone(time, columns["i(vifip)"], freq, *_window())
+    current_n = tones.tone(time, columns["i(vifin)"], freq, *_window())
+    return (current_p - current_n) / 2
+
+
+def mixer_resistance(columns, freq):
+    time = columns["time"]
+    voltage = (tones.tone(time, columns["v(ifip)"], freq, *_window())
+               - tones.tone(time, columns["v(ifin)"], freq, *_window()))
+    # the held node's source current flows out of the mixer, so its sign is flipped
+    return voltage / -differential_current(columns, freq)
+
+
+def conversion(columns, if_hz):
+    time = columns["time"]
+    emf = (tones.tone(time, columns["v(sp)"], LO_HZ + if_hz, *_window())
+           - tones.tone(time, columns["v(sn)"], LO_HZ + if_hz, *_window()))
+    return differential_current(columns, if_hz) / emf
+
+
+def rf_side_groups(vectors):
+    groups = grouped_densities(vectors)
+    for excluded in ("tia", "bench"):
+        groups.pop(excluded, None)
+    return groups
+
+
+def tia_output_density(vectors):
+    groups = grouped_densities(vectors)
+    return groups.get("tia", 0.0) + groups.get("bias", 0.0)
+
+
+# MAIN
+
+def estimate(folder, temperature_c):
+    spice.prepare(folder)
+
+    spice.run(folder, "switch_conv", switching_deck("switch_conv", [LO_HZ + f for f in IF_HZ], False))
+    conv = tones.read_wrdata(folder / "switch_conv.txt")
+    spice.run(folder, "switch_rmix", switching_deck("switch_rmix", [], True))
+    rmix_run = tones.read_wrdata(folder / "switch_rmix.txt")
+
+    levels = gate_levels(conv)
+    off_level = float(np.mean([level["off"] for level in levels.values()]))
+
+    phases = {f: [] for f in IF_HZ}
+    for phase in PHASES:
+        name = f"frozen_{phase}"
+        spice.run(folder, name, frozen_deck(name, phase, levels))
+        for if_hz in IF_HZ:
+            densities = {}
+            for harmonic in HARMONICS:
+                raw = spice.read_raw(folder / f"{name}_{int(if_hz / 1e6)}_{harmonic}.raw")
+                densities[harmonic] = rf_side_groups(raw)
+            phases[if_hz].append(densities)
+
+    result = {}
+    worst = {"nf": -math.inf, "frozen": -math.inf}
+    for if_hz in IF_HZ:
+        tag = int(if_hz / 1e6)
+        rmix = mixer_resistance(rmix_run, if_hz)
+        gain = conversion(conv, if_hz)
+        shares = rf_side_shares(phases[if_hz])
+
+        spice.run(folder, f"tia_{tag}", tia_deck(f"tia_{tag}", off_level, rmix.real))
+        spice.run(folder, f"tiaopen_{tag}", tia_deck(f"tiaopen_{tag}", off_level, None))
+        noise = spice.read_raw(folder / f"tia_{tag}_noise_{tag}.raw")
+        noise_open = spice.read_raw(folder / f"tiaopen_{tag}_noise_{tag}.raw")
+        ac = spice.read_raw(folder / f"tia_{tag}_ac_{tag}.raw")
+        transimpedance = complex(ac["v(outp)"][0] - ac["v(outn)"][0])
+
+        source = source_output_density(gain, transimpedance, temperature_c)
+        tia = tia_output_density(noise)
+        figure = noise_figure_db(shares, tia, source)
+        frozen = noise_figure_db(shares, tia_output_density(noise_open), source)
+        worst["nf"] = max(worst["nf"], figure)
+        worst["frozen"] = max(worst["frozen"], frozen)
+
+        result[f"nf_{tag}mhz_db"] = figure
+        result[f"nf_frozen_{tag}mhz_db"] = frozen
+        result[f"rmix_{tag}mhz_ohm"] = rmix.real
+        result[f"gc_{tag}mhz_ms"] = abs(gain) * 1e3
+        result[f"zt_{tag}mhz_kohm"] = abs(transimpedance) / 1e3
+        result[f"share_tia_{tag}mhz"] = tia / source
+        for group, value in sorted(shares.items()):
+            result[f"share_{group.lower()}_{tag}mhz"] = value
+
+    result["nf_dsb_db"] = worst["nf"]
+    result["nf_frozen_db"] = worst["frozen"]
+    result["gate_on_v"] = float(np.mean([level["on"] for level in levels.values()]))
+    result["gate_off_v"] = off_level
+    return result
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/nf"))
+    try:
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+        result = estimate(folder, temperature)
+    except (KeyError, ValueError, spice.SpiceError, tones.ToneError) as error:
+        print(f"nf: {error}", file=sys.stderr)
+        return 1
+    print("note: the noise figure is an estimate from frozen-phase .noise, not a periodic noise analysis")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,163 @@
+import math
+
+import numpy as np
+import pytest
+
+from megrim import nf, spice
+
+
+def test_folding_weights_of_a_quarter_duty_mixer():
+    assert nf.folding_weight(1) == pytest.approx(1.0)
+    assert nf.folding_weight(3) == pytest.approx(1 / 9)
+    assert nf.folding_weight(5) == pytest.approx(1 / 25)
+    assert nf.folding_weight(7) == pytest.approx(1 / 49)
+    assert nf.folding_weight(2) == 0.0
+
+
+def phase(source, others, scale=1.0):
+    # the same densities at every harmonic, so the folding sum is plain arithmetic
+    return {n: dict(source=source * scale, **{k: v * scale for k, v in others.items()})
+            for n in nf.HARMONICS}
+
+
+def test_rf_side_shares_known_answer():
+    fold = 1 / 9 + 1 / 25 + 1 / 49
+    shares = nf.rf_side_shares([phase(2.0, {"R_S": 0.4, "pair": 1.4})])
+    assert shares["R_S"] == pytest.approx(0.2 * (1 + fold))
+    assert shares["pair"] == pytest.approx(0.7 * (1 + fold))
+    assert shares["source_folding"] == pytest.approx(fold)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rf_side_shares_average_unequal_phases(order):
+    phases = [phase(1.0, {"R_deg": 0.2}), phase(1.0, {"R_deg": 0.6})][::order]
+    shares = nf.rf_side_shares(phases)
+    fold = 1 + 1 / 9 + 1 / 25 + 1 / 49
+    assert shares["R_deg"] == pytest.approx(0.4 * fold)
+
+
+def test_rf_side_shares_refuse_bad_input():
+    with pytest.raises(ValueError):
+        nf.rf_side_shares([])
+    incomplete = phase(1.0, {"R_S": 0.1})
+    del incomplete[7]
+    with pytest.raises(ValueError):
+        nf.rf_side_shares([incomplete])
+    with pytest.raises(ValueError):
+        nf.rf_side_shares([phase(0.0, {"R_S": 0.1})])
+
+
+def test_source_density_and_figure():
+    # 100 ohm at 290 K, both sidebands, through 10 mS and 8 kohm
+    density = nf.source_output_density(10e-3, 8e3, 290 - 273.15)
+    assert density == pytest.approx(2 * 4 * 1.380649e-23 * 290 * 100 * 1e-4 * 64e6)
+    shares = {"R_S": 0.5, "pair": 1.0}
+    assert nf.noise_figure_db(shares, 2.5 * density, density) == pytest.approx(10 * math.log10(5.0))
+    assert nf.noise_figure_db({}, 0.0, density) == pytest.approx(0.0)
+    with pytest.raises(ValueError):
+        nf.noise_figure_db(shares, 1.0, 0.0)
+
+
+def test_device_totals_and_groups():
+    vectors = {
+        "frequency": np.array([8e6]),
+        "onoise_spectrum": np.array([9.0]),
+        "onoise_rsp": np.array([1.0]),
+        "onoise_rsp_thermal": np.array([1.0]),
+        "onoise_n.xdut.xgm.xrs1.nr1": np.array([2.0]),
+        "onoise_n.xdut.xgm.xrs1.nr1_body thermal noise": np.array([2.0]),
+        "onoise_n.xdut.xgm.xm1.nsg13_lv_nmos": np.array([3.0]),
+        "onoise_n.xdut.xgm.xm1.nsg13_lv_nmos_idid": np.array([3.0]),
+        "onoise_n.xdut.xgm.xm2.nsg13_lv_nmos": np.array([4.0]),
+        "onoise_n.xdut.xtiai.xm3.nsg13_lv_nmos": np.array([5.0]),
+    }
+    assert sorted(nf.device_totals(vectors)) == sorted([
+        "rsp", "n.xdut.xgm.xrs1.nr1", "n.xdut.xgm.xm1.nsg13_lv_nmos",
+        "n.xdut.xgm.xm2.nsg13_lv_nmos", "n.xdut.xtiai.xm3.nsg13_lv_nmos"])
+    groups = nf.grouped_densities(vectors)
+    assert groups == {"source": 1.0, "R_S": 4.0, "pair": 25.0, "tia": 25.0}
+    assert "tia" not in nf.rf_side_groups(vectors)
+    assert nf.tia_output_density(vectors) == pytest.approx(25.0)
+    with pytest.raises(ValueError):
+        nf.group_of("n.xdut.xmystery.xm1.nsg13_lv_nmos")
+
+
+RAW = """Title: test
+Date: today
+Plotname: AC Analysis
+Flags: complex
+No. Variables: 3
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency
+\t1\tv(outp)\tvoltage
+\t2\tv(outn)\tvoltage
+Values:
+ 0\t2.0e6,0.0
+\t1.5,-0.5
+\t-1.5,0.5
+
+ 1\t8.0e6,0.0
+\t1.0,-1.0
+\t-1.0,1.0
+"""
+
+
+def test_read_raw(tmp_path):
+    path = tmp_path / "a.raw"
+    path.write_text(RAW)
+    vectors = spice.read_raw(path)
+    assert vectors["v(outp)"][1] == pytest.approx(1.0 - 1.0j)
+    assert vectors["frequency"].real.tolist() == [2e6, 8e6]
+
+
+@pytest.mark.parametrize("text", ["", RAW.replace("No. Points: 2", "No. Points: 3"),
+                                  RAW.replace("1.5,-0.5", "x,y"), RAW.replace("Values:", "")])
+def test_read_raw_garbled(tmp_path, text):
+    path = tmp_path / "a.raw"
+    path.write_text(text)
+    with pytest.raises(spice.SpiceError):
+        spice.read_raw(path)
+
+
+def test_read_raw_missing(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        spice.read_raw(tmp_path / "none.raw")
+
+
+def switching_columns(rmix, gc, seed=11):
+    from test_tones import uneven_time
+    time = uneven_time(seed=seed, start=0.0, stop=560e-9, mean_step=4e-12)
+
+    def wave(parts, offset=0.0):
+        return offset + sum(abs(a) * np.cos(2 * math.pi * f * time + np.angle(a)) for f, a in parts)
+
+    emf = {nf.LO_HZ + f: 0.009 * np.exp(0.2j) for f in nf.IF_HZ}
+    test = {f: 0.005 for f in nf.IF_HZ}
+    # source current: the mixer takes v/R_mix from the held node and delivers gc*emf into it
+    into = {f: gc * emf[nf.LO_HZ + f] - test[f] / rmix for f in nf.IF_HZ}
+    columns = {
+        "time": time,
+        "v(sp)": wave([(f, e / 2) for f, e in emf.items()]),
+        "v(sn)": wave([(f, -e / 2) for f, e in emf.items()]),
+        "v(ifip)": wave([(f, v / 2) for f, v in test.items()], 0.65),
+        "v(ifin)": wave([(f, -v / 2) for f, v in test.items()], 0.65),
+        "i(vifip)": wave(list(into.items())),
+        "i(vifin)": wave([(f, -i) for f, i in into.items()]),
+    }
+    for gate in nf.GATES:
+        columns[f"v(xcore.{gate})"] = wave([(nf.LO_HZ, 0.5)], 0.8)
+    return columns
+
+
+def test_switching_measurements_known_answer():
+    # conversion and resistance are taken from separate runs; one synthetic run holds both
+    columns = switching_columns(1100.0, 0.004)
+    gc_run = switching_columns(1e12, 0.004)
+    rmix_run = switching_columns(1100.0, 0.0)
+    assert nf.mixer_resistance(rmix_run, 8e6).real == pytest.approx(1100.0, rel=1e-3)
+    assert nf.mixer_resistance(rmix_run, 2e6).real == pytest.approx(1100.0, rel=1e-3)
+    assert abs(nf.conversion(gc_run, 8e6)) == pytest.approx(0.004, rel=1e-3)
+    levels = nf.gate_levels(columns)
+    assert levels["g0p"]["on"] == pytest.approx(1.3, abs=1e-3)
+    assert levels["g270n"]["off"] == pytest.approx(0.3, abs=1e-3)
