@@ -10,9 +10,14 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BENCHES := rx iip3 nf core loop gm startup
 
-.PHONY: netlist rx test pytest signoff $(filter-out rx,$(BENCHES)) sweep-rdeg crossings clean
+.PHONY: netlist schematics rx test pytest signoff $(filter-out rx,$(BENCHES)) sweep-rdeg crossings clean
 
 netlist: $(NETLISTS)
+
+# tia, bias_tree, switch_core and lo_driver are drawn from device lists in circuit/draw
+DRAWN := tia bias_tree switch_core lo_driver
+schematics:
+	cd circuit/draw && for cell in $(DRAWN); do $(PYTHON) $$cell.py || exit 1; done
 
 # xschem wants its user folder; CI runs with an empty HOME
 build/netlist/%.spice: circuit/%.sch

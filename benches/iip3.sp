@@ -42,7 +42,7 @@ cin outin 0 2p
 cqp outqp 0 2p
 cqn outqn 0 2p
 
-.tran 4p 350n 100n 4p
+.tran 4p 350n 99n 4p
 
 .control
 save v(sp3) v(sn3) v(outip) v(outin) v(outqp) v(outqn)

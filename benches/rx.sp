@@ -43,7 +43,7 @@ cin outin 0 2p
 cqp outqp 0 2p
 cqn outqn 0 2p
 
-.tran 4p 350n 100n 4p
+.tran 4p 350n 99n 4p
 
 .control
 save v(rfp) v(rfn) i(vmp) i(vmn) v(outip) v(outin) v(outqp) v(outqn) v(vcm) i(vdd) i(vddlo)

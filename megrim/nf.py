@@ -203,7 +203,7 @@ xlod180 lo180 lob180 vddlo 0 lo_driver
 xlod270 lo270 lob270 vddlo 0 lo_driver
 xcore mixp mixn ifip ifin ifqp ifqn lob0 lob90 lob180 lob270 {' '.join(['vgb'] * 8)} vddlo 0 switch_core
 {chr(10).join(hold)}
-.tran 4p {SETTLE + WINDOW:.9g} {SETTLE:.9g} 4p
+.tran 4p {SETTLE + WINDOW:.9g} {SETTLE - 1e-9:.9g} 4p
 .control
 save {probes}
 run

@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the
+specification, its locked rows and the architecture. They worked concrete
+cases through it by hand and reported each fault with its failing case. A
+second reading of the plan and the specification added three cases (R1 to
+R3). Each row below gives the fault, its severity, what we changed and the
+test or run that covers it. "Exists" says whether that run is in the
+project now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 22 7
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+     - Exists
+   * - 1
+     - In a frozen LO phase no switch turns on. C_g is open at DC, so every
+       gate sits at its bias pin whatever the LO pins hold, and the on level
+       must also carry the C_g divider.
+     - high
+     - The core and nf benches drive each gate-bias pin to the on or off
+       level that the same bench measures on that gate in a short switching
+       transient.
+     - core bench (rdeg_over_ron), nf bench (gate_on_v, gate_off_v)
+     - yes
+   * - 2
+     - Frozen ``.noise`` cannot see R_mix. C_ac is open at the IF, so the TIA
+       sees C_c alone and its noise gain reads near 1 to 2 instead of near 8.
+     - high
+     - RF-side sources enter as ratios to the source resistor in each frozen
+       phase, folded over LO harmonics 1, 3, 5 and 7. The TIA enters through
+       its own ``.noise`` with R_mix from a switching run of the same bench as
+       a noiseless stand-in across its inputs. The uncorrected figure is
+       printed beside the estimate.
+     - nf bench (nf_dsb_db, nf_frozen_db, rmix_8mhz_ohm)
+     - yes
+   * - 3
+     - The cross-coupled stage gives about 13 mS, not 17 mS, because the gate
+       divides between C_cp and C_gs and C_gd is Miller-multiplied.
+     - high
+     - C_cp raised to 1.5 pF (A near 0.91), device widened to 84 um so that
+       gm/ID is near 13 at 0.7 mA per side.
+     - gm bench (gm_ms, a), conv_gain at every corner
+     - yes (k is not printed yet)
+   * - 4
+     - At gm/ID 18 the common-gate pair alone intercepts near -4.4 dBm.
+     - medium
+     - Pair biased near gm/ID 13, 0.7 mA per side, R_L 700 ohm.
+     - iip3 bench, gm_two_tone bench
+     - yes
+   * - 5
+     - The noise budget was about 1.8 dB optimistic (C_p1 near 135 fF, R_mix
+       near 1.1 kohm).
+     - medium
+     - Budget rebuilt in the architecture. TIA input pair near 6 mS each.
+     - nf bench at every corner
+     - yes
+   * - 6
+     - The model's current divider left out the shunt that a 25% mixer
+       presents at LO harmonics.
+     - medium
+     - The model will take k from a short gm_cccg and core transient.
+     - model_gain
+     - no (model pending)
+   * - 7
+     - IIP2 draws depend on how a switch is netlisted, since the kit draws
+       mismatch once per instance.
+     - medium
+     - Each switch is seven 2 um unit instances, as the layout will draw it.
+     - model_iip2, recorded sigma of R_on on schematic and extracted core
+     - no (model and layout pending)
+   * - 8
+     - The planned runs did not fit 30 minutes on 8 cores.
+     - medium
+     - Faults aim at the core bench. Slow nodes are preset. Every bench's CPU
+       time is recorded in the README.
+     - CI wall time, per-bench CPU table
+     - yes
+   * - 9
+     - The switch threshold tracks vcm, so with vg = vcm the overdrive at
+       ss_cold is near 0.12 V and R_on approaches R_deg.
+     - high
+     - vgb sits near vcm + 0.15 V from a bias_tree tap. The switch is sized
+       at ss_cold with the measured divider.
+     - core bench (rdeg_over_ron at every corner)
+     - yes (crossings pending)
+   * - 10
+     - The TIA input common mode follows its output through R_TIA, and the
+       input pair's common-mode transconductance makes that a positive loop.
+     - medium
+     - The common-mode feedback's loop gain exceeds it at ss_cold. The loop
+       bench breaks the common-mode loop at the outputs, so the R_TIA path
+       stays inside.
+     - loop bench (cm_pm_deg), rx bench (ocm_err_mv), startup bench
+     - yes
+   * - R1
+     - With vdd up and ibias still off, both TIAs can latch with their outputs
+       at ground, and no bench starts from there.
+     - high
+     - See the TIA start-up note in ``doc/notes``.
+     - startup bench (startup_cm_error row) at every corner
+     - yes
+   * - R2
+     - One gate-bias pin per LO phase moves the two switches of that phase
+       together, so it cannot trim the IM2 from (S1 - S2) + (S4 - S3).
+     - medium
+     - Each of the eight switches has its own C_g, R_g and bias pin
+       (vg0p to vg270n), all tied to vgb in use.
+     - a trim run of the later calibration
+     - no (calibration is a later step)
+   * - R3
+     - The noise figure was judged at 8 MHz, but the signal sits at 2 MHz,
+       where the TIA's flicker noise is higher.
+     - medium
+     - The nf bench evaluates R_mix, the conversion and the TIA noise at 2 MHz
+       and at 8 MHz and reports the worse.
+     - nf bench (nf_2mhz_db, nf_8mhz_db)
+     - yes
