@@ -8,11 +8,17 @@ CORNER ?= tt
 CELLS := gm_cccg switch_core lo_driver tia bias_tree
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-BENCHES := rx iip3 nf core loop gm startup
+BENCHES := rx iip3 nf core loop gm gm_two_tone startup
 
 .PHONY: netlist schematics rx test pytest signoff $(filter-out rx,$(BENCHES)) sweep-rdeg crossings clean
 
 netlist: $(NETLISTS)
+
+# Python packages the benches and tests import
+DEPS := build/.deps
+$(DEPS):
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	@mkdir -p build && touch $@
 
 # tia, bias_tree, switch_core and lo_driver are drawn from device lists in circuit/draw
 DRAWN := tia bias_tree switch_core lo_driver
@@ -28,17 +34,19 @@ build/netlist/%.spice: circuit/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 
 # MAIN JOB
-rx: netlist
+rx: netlist $(DEPS)
 	signoff sim $(CONFIG) rx --corner $(CORNER)
 
-$(filter-out rx,$(BENCHES)): netlist
+$(filter-out rx,$(BENCHES)): netlist $(DEPS)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-pytest:
+pytest: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, each judged whole
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: netlist pytest
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

@@ -102,8 +102,10 @@ _GROUPS = [
     (r"\.xgm\.xrl", "R_L"),
     (r"\.xgm\.xrb", "R_b"),
     (r"\.xgm\.xm", "pair"),
+    (r"\.xgm\.", "gm_other"),
     (r"\.xcore\.xrd", "R_deg"),
     (r"\.xcore\.xms", "switches"),
+    (r"\.xcore\.xcc", "if_side"),
     (r"\.xcore\.", "core_lo"),
     (r"\.xlod", "lo_driver"),
     (r"\.xbias\.", "bias"),
@@ -291,11 +293,25 @@ def _window():
 
 
 def gate_levels(columns):
-    """Steady high and low level of each switch gate over the window."""
+    """Level of each switch gate at the middle of its high and of its low stretches."""
+    time = columns["time"]
+    inside = (time >= SETTLE) & (time <= SETTLE + WINDOW)
     levels = {}
     for gate in GATES:
         wave = columns[f"v(xcore.{gate})"]
-        levels[gate] = {"on": float(np.max(wave)), "off": float(np.min(wave))}
+        middle = (wave[inside].max() + wave[inside].min()) / 2
+        above = wave > middle
+        edges = np.flatnonzero(np.diff(above.astype(int))) + 1
+        bounds = np.concatenate(([0], edges, [len(wave)]))
+        centres = {True: [], False: []}
+        for start, stop in zip(bounds[:-1], bounds[1:]):
+            if start == 0 or stop == len(wave) or time[start] < SETTLE:
+                continue
+            centre = (time[start] + time[stop - 1]) / 2
+            centres[bool(above[start])].append(np.interp(centre, time, wave))
+        if not (centres[True] and centres[False]):
+            raise tones.ToneError(f"gate {gate} does not switch")
+        levels[gate] = {"on": float(np.mean(centres[True])), "off": float(np.mean(centres[False]))}
     return levels
 
 
@@ -308,11 +324,18 @@ def differential_current(columns, freq):
 
 
 def mixer_resistance(columns, freq):
+    """Differential resistance that the switched mixer presents at the IF nodes.
+
+    The held nodes also feed C_c, which sits in parallel, so only the conductance is kept.
+    """
     time = columns["time"]
     voltage = (tones.tone(time, columns["v(ifip)"], freq, *_window())
                - tones.tone(time, columns["v(ifin)"], freq, *_window()))
     # the held node's source current flows out of the mixer, so its sign is flipped
-    return voltage / -differential_current(columns, freq)
+    admittance = -differential_current(columns, freq) / voltage
+    if not admittance.real > 0:
+        raise tones.ToneError(f"mixer conductance at {freq:g} Hz is not positive")
+    return 1 / admittance.real
 
 
 def conversion(columns, if_hz):
@@ -324,7 +347,8 @@ def conversion(columns, if_hz):
 
 def rf_side_groups(vectors):
     groups = grouped_densities(vectors)
-    for excluded in ("tia", "bench"):
+    # IF-side sources reach the TIA at the IF itself and are counted there
+    for excluded in ("tia", "if_side", "bench"):
         groups.pop(excluded, None)
     return groups
 
@@ -366,7 +390,7 @@ def estimate(folder, temperature_c):
         gain = conversion(conv, if_hz)
         shares = rf_side_shares(phases[if_hz])
 
-        spice.run(folder, f"tia_{tag}", tia_deck(f"tia_{tag}", off_level, rmix.real))
+        spice.run(folder, f"tia_{tag}", tia_deck(f"tia_{tag}", off_level, rmix))
         spice.run(folder, f"tiaopen_{tag}", tia_deck(f"tiaopen_{tag}", off_level, None))
         noise = spice.read_raw(folder / f"tia_{tag}_noise_{tag}.raw")
         noise_open = spice.read_raw(folder / f"tiaopen_{tag}_noise_{tag}.raw")
@@ -382,7 +406,7 @@ def estimate(folder, temperature_c):
 
         result[f"nf_{tag}mhz_db"] = figure
         result[f"nf_frozen_{tag}mhz_db"] = frozen
-        result[f"rmix_{tag}mhz_ohm"] = rmix.real
+        result[f"rmix_{tag}mhz_ohm"] = rmix
         result[f"gc_{tag}mhz_ms"] = abs(gain) * 1e3
         result[f"zt_{tag}mhz_kohm"] = abs(transimpedance) / 1e3
         result[f"share_tia_{tag}mhz"] = tia / source

@@ -125,7 +125,7 @@ def test_read_raw_missing(tmp_path):
         spice.read_raw(tmp_path / "none.raw")
 
 
-def switching_columns(rmix, gc, seed=11):
+def switching_columns(rmix, gc, seed=11, cap=0.0):
     from test_tones import uneven_time
     time = uneven_time(seed=seed, start=0.0, stop=560e-9, mean_step=4e-12)
 
@@ -135,7 +135,7 @@ def switching_columns(rmix, gc, seed=11):
     emf = {nf.LO_HZ + f: 0.009 * np.exp(0.2j) for f in nf.IF_HZ}
     test = {f: 0.005 for f in nf.IF_HZ}
     # source current: the mixer takes v/R_mix from the held node and delivers gc*emf into it
-    into = {f: gc * emf[nf.LO_HZ + f] - test[f] / rmix for f in nf.IF_HZ}
+    into = {f: gc * emf[nf.LO_HZ + f] - test[f] * (1 / rmix + 2j * math.pi * f * cap) for f in nf.IF_HZ}
     columns = {
         "time": time,
         "v(sp)": wave([(f, e / 2) for f, e in emf.items()]),
@@ -146,7 +146,9 @@ def switching_columns(rmix, gc, seed=11):
         "i(vifin)": wave([(f, -i) for f, i in into.items()]),
     }
     for gate in nf.GATES:
-        columns[f"v(xcore.{gate})"] = wave([(nf.LO_HZ, 0.5)], 0.8)
+        # a 25% pulse, 0.3 V low and 1.3 V high
+        pulse = np.where(np.mod(time * nf.LO_HZ, 1.0) < 0.25, 1.3, 0.3)
+        columns[f"v(xcore.{gate})"] = pulse
     return columns
 
 
@@ -155,9 +157,19 @@ def test_switching_measurements_known_answer():
     columns = switching_columns(1100.0, 0.004)
     gc_run = switching_columns(1e12, 0.004)
     rmix_run = switching_columns(1100.0, 0.0)
-    assert nf.mixer_resistance(rmix_run, 8e6).real == pytest.approx(1100.0, rel=1e-3)
-    assert nf.mixer_resistance(rmix_run, 2e6).real == pytest.approx(1100.0, rel=1e-3)
+    assert nf.mixer_resistance(rmix_run, 8e6) == pytest.approx(1100.0, rel=1e-3)
+    assert nf.mixer_resistance(rmix_run, 2e6) == pytest.approx(1100.0, rel=1e-3)
     assert abs(nf.conversion(gc_run, 8e6)) == pytest.approx(0.004, rel=1e-3)
     levels = nf.gate_levels(columns)
     assert levels["g0p"]["on"] == pytest.approx(1.3, abs=1e-3)
     assert levels["g270n"]["off"] == pytest.approx(0.3, abs=1e-3)
+
+
+def test_mixer_resistance_drops_the_parallel_capacitor():
+    run = switching_columns(2500.0, 0.0, cap=3e-12)
+    assert nf.mixer_resistance(run, 8e6) == pytest.approx(2500.0, rel=1e-3)
+
+
+def test_mixer_resistance_refuses_a_negative_conductance():
+    with pytest.raises(nf.tones.ToneError):
+        nf.mixer_resistance(switching_columns(-2500.0, 0.0), 8e6)
