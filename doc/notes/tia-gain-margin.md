@@ -1,0 +1,9 @@
+# Conversion gain margin at ss_hot
+
+## Problem
+
+The first whole-receiver runs met the specification's 20 dB at every corner, but only by 0.37 dB at ss_hot (20.37 dB), against our aim of 22 dB at every corner. The gm bench shows why: k, the share of the drain current that reaches the switches, is 0.52 at tt, not the 0.6 that the plan assumed. Part of the current is lost to R_L, the drain capacitance and the shunt that the switches present at the LO harmonics.
+
+## Fix
+
+R_TIA was raised from 4.3 kohm to 5.1 kohm and C_TIA lowered from 1.2 pF to 1.0 pF, which keeps the feedback pole near 31 MHz. The gain at ss_hot rose to 21.8 dB. The TIA loops keep their margins at every corner (differential loop at least 71 degrees, common-mode loop at least 52 degrees) and the start-up bench is unchanged. A larger R_L would also raise k, but it costs V_DS headroom at ss_hot, where the common-gate device has only 0.18 V of margin above saturation.
