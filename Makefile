@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BENCHES := rx iip3 nf core loop gm gm_two_tone startup
 
-.PHONY: netlist schematics rx test pytest signoff $(filter-out rx,$(BENCHES)) sweep-rdeg crossings clean
+.PHONY: netlist schematics report rx test pytest signoff $(filter-out rx,$(BENCHES)) sweep-rdeg crossings clean
 
 netlist: $(NETLISTS)
 
@@ -39,6 +39,10 @@ rx: netlist $(DEPS)
 
 $(filter-out rx,$(BENCHES)): netlist $(DEPS)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# every bench at its corners, timed, for the README's tables (build/report/results.md)
+report: netlist $(DEPS)
+	$(PYTHON) tools/report.py
 
 pytest: $(DEPS)
 	$(PYTHON) -m pytest -q tests

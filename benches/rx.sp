@@ -46,11 +46,11 @@ cqn outqn 0 2p
 .tran 4p 350n 99n 4p
 
 .control
-save v(rfp) v(rfn) i(vmp) i(vmn) v(outip) v(outin) v(outqp) v(outqn) v(vcm) i(vdd) i(vddlo)
+save v(rfp) v(rfn) i(vmp) i(vmn) v(outip) v(outin) v(outqp) v(outqn) v(vcm) i(vdd) i(vddlo) v(xdut.xcore.g0p) v(xdut.xcore.g180n)
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata rx.txt v(rfp) v(rfn) i(vmp) i(vmn) v(outip) v(outin) v(outqp) v(outqn) v(vcm) i(vdd) i(vddlo)
+wrdata rx.txt v(rfp) v(rfn) i(vmp) i(vmn) v(outip) v(outin) v(outqp) v(outqn) v(vcm) i(vdd) i(vddlo) v(xdut.xcore.g0p) v(xdut.xcore.g180n)
 .endc
 .end

@@ -294,24 +294,10 @@ def _window():
 
 def gate_levels(columns):
     """Level of each switch gate at the middle of its high and of its low stretches."""
-    time = columns["time"]
-    inside = (time >= SETTLE) & (time <= SETTLE + WINDOW)
     levels = {}
     for gate in GATES:
-        wave = columns[f"v(xcore.{gate})"]
-        middle = (wave[inside].max() + wave[inside].min()) / 2
-        above = wave > middle
-        edges = np.flatnonzero(np.diff(above.astype(int))) + 1
-        bounds = np.concatenate(([0], edges, [len(wave)]))
-        centres = {True: [], False: []}
-        for start, stop in zip(bounds[:-1], bounds[1:]):
-            if start == 0 or stop == len(wave) or time[start] < SETTLE:
-                continue
-            centre = (time[start] + time[stop - 1]) / 2
-            centres[bool(above[start])].append(np.interp(centre, time, wave))
-        if not (centres[True] and centres[False]):
-            raise tones.ToneError(f"gate {gate} does not switch")
-        levels[gate] = {"on": float(np.mean(centres[True])), "off": float(np.mean(centres[False]))}
+        high, low = tones.pulse_levels(columns["time"], columns[f"v(xcore.{gate})"], *_window())
+        levels[gate] = {"on": high, "off": low}
     return levels
 
 

@@ -38,6 +38,10 @@ def figures(columns):
     # sources deliver negative current
     idd = -(level("i(vdd)") + level("i(vddlo)"))
 
+    # gate levels, to set beside the frozen levels of the core and nf benches
+    gates = [tones.pulse_levels(time, columns[name], *WINDOW)
+             for name in ("v(xdut.xcore.g0p)", "v(xdut.xcore.g180n)")]
+
     return {
         "gain_db": tones.worst_low([gain_i, gain_q]),
         "gain_i_db": gain_i,
@@ -51,13 +55,15 @@ def figures(columns):
         "idd_ma": idd * 1e3,
         "vcm_v": vcm,
         "ocm_err_mv": tones.worst_high(common) * 1e3,
+        "gate_on_v": sum(high for high, _ in gates) / len(gates),
+        "gate_off_v": sum(low for _, low in gates) / len(gates),
     }
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     names = ["v(rfp)", "v(rfn)", "i(vmp)", "i(vmn)", "v(outip)", "v(outin)", "v(outqp)",
-             "v(outqn)", "v(vcm)", "i(vdd)", "i(vddlo)"]
+             "v(outqn)", "v(vcm)", "i(vdd)", "i(vddlo)", "v(xdut.xcore.g0p)", "v(xdut.xcore.g180n)"]
     try:
         result = figures(tones.read_wrdata(folder / "rx.txt", names))
     except tones.ToneError as error:

@@ -114,6 +114,27 @@ def mean(t, x, t0, t1):
     return tone(t, x, 0.0, t0, t1).real
 
 
+# PULSE LEVELS
+
+def pulse_levels(t, x, t0, t1):
+    """Mean level at the middle of the high stretches and of the low stretches within a window.
+
+    Stretches are split at the mid-swing; a stretch cut by either end of the window is left out.
+    """
+    tw, xw = _window(t, x, t0, t1)
+    middle = (xw.max() + xw.min()) / 2
+    above = xw > middle
+    edges = np.flatnonzero(np.diff(above.astype(int))) + 1
+    bounds = np.concatenate(([0], edges, [len(xw)]))
+    centres = {True: [], False: []}
+    for start, stop in zip(bounds[1:-2], bounds[2:-1]):
+        centre = (tw[start] + tw[stop - 1]) / 2
+        centres[bool(above[start])].append(np.interp(centre, tw, xw))
+    if not (centres[True] and centres[False]):
+        raise ToneError("the waveform does not switch within the window")
+    return float(np.mean(centres[True])), float(np.mean(centres[False]))
+
+
 # RF FIGURES
 
 def db20(value):

@@ -33,6 +33,8 @@ def rx_columns(gain_i, gain_q, phase_q_deg, impedance, time):
         "v(vcm)": np.full_like(time, 0.65),
         "i(vdd)": np.full_like(time, -5e-3),
         "i(vddlo)": np.full_like(time, -2e-3),
+        "v(xdut.xcore.g0p)": 1.05 + 0.55 * np.sign(np.cos(2 * math.pi * 2.432e9 * time)),
+        "v(xdut.xcore.g180n)": 1.05 - 0.55 * np.sign(np.cos(2 * math.pi * 2.432e9 * time)),
     }
 
 
@@ -50,6 +52,8 @@ def test_rx_figures_known_answer(gain_i, gain_q):
     assert result["irr_db"] == pytest.approx(expected_irr, abs=1e-3)
     assert result["idd_ma"] == pytest.approx(7.0)
     assert result["ocm_err_mv"] == pytest.approx(5.0, abs=1e-3)
+    assert result["gate_on_v"] == pytest.approx(1.6, abs=1e-6)
+    assert result["gate_off_v"] == pytest.approx(0.5, abs=1e-6)
 
 
 def test_rx_q_lagging_is_reported_negative():

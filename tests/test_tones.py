@@ -162,3 +162,25 @@ def test_worst_in_both_orders():
         tones.worst_low([])
     with pytest.raises(ToneError):
         tones.worst_high([1.0, math.nan])
+
+
+# PULSE LEVELS
+
+def test_pulse_levels_of_a_quarter_duty_pulse():
+    time = uneven_time(seed=9)
+    # 25% pulse at 2.432 GHz between 0.5 V and 1.6 V with 25 ps edges
+    phase = np.mod(time * 2.432e9, 1.0) * (1 / 2.432e9)
+    rise = np.clip(phase / 25e-12, 0, 1)
+    fall = np.clip((phase - 103e-12) / 25e-12, 0, 1)
+    wave = 0.5 + 1.1 * (rise - fall)
+    high, low = tones.pulse_levels(time, wave, *WINDOW)
+    assert high == pytest.approx(1.6, abs=1e-3)
+    assert low == pytest.approx(0.5, abs=1e-3)
+    high, low = tones.pulse_levels(time, 2.1 - wave, *WINDOW)
+    assert (high, low) == (pytest.approx(1.6, abs=1e-3), pytest.approx(0.5, abs=1e-3))
+
+
+def test_pulse_levels_refuse_a_flat_wave():
+    time = uneven_time(seed=9)
+    with pytest.raises(ToneError):
+        tones.pulse_levels(time, np.full_like(time, 0.7), *WINDOW)
