@@ -27,7 +27,9 @@ project now.
      - The core and nf benches drive each gate-bias pin to the on or off
        level that the same bench measures on that gate in a short switching
        transient.
-     - core bench (rdeg_over_ron), nf bench (gate_on_v, gate_off_v)
+     - core bench (rdeg_over_ron, von_v, voff_v), nf bench (gate_on_v,
+       gate_off_v), set beside the gate levels of the rx transient
+       (rx gate_on_v, gate_off_v) in the README
      - yes
    * - 2
      - Frozen ``.noise`` cannot see R_mix. C_ac is open at the IF, so the TIA
@@ -46,8 +48,8 @@ project now.
      - high
      - C_cp raised to 1.5 pF (A near 0.91), device widened to 84 um so that
        gm/ID is near 13 at 0.7 mA per side.
-     - gm bench (gm_ms, a), conv_gain at every corner
-     - yes (k is not printed yet)
+     - gm bench (gm_ms, a, k), conv_gain at every corner
+     - yes
    * - 4
      - At gm/ID 18 the common-gate pair alone intercepts near -4.4 dBm.
      - medium
@@ -78,8 +80,8 @@ project now.
    * - 8
      - The planned runs did not fit 30 minutes on 8 cores.
      - medium
-     - Faults aim at the core bench. Slow nodes are preset. Every bench's CPU
-       time is recorded in the README.
+     - Faults aim at the short core and startup benches. Slow nodes are preset.
+       Every bench's CPU time is recorded in the README.
      - CI wall time, per-bench CPU table
      - yes
    * - 9
@@ -103,8 +105,12 @@ project now.
      - With vdd up and ibias still off, both TIAs can latch with their outputs
        at ground, and no bench starts from there.
      - high
-     - See the TIA start-up note in ``doc/notes``.
-     - startup bench (startup_cm_error row) at every corner
+     - A weak pull-up and a detector on the sensed output common mode turn on
+       two small pull-downs on the first-stage outputs while the outputs sit
+       far below vcm. They carry under 1 nA in normal operation.
+     - startup bench, with a second start from the latched state, held by the
+       project's row tia_startup at every corner; planted fault
+       ``tia_startup_pullup``
      - yes
    * - R2
      - One gate-bias pin per LO phase moves the two switches of that phase

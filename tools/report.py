@@ -6,6 +6,7 @@ and its CPU time is the user and system time of that signoff sim process and its
 
 import csv
 import datetime
+import json
 import os
 import re
 import subprocess
@@ -25,11 +26,12 @@ BENCHES = {
 }
 TRANSIENTS = {"rx": 1, "iip3": 2}
 BLOCK_FIGURES = {
-    "gm": ["gm_ms", "a", "k", "gm_drain_ms", "s11_db", "vdsat_margin_v"],
+    "gm": ["gm_ms", "a", "k", "gm_drain_ms", "vdsat_margin_v"],
     "core": ["rdeg_over_ron", "ron_max_ohm", "rdeg_ohm", "a_div", "von_v", "voff_v", "idd_lo_ma"],
-    "nf": ["nf_2mhz_db", "nf_8mhz_db", "nf_frozen_db", "rmix_2mhz_ohm", "gc_8mhz_ms", "share_tia_2mhz"],
+    "nf": ["nf_2mhz_db", "nf_8mhz_db", "nf_frozen_db", "rmix_2mhz_ohm", "gc_8mhz_ms", "share_tia_2mhz",
+           "gate_on_v", "gate_off_v"],
     "loop": ["dm_pm_deg", "cm_pm_deg", "dm_ugf_mhz", "cm_ugf_mhz"],
-    "rx": ["gain_db", "s11_db", "irr_db", "idd_ma", "vcm_v", "ocm_err_mv"],
+    "rx": ["gain_db", "s11_db", "irr_db", "idd_ma", "vcm_v", "ocm_err_mv", "gate_on_v", "gate_off_v"],
     "gm_two_tone": [],
     "startup": ["cm_err_mv"],
     "iip3": ["iip3_dbm", "im3_i_dbc"],
@@ -79,7 +81,7 @@ def rows_table(results, limits):
         if "max" in spec:
             bound.append(f"at most {spec['max']:g}")
         unit = spec.get("unit", "")
-        found = values.get(name)
+        found = [item for item in values.get(name, []) if item[0] in spec.get("corners", CORNERS)]
         if not found:
             lines.append(f"| {name} | {', '.join(bound)} {unit} | | | | | not built yet |")
             continue
@@ -90,8 +92,8 @@ def rows_table(results, limits):
         met = all(("min" not in spec or value >= spec["min"]) and ("max" not in spec or value <= spec["max"])
                   for _, value, _, _ in found)
         kind = "stretch, " if spec.get("stretch") else ""
-        span = f"{min(v for _, v, _, _ in found):.4g} to {max(v for _, v, _, _ in found):.4g}"
-        lines.append(f"| {name} | {', '.join(bound)} {unit} | {worst[1]:.4g} | {worst[0]} | {span} | "
+        span = f"{min(v for _, v, _, _ in found):.5g} to {max(v for _, v, _, _ in found):.5g}"
+        lines.append(f"| {name} | {', '.join(bound)} {unit} | {worst[1]:.5g} | {worst[0]} | {span} | "
                      f"{worst[3]} | {kind}{'met' if met else 'missed'} |")
     return lines
 
@@ -125,13 +127,23 @@ def cpu_table(results):
 
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
-    jobs = [(bench, corner) for bench, corners in BENCHES.items() for corner in corners]
-    # the long runs first, so that the short ones fill in behind them
-    jobs.sort(key=lambda job: job[0] not in ("nf", "rx", "iip3"))
-    start = time.time()
-    with ThreadPoolExecutor(max_workers=int(os.environ.get("JOBS", "6"))) as pool:
-        results = list(pool.map(lambda job: run(*job), jobs))
-    wall = time.time() - start
+    record = OUT / "runs.json"
+    if "--tables" in sys.argv:
+        # tables again from the runs already in build/report
+        saved = json.loads(record.read_text())
+        results, wall = saved["runs"], saved["wall"]
+    else:
+        jobs = [(bench, corner) for bench, corners in BENCHES.items() for corner in corners]
+        # the long runs first, so that the short ones fill in behind them
+        jobs.sort(key=lambda job: job[0] not in ("nf", "rx", "iip3"))
+        start = time.time()
+        with ThreadPoolExecutor(max_workers=int(os.environ.get("JOBS", "6"))) as pool:
+            results = list(pool.map(lambda job: run(*job), jobs))
+        wall = time.time() - start
+        record.write_text(json.dumps({"runs": [dict(r, values=str(r["values"])) for r in results],
+                                      "wall": wall}, indent=1))
+    for result in results:
+        result["values"] = Path(result["values"])
     with open(LIMITS, "rb") as handle:
         limits = tomllib.load(handle)
     with open(CONFIG, "rb") as handle:

@@ -18,7 +18,95 @@ rfn ─┘    │             │ switch │            └─ outin
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists (no layout is extracted yet), from one run of `make report` (tools/report.py, which writes these tables to build/report/results.md) on 2026-12-23. The noise figures are estimates (see below). Rows marked not built yet wait for the behavioural model.
+
+| Row | Limit | Worst | Corner | Range over corners | From | Status |
+|---|---|---|---|---|---|---|
+| conv_gain | at least 20 dB | 22.781 | ss_hot | 22.781 to 26.102 | schematic | met |
+| nf_dsb | at most 11 dB | 8.5606 | ss_hot | 7.0448 to 8.5606 | schematic | met |
+| s11 | at most -8 dB | -13.326 | ss_cold | -14.063 to -13.326 | schematic | met |
+| iip3_oob | at least -8 dBm | 4.2783 | tt | 4.2783 to 4.2783 | schematic | met |
+| iip2 | at least 40 dBm | | | | | not built yet |
+| idd | at most 10 mA | 8.4649 | tt | 8.4649 to 8.4649 | schematic | met |
+| rdeg_over_ron | at least 1  | 2.2835 | ss_hot | 2.2835 to 4.2928 | schematic | met |
+| iq_phase | at least 87, at most 93 deg | 89.999 | tt | 89.999 to 89.999 | schematic | met |
+| image_rejection | at least 30 dB | 72.58 | ss_cold | 72.58 to 95.976 | schematic | met |
+| tia_dm_pm | at least 55 deg | 71.284 | ff_cold | 71.284 to 77.082 | schematic | met |
+| tia_cm_pm | at least 45 deg | 52.731 | ff_cold | 52.731 to 65.771 | schematic | met |
+| model_gain | at most 1 dB | | | | | not built yet |
+| nf_dsb_stretch | at most 9 dB | 7.6026 | tt | 7.6026 to 7.6026 | schematic | stretch, met |
+| iip2_median_stretch | at least 0.505  | | | | | not built yet |
+| tia_startup | at most 20 mV | 2.1413 | ss_cold | 1.4488 to 2.1413 | schematic | met |
+
+gm bench:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| gm_ms | 9.576 | 8.771 | 10.01 | 10.42 |
+| a | 0.912 | 0.9214 | 0.9129 | 0.9005 |
+| k | 0.5218 | 0.3844 | 0.3889 | 0.5879 |
+| gm_drain_ms | 16.8 | 15.93 | 18 | 17.74 |
+| vdsat_margin_v | 0.3557 | 0.1813 | 0.2186 | 0.5346 |
+
+core bench:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| rdeg_over_ron | 3.543 | 2.284 | 2.457 | 4.293 |
+| ron_max_ohm | 87.25 | 149.3 | 137.1 | 64.96 |
+| rdeg_ohm | 309.1 | 340.9 | 336.8 | 278.9 |
+| a_div | 0.9157 | 0.8711 | 0.9095 | 0.9076 |
+| von_v | 1.621 | 1.547 | 1.627 | 1.647 |
+| voff_v | 0.5355 | 0.6147 | 0.6525 | 0.4615 |
+| idd_lo_ma | 3.144 | 2.464 | 2.526 | 3.574 |
+
+nf bench:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| nf_2mhz_db | 7.603 | 8.561 | 7.777 | 7.045 |
+| nf_8mhz_db | 6.879 | 7.913 | 7.211 | 6.378 |
+| nf_frozen_db | 6.133 | 7.228 | 6.652 | 5.692 |
+| rmix_2mhz_ohm | 2481 | 3489 | 3465 | 2219 |
+| gc_8mhz_ms | 0.9381 | 0.673 | 0.7248 | 1.071 |
+| share_tia_2mhz | 2.477 | 3.529 | 2.661 | 1.987 |
+| gate_on_v | 1.6 | 1.551 | 1.62 | 1.636 |
+| gate_off_v | 0.5027 | 0.6097 | 0.6354 | 0.4381 |
+
+loop bench:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| dm_pm_deg | 71.58 | 71.58 | 77.08 | 71.28 |
+| cm_pm_deg | 58.12 | 62.84 | 65.77 | 52.73 |
+| dm_ugf_mhz | 53.6 | 39.97 | 49.73 | 71.57 |
+| cm_ugf_mhz | 123.1 | 94.35 | 118.9 | 154.3 |
+
+rx bench:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| gain_db | 25.31 | 22.78 | 23.89 | 26.1 |
+| s11_db | -14.03 | -13.47 | -13.33 | -14.06 |
+| irr_db | 83.8 | 77.66 | 72.58 | 95.98 |
+| idd_ma | 8.465 | 7.51 | 7.452 | 9.219 |
+| vcm_v | 0.6555 | 0.6845 | 0.7339 | 0.6182 |
+| ocm_err_mv | 1.526 | 1.64 | 2.058 | 1.791 |
+| gate_on_v | 1.598 | 1.551 | 1.615 | 1.633 |
+| gate_off_v | 0.4997 | 0.6075 | 0.633 | 0.4353 |
+
+startup bench:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| cm_err_mv | 1.449 | 1.581 | 2.141 | 1.738 |
+
+iip3 bench:
+
+| Figure | tt |
+|---|---|
+| iip3_dbm | 4.278 |
+| im3_i_dbc | -68.56 |
 
 ## Ports of mixer_top
 
@@ -73,4 +161,17 @@ make test    # pytest, then signoff run on every configuration in signoff/
 
 ## CPU time
 
-CPU_TABLE
+CPU time of the same run, user and system, 22.8 minutes of wall time with 6 runs at once:
+
+| Bench | Corners | CPU s, each corner | CPU s, all corners | Exit |
+|---|---|---|---|---|
+| rx | tt, ss_hot, ss_cold, ff_cold | 350, 323, 332, 457 | 1462 | 0, 0, 0, 0 |
+| iip3 | tt | 661 | 661 | 0 |
+| nf | tt, ss_hot, ss_cold, ff_cold | 852, 742, 743, 1023 | 3360 | 0, 0, 0, 0 |
+| core | tt, ss_hot, ss_cold, ff_cold | 4, 4, 4, 4 | 16 | 0, 0, 0, 0 |
+| loop | tt, ss_hot, ss_cold, ff_cold | 3, 9, 3, 3 | 18 | 0, 0, 0, 0 |
+| gm | tt, ss_hot, ss_cold, ff_cold | 125, 135, 114, 207 | 581 | 0, 0, 0, 0 |
+| gm_two_tone | tt, ss_hot, ss_cold, ff_cold | 4, 3, 4, 4 | 15 | 0, 0, 0, 0 |
+| startup | tt, ss_hot, ss_cold, ff_cold | 5, 5, 5, 5 | 20 | 0, 0, 0, 0 |
+
+Longest single whole-circuit transient: rx at ff_cold, 7.6 CPU minutes against the budget of 8.

@@ -6,4 +6,4 @@ The first whole-receiver runs met the specification's 20 dB at every corner, but
 
 ## Fix
 
-R_TIA was raised from 4.3 kohm to 5.1 kohm and C_TIA lowered from 1.2 pF to 1.0 pF, which keeps the feedback pole near 31 MHz. The gain at ss_hot rose to 21.8 dB. The TIA loops keep their margins at every corner (differential loop at least 71 degrees, common-mode loop at least 52 degrees) and the start-up bench is unchanged. A larger R_L would also raise k, but it costs V_DS headroom at ss_hot, where the common-gate device has only 0.18 V of margin above saturation.
+R_TIA was raised from 4.3 kohm to 5.1 kohm and C_TIA lowered from 1.2 pF to 1.0 pF, which keeps the feedback pole near 31 MHz. The gain at ss_hot rose to 21.8 dB, and to 22.8 dB once the LO drivers were enlarged for their wire load (see the LO driver note), since the switches are then driven harder at the slow corners. The TIA loops keep their margins at every corner (differential loop at least 71 degrees, common-mode loop at least 52 degrees) and the start-up bench is unchanged. A larger R_L would also raise k, but it costs V_DS headroom at ss_hot, where the common-gate device has only 0.18 V of margin above saturation.
