@@ -1,11 +1,10 @@
 """Current share k of the common-gate stage into the switched core."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
-from megrim import tones
+from megrim import bench, tones
 
 WINDOW = (15e-9, 140e-9)
 RF_HZ = 2.44e9
@@ -32,18 +31,14 @@ def read_drain(path):
         raise tones.ToneError(f"no drain transconductance in {path}: {error}") from error
 
 
+def figures(folder):
+    drain = read_drain(folder / "gm_drain.txt")
+    columns = tones.read_wrdata(folder / "gm_k.txt", ["v(rfkp)", "v(rfkn)", "i(vkifip)", "i(vkifin)"])
+    return {"gm_drain_ms": drain * 1e3, "k": share(columns, drain)}
+
+
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        drain = read_drain(folder / "gm_drain.txt")
-        columns = tones.read_wrdata(folder / "gm_k.txt", ["v(rfkp)", "v(rfkn)", "i(vkifip)", "i(vkifin)"])
-        k = share(columns, drain)
-    except tones.ToneError as error:
-        print(f"gm: {error}", file=sys.stderr)
-        return 1
-    print(f"gm_drain_ms = {drain * 1e3:.6g}")
-    print(f"k = {k:.6g}")
-    return 0
+    return bench.post("gm", figures)
 
 
 if __name__ == "__main__":

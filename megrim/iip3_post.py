@@ -1,10 +1,8 @@
 """Out-of-band IIP3 from the reference and two-tone transients of the iip3 bench."""
 
-import os
 import sys
-from pathlib import Path
 
-from megrim import tones
+from megrim import bench, tones
 
 WINDOW = (100e-9, 350e-9)
 IF_HZ = 8e6
@@ -51,17 +49,8 @@ def figures(reference, two_tone):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        reference = tones.read_wrdata(folder / "iip3_ref.txt", NAMES)
-        two_tone = tones.read_wrdata(folder / "iip3_two.txt", NAMES)
-        result = figures(reference, two_tone)
-    except tones.ToneError as error:
-        print(f"iip3: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return bench.post("iip3", lambda folder: figures(tones.read_wrdata(folder / "iip3_ref.txt", NAMES),
+                                                     tones.read_wrdata(folder / "iip3_two.txt", NAMES)))
 
 
 if __name__ == "__main__":

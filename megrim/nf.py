@@ -178,6 +178,10 @@ def _rf_port(tone_hz, ac=False):
 GATES = [f"g{phase}{side}" for phase in PHASES for side in SIDES]
 
 
+def _ascii_control(analyses):
+    return "\n".join([".control", "set filetype=ascii", *analyses, ".endc", ".end"])
+
+
 def switching_deck(name, tone_hz, if_test):
     """gm_cccg, LO path and core with the IF nodes held at a copy of vcm."""
     hold = ["ehold hold 0 vcm 0 1"]
@@ -244,11 +248,7 @@ cip outip 0 2p
 cin outin 0 2p
 cqp outqp 0 2p
 cqn outqn 0 2p
-.control
-set filetype=ascii
-{chr(10).join(analyses)}
-.endc
-.end
+{_ascii_control(analyses)}
 """
 
 
@@ -278,11 +278,7 @@ rqn qn vcm 1meg noisy=0
 iin inn inp dc 0 ac 1
 cp outp 0 2p
 cn outn 0 2p
-.control
-set filetype=ascii
-{chr(10).join(analyses)}
-.endc
-.end
+{_ascii_control(analyses)}
 """
 
 

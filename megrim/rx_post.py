@@ -1,10 +1,8 @@
 """Figures of the whole-receiver transient: gain, S11, I/Q balance and supply current."""
 
-import os
 import sys
-from pathlib import Path
 
-from megrim import tones
+from megrim import bench, tones
 
 WINDOW = (100e-9, 350e-9)
 IF_HZ = 8e6
@@ -60,18 +58,12 @@ def figures(columns):
     }
 
 
+NAMES = ["v(rfp)", "v(rfn)", "i(vmp)", "i(vmn)", "v(outip)", "v(outin)", "v(outqp)", "v(outqn)",
+         "v(vcm)", "i(vdd)", "i(vddlo)", "v(xdut.xcore.g0p)", "v(xdut.xcore.g180n)"]
+
+
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    names = ["v(rfp)", "v(rfn)", "i(vmp)", "i(vmn)", "v(outip)", "v(outin)", "v(outqp)",
-             "v(outqn)", "v(vcm)", "i(vdd)", "i(vddlo)", "v(xdut.xcore.g0p)", "v(xdut.xcore.g180n)"]
-    try:
-        result = figures(tones.read_wrdata(folder / "rx.txt", names))
-    except tones.ToneError as error:
-        print(f"rx: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return bench.post("rx", lambda folder: figures(tones.read_wrdata(folder / "rx.txt", NAMES)))
 
 
 if __name__ == "__main__":

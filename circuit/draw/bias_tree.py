@@ -1,9 +1,7 @@
 from sheet import Grid, Sheet
 
-sheet = Sheet("bias_tree.py")
-for kind, net in [("ipin", "ibias"), ("opin", "vbn"), ("opin", "vcm"), ("opin", "vgb"),
-         ("opin", "ibti"), ("opin", "ibtq"), ("iopin", "vdd"), ("iopin", "vss")]:
-    sheet.port(kind, net)
+sheet = Sheet("bias_tree.py", [("ipin", "ibias"), ("opin", "vbn"), ("opin", "vcm"), ("opin", "vgb"),
+         ("opin", "ibti"), ("opin", "ibtq"), ("iopin", "vdd"), ("iopin", "vss")])
 grid = Grid(sheet, columns=5)
 
 grid.nmos("MB0", "ibias", "ibias", "vss", "6u", "2u", 1, "sinks the 50 uA reference, L 2 um and strong inversion against DIBL")

@@ -1,9 +1,7 @@
 from sheet import Grid, Sheet
 
-sheet = Sheet("tia.py")
-for kind, net in [("ipin", "inp"), ("ipin", "inn"), ("opin", "outp"), ("opin", "outn"),
-         ("ipin", "vcm"), ("ipin", "ib"), ("iopin", "vdd"), ("iopin", "vss")]:
-    sheet.port(kind, net)
+sheet = Sheet("tia.py", [("ipin", "inp"), ("ipin", "inn"), ("opin", "outp"), ("opin", "outn"),
+         ("ipin", "vcm"), ("ipin", "ib"), ("iopin", "vdd"), ("iopin", "vss")])
 grid = Grid(sheet, columns=6)
 
 
