@@ -175,3 +175,5 @@ CPU time of the same run, user and system, 22.8 minutes of wall time with 6 runs
 | startup | tt, ss_hot, ss_cold, ff_cold | 5, 5, 5, 5 | 20 | 0, 0, 0, 0 |
 
 Longest single whole-circuit transient: rx at ff_cold, 7.6 CPU minutes against the budget of 8.
+
+The whole of CI (`.ci/run` on a clean clone, pytest and `signoff run` with both planted faults) took 19.4 minutes of wall time and 98 CPU minutes on this 8-core machine on 2026-12-23, against the aim of 30 minutes on 8 cores. `signoff run` does not run the gm and gm_two_tone benches, since no row uses them; `make report` does.
