@@ -60,7 +60,8 @@ project now.
      - The noise budget was about 1.8 dB optimistic (C_p1 near 135 fF, R_mix
        near 1.1 kohm).
      - medium
-     - Budget rebuilt in the architecture. TIA input pair near 6 mS each.
+     - Budget rebuilt in the architecture. The TIA input pair is 7.4 mS each at
+       tt, large for flicker noise at the IF.
      - nf bench at every corner
      - yes
    * - 6
