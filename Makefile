@@ -44,6 +44,12 @@ $(filter-out rx,$(BENCHES)): netlist $(DEPS)
 report: netlist $(DEPS)
 	$(PYTHON) tools/report.py
 
+# plotting, for the sweeps and the datasheet only
+PLOTS := build/.plots
+$(PLOTS):
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	@mkdir -p build && touch $@
+
 pytest: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
@@ -51,6 +57,14 @@ pytest: $(DEPS)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: netlist pytest
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# outside CI: R_deg from 30 ohm to 1.2 kohm at tt and ss_hot (build/sweep-rdeg/results.md)
+sweep-rdeg: netlist $(DEPS) $(PLOTS)
+	$(PYTHON) tools/sweep_rdeg.py
+
+# outside CI: each block's shortest bench at the crossings of the ranges (build/crossings/results.md)
+crossings: netlist $(DEPS)
+	$(PYTHON) tools/crossings.py
 
 clean:
 	rm -rf build

@@ -193,7 +193,7 @@ def switching_deck(name, tone_hz, if_test):
             node_p, node_n = f"t{path}p{index}", f"t{path}n{index}"
         hold.append(f"vif{path}p if{path}p {node_p} 0")
         hold.append(f"vif{path}n if{path}n {node_n} 0")
-    probes = "v(sp) v(sn) v(ifip) v(ifin) i(vifip) i(vifin) " + " ".join(f"v(xcore.{g})" for g in GATES)
+    probes = "v(sp) v(sn) v(rfp) v(rfn) v(ifip) v(ifin) i(vifip) i(vifin) " + " ".join(f"v(xcore.{g})" for g in GATES)
     return f"""{name}
 {_includes()}
 {_supplies()}
@@ -327,6 +327,16 @@ def conversion(columns, if_hz):
     return differential_current(columns, if_hz) / emf
 
 
+def voltage_gain(columns, if_hz, transimpedance):
+    """RF port to TIA output, both differential, with the TIA's transimpedance in place of the held nodes."""
+    time = columns["time"]
+    port = (tones.tone(time, columns["v(rfp)"], LO_HZ + if_hz, *_window())
+            - tones.tone(time, columns["v(rfn)"], LO_HZ + if_hz, *_window()))
+    if not abs(port) > 0:
+        raise tones.ToneError(f"no RF port voltage at {LO_HZ + if_hz:g} Hz")
+    return abs(differential_current(columns, if_hz) * transimpedance / port)
+
+
 def rf_side_groups(vectors):
     groups = grouped_densities(vectors)
     # IF-side sources reach the TIA at the IF itself and are counted there
@@ -390,6 +400,7 @@ def estimate(folder, temperature_c):
         result[f"nf_frozen_{tag}mhz_db"] = frozen
         result[f"rmix_{tag}mhz_ohm"] = rmix
         result[f"gc_{tag}mhz_ms"] = abs(gain) * 1e3
+        result[f"gain_{tag}mhz_db"] = tones.db20(voltage_gain(conv, if_hz, transimpedance))
         result[f"zt_{tag}mhz_kohm"] = abs(transimpedance) / 1e3
         result[f"share_tia_{tag}mhz"] = tia / source
         for group, value in sorted(shares.items()):

@@ -24,7 +24,7 @@ def prepare(folder):
         handle.write("\nset num_threads=1\n")
 
 
-def run(folder, name, text, timeout=900):
+def run(folder, name, text):
     """Write a deck and run it in batch mode; its log is NAME.log."""
     folder = Path(folder)
     deck = folder / f"{name}.sp"
@@ -32,8 +32,8 @@ def run(folder, name, text, timeout=900):
     environment = dict(os.environ, PDK="ihp-sg13g2")
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=timeout)
-    except (OSError, subprocess.TimeoutExpired) as error:
+                                capture_output=True, text=True)
+    except OSError as error:
         raise SpiceError(f"{name}: ngspice did not finish ({error})") from error
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)

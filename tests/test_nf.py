@@ -140,6 +140,9 @@ def switching_columns(rmix, gc, seed=11, cap=0.0):
         "time": time,
         "v(sp)": wave([(f, e / 2) for f, e in emf.items()]),
         "v(sn)": wave([(f, -e / 2) for f, e in emf.items()]),
+        # port voltage a little under half the EMF, as behind a near match
+        "v(rfp)": wave([(f, 0.45 * e / 2) for f, e in emf.items()]),
+        "v(rfn)": wave([(f, -0.45 * e / 2) for f, e in emf.items()]),
         "v(ifip)": wave([(f, v / 2) for f, v in test.items()], 0.65),
         "v(ifin)": wave([(f, -v / 2) for f, v in test.items()], 0.65),
         "i(vifip)": wave(list(into.items())),
@@ -163,6 +166,19 @@ def test_switching_measurements_known_answer():
     levels = nf.gate_levels(columns)
     assert levels["g0p"]["on"] == pytest.approx(1.3, abs=1e-3)
     assert levels["g270n"]["off"] == pytest.approx(0.3, abs=1e-3)
+
+
+def test_voltage_gain_known_answer():
+    run = switching_columns(1e12, 0.004)
+    assert nf.voltage_gain(run, 8e6, 5000.0) == pytest.approx(0.004 * 5000.0 / 0.45, rel=1e-3)
+    assert nf.voltage_gain(run, 2e6, -5000.0j) == pytest.approx(0.004 * 5000.0 / 0.45, rel=1e-3)
+
+
+def test_voltage_gain_refuses_a_silent_port():
+    run = switching_columns(1e12, 0.004)
+    run["v(rfp)"] = run["v(rfn)"] = np.zeros_like(run["time"])
+    with pytest.raises(nf.tones.ToneError):
+        nf.voltage_gain(run, 8e6, 5000.0)
 
 
 def test_mixer_resistance_drops_the_parallel_capacitor():

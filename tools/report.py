@@ -38,15 +38,15 @@ BLOCK_FIGURES = {
 }
 
 
-def run(bench, corner):
-    folder = OUT / f"{bench}_{corner}"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)]
+def run(bench, corner, config=CONFIG, out=OUT):
+    folder = out / f"{bench}_{corner}"
+    command = ["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(folder)]
     start = time.time()
     process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     output = process.stdout.read()
     _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
-    (OUT / f"{bench}_{corner}.log").write_text(output)
+    (out / f"{bench}_{corner}.log").write_text(output)
     # figures as the deck, its post-processing or its command printed them
     figures = {}
     for log in sorted((folder / "spec" / bench / corner).glob("*.log")):
