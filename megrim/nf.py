@@ -176,6 +176,16 @@ def _rf_port(tone_hz, ac=False):
 
 
 GATES = [f"g{phase}{side}" for phase in PHASES for side in SIDES]
+COMMON_MODE = 0.65
+
+
+def _tia_nodeset(nodes):
+    """Start the operating point with the TIA's signal nodes near vcm.
+
+    The TIA also has a latched state with its outputs at ground, and at some corners the
+    operating point only converged by source stepping from a cold start.
+    """
+    return ".nodeset " + " ".join(f"v({node})={COMMON_MODE}" for node in nodes)
 
 
 def _ascii_control(analyses):
@@ -248,6 +258,8 @@ cip outip 0 2p
 cin outin 0 2p
 cqp outqp 0 2p
 cqn outqn 0 2p
+{_tia_nodeset(["outip", "outin", "outqp", "outqn", "xdut.ifip", "xdut.ifin", "xdut.ifqp", "xdut.ifqn",
+               "xdut.xtiai.ocm", "xdut.xtiaq.ocm"])}
 {_ascii_control(analyses)}
 """
 
@@ -275,6 +287,7 @@ rmn mixn vcm 1meg noisy=0
 rqp qp vcm 1meg noisy=0
 rqn qn vcm 1meg noisy=0
 {stand_in}
+{_tia_nodeset(["inp", "inn", "outp", "outn", "xtiai.ocm"])}
 iin inn inp dc 0 ac 1
 cp outp 0 2p
 cn outn 0 2p

@@ -47,7 +47,13 @@ def run(bench, corner, config=CONFIG, out=OUT):
     _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     (out / f"{bench}_{corner}.log").write_text(output)
-    # figures as the deck, its post-processing or its command printed them
+    return {"bench": bench, "corner": corner, "cpu": usage.ru_utime + usage.ru_stime,
+            "wall": time.time() - start, "status": process.returncode,
+            "figures": read_figures(folder, bench, corner), "values": folder / "spec" / "values.csv"}
+
+
+def read_figures(folder, bench, corner):
+    """Figures as the deck, its post-processing or its command printed them."""
     figures = {}
     for log in sorted((folder / "spec" / bench / corner).glob("*.log")):
         for line in log.read_text(errors="replace").splitlines():
@@ -57,9 +63,7 @@ def run(bench, corner, config=CONFIG, out=OUT):
                     figures[match.group(1)] = float(match.group(2))
                 except ValueError:
                     pass
-    return {"bench": bench, "corner": corner, "cpu": usage.ru_utime + usage.ru_stime,
-            "wall": time.time() - start, "status": process.returncode, "figures": figures,
-            "values": folder / "spec" / "values.csv"}
+    return figures
 
 
 def rows_table(results, limits):

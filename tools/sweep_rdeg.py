@@ -16,7 +16,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from report import run  # noqa: E402
+from report import read_figures, run  # noqa: E402
 
 CONFIG = Path("signoff/megrim_quad.toml")
 LIMITS = Path("signoff/megrim_quad.limits.toml")
@@ -48,29 +48,31 @@ def rppd_length(ohm):
     return (ohm - 2 * HEAD_OHM_M / R_DEG_WIDTH) * (R_DEG_WIDTH + WIDTH_BIAS) / SHEET_OHM["tt"]
 
 
-def instance_size(netlist, name):
-    text = (NETLISTS / netlist).read_text()
+def instance_size(folder, netlist, name):
+    text = (folder / netlist).read_text()
     match = re.search(rf"^{name} .*\bw=(\S+) l=(\S+)", text, re.MULTILINE)
     if not match:
         raise SystemExit(f"{name} not found in {netlist}")
     return float(match.group(1)), float(match.group(2))
 
 
-def wire_load(netlist, net):
+def wire_load(folder, netlist, net):
     """Estimated wire capacitance on a net in a schematic netlist, F."""
     total = 0.0
-    for line in (NETLISTS / netlist).read_text().splitlines():
+    for line in (folder / netlist).read_text().splitlines():
         fields = line.split()
         if len(fields) >= 5 and fields[3] == "cparasitic" and net in fields[1:3]:
             total += float(fields[4].split("=")[1].replace("f", "e-15"))
     return total
 
 
-def prepare(ohm):
+def prepare(ohm, keep):
     folder = OUT / f"r{ohm}"
     netlists = folder / "netlist"
     netlists.mkdir(parents=True, exist_ok=True)
     for path in NETLISTS.glob("*.spice"):
+        if keep and (netlists / path.name).is_file():
+            continue
         text = path.read_text()
         if path.name == "switch_core.spice":
             text, count = re.subn(r"^(XRD\S+ .* rppd w=\S+) l=\S+", rf"\1 l={rppd_length(ohm):.4g}", text,
@@ -130,36 +132,51 @@ def gain_eq5(gm, a, r_load, cp1, r_on, r_deg, r_tia):
 
 # RUNS
 
-def collect(jobs, workers):
+def earlier(bench, corner, config, out):
+    """A finished run of an earlier sweep in the same folder, or None."""
+    log = out / f"{bench}_{corner}.log"
+    figures = read_figures(out / f"{bench}_{corner}", bench, corner)
+    if not log.is_file() or "exited with" in log.read_text() or not figures:
+        return None
+    return {"bench": bench, "corner": corner, "cpu": 0.0, "status": 0, "figures": figures,
+            "values": out / f"{bench}_{corner}" / "spec" / "values.csv"}
+
+
+def collect(jobs, workers, keep):
+    def one(job):
+        return (keep and earlier(*job)) or run(*job)
+
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(lambda job: run(*job), jobs))
+        return list(pool.map(one, jobs))
 
 
 def main():
     workers = int(os.environ.get("JOBS", "2"))
-    if OUT.exists():
+    # --keep reruns only what an earlier sweep left failed or missing
+    keep = "--keep" in sys.argv
+    if OUT.exists() and not keep:
         shutil.rmtree(OUT)
-    OUT.mkdir(parents=True)
+    OUT.mkdir(parents=True, exist_ok=True)
 
     jobs = [("gm", corner, CONFIG, OUT / "gm") for corner in CORNERS]
     for ohm in VALUES_OHM:
-        config = prepare(ohm)
+        config = prepare(ohm, keep)
         for corner in CORNERS:
             for bench in ("nf", "core", "rdeg_caps"):
                 jobs.append((bench, corner, config, config.parent))
     jobs.sort(key=lambda job: job[0] != "nf")
-    results = collect(jobs, workers)
+    results = collect(jobs, workers, keep)
     failed = [f"{r['bench']} {r['corner']} in {r['values'].parent.parent}" for r in results if r["status"]]
 
     figures = {}
     for job, result in zip(jobs, results):
         figures[(str(job[3]), job[0], job[1])] = result["figures"]
 
-    tia_w, tia_l = instance_size("tia.spice", "XRfp")
-    load_w, load_l = instance_size("gm_cccg.spice", "XRl1")
     rows = []
     for ohm in VALUES_OHM:
         folder = str(OUT / f"r{ohm}")
+        netlists = OUT / f"r{ohm}" / "netlist"
+        tia_w, tia_l = instance_size(netlists, "tia.spice", "XRfp")
         for corner in CORNERS:
             nf = figures[(folder, "nf", corner)]
             core = figures[(folder, "core", corner)]
@@ -169,8 +186,8 @@ def main():
             try:
                 r_on = core["ron_max_ohm"]
                 r_deg = core["rdeg_ohm"]
-                cp1 = caps["cp1_dev_ff"] * 1e-15 + wire_load("gm_cccg.spice", "dp") \
-                    + wire_load("gm_cccg.spice", "mixp") + wire_load("switch_core.spice", "mixp")
+                cp1 = caps["cp1_dev_ff"] * 1e-15 + wire_load(netlists, "gm_cccg.spice", "dp") \
+                    + wire_load(netlists, "gm_cccg.spice", "mixp") + wire_load(netlists, "switch_core.spice", "mixp")
                 cp2 = caps["cp2_dev_ff"] * 1e-15
                 r_tia = rppd_ohm(tia_w, tia_l, corner)
                 row.update(
