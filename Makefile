@@ -34,14 +34,14 @@ build/netlist/%.spice: circuit/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 
 # MAIN JOB
-rx: netlist $(DEPS)
+rx: netlist layout $(DEPS)
 	signoff sim $(CONFIG) rx --corner $(CORNER)
 
-$(filter-out rx,$(BENCHES)): netlist $(DEPS)
+$(filter-out rx,$(BENCHES)): netlist layout $(DEPS)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # every bench at its corners, timed, for the README's tables (build/report/results.md)
-report: netlist $(DEPS)
+report: netlist layout $(DEPS)
 	$(PYTHON) tools/report.py
 
 # plotting, for the sweeps and the datasheet only
@@ -55,7 +55,7 @@ pytest: $(DEPS)
 
 # every configuration in signoff/, each judged whole
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-test: netlist pytest
+test: netlist layout pytest
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # outside CI: R_deg from 30 ohm to 1.2 kohm at tt and ss_hot (build/sweep-rdeg/results.md)
@@ -65,6 +65,21 @@ sweep-rdeg: netlist $(DEPS) $(PLOTS)
 # outside CI: each block's shortest bench at the crossings of the ranges (build/crossings/results.md)
 crossings: netlist $(DEPS)
 	$(PYTHON) tools/crossings.py
+
+# LAYOUT
+# Magic leaves a script error in its log and still exits 0, so the rule checks for the GDS itself.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout
+layout: build/gds/switch_core.gds
+
+build/gds/switch_core.gds: layout/switch_core.tcl layout/resistor_marks.py build/netlist/switch_core.spice
+	@mkdir -p build/gds && rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/switch_core.tcl < /dev/null > build/gds/switch_core.log 2>&1
+	@test -s $@ || { grep -i error build/gds/switch_core.log; echo "magic wrote no $@"; exit 1; }
+	$(PYTHON) layout/resistor_marks.py $@
+
+doc/plots/switch_core_layout.png: build/gds/switch_core.gds tools/layout_png.py
+	$(PYTHON) tools/layout_png.py $< $@
 
 clean:
 	rm -rf build

@@ -103,10 +103,6 @@ _GROUPS = [
     (r"\.xgm\.xrb", "R_b"),
     (r"\.xgm\.xm", "pair"),
     (r"\.xgm\.", "gm_other"),
-    (r"\.xcore\.xrd", "R_deg"),
-    (r"\.xcore\.xms", "switches"),
-    (r"\.xcore\.xcc", "if_side"),
-    (r"\.xcore\.", "core_lo"),
     (r"\.xlod", "lo_driver"),
     (r"\.xbias\.", "bias"),
     (r"\.xtia[iq]\.", "tia"),
@@ -114,18 +110,59 @@ _GROUPS = [
 ]
 
 
-def group_of(device):
+def core_groups(netlist):
+    """Noise group of each instance of switch_core, told by the nets it joins.
+
+    The extracted core renumbers its devices, so names cannot tell an R_deg from an R_g.
+    """
+    lines = []
+    for line in netlist.lower().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    try:
+        start = next(k for k, line in enumerate(lines) if line.split()[:2] == [".subckt", "switch_core"])
+    except StopIteration as error:
+        raise ValueError("the netlist holds no switch_core") from error
+    groups = {}
+    for line in lines[start + 1:]:
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] == ".ends":
+            return groups
+        if not fields[0].startswith("x"):
+            continue
+        words = [field for field in fields[1:] if "=" not in field]
+        nodes, model = words[:-1], words[-1]
+        if model == "rppd" and any(re.fullmatch(r"deg\d+[pn]", node) for node in nodes):
+            groups[fields[0]] = "R_deg"
+        elif model == "sg13_lv_nmos" and len(nodes) == 4 and re.fullmatch(r"g\d+[pn]", nodes[1]):
+            groups[fields[0]] = "switches"
+        else:
+            groups[fields[0]] = "core_lo"
+    raise ValueError("switch_core has no .ends")
+
+
+def group_of(device, core=None):
+    """Group of a noise source; core maps switch_core's instances to groups (core_groups)."""
+    if ".xcore." in device:
+        instance = device.split(".xcore.", 1)[1].split(".")[0]
+        if core is None or instance not in core:
+            raise ValueError(f"noise source {device} is not an instance of the core's netlist")
+        return core[instance]
     for pattern, group in _GROUPS:
         if re.search(pattern, device):
             return group
     raise ValueError(f"noise source {device} belongs to no known group")
 
 
-def grouped_densities(vectors, point=0):
+def grouped_densities(vectors, point=0, core=None):
     """Sum the squared densities of each group at one frequency point, V^2/Hz."""
     groups = {}
     for device, density in device_totals(vectors).items():
-        group = group_of(device)
+        group = group_of(device, core)
         groups[group] = groups.get(group, 0.0) + float(np.abs(density[point])) ** 2
     return groups
 
@@ -350,16 +387,16 @@ def voltage_gain(columns, if_hz, transimpedance):
     return abs(differential_current(columns, if_hz) * transimpedance / port)
 
 
-def rf_side_groups(vectors):
-    groups = grouped_densities(vectors)
+def rf_side_groups(vectors, core):
+    groups = grouped_densities(vectors, core=core)
     # IF-side sources reach the TIA at the IF itself and are counted there
     for excluded in ("tia", "if_side", "bench"):
         groups.pop(excluded, None)
     return groups
 
 
-def tia_output_density(vectors):
-    groups = grouped_densities(vectors)
+def tia_output_density(vectors, core):
+    groups = grouped_densities(vectors, core=core)
     return groups.get("tia", 0.0) + groups.get("bias", 0.0)
 
 
@@ -367,6 +404,10 @@ def tia_output_density(vectors):
 
 def estimate(folder, temperature_c):
     spice.prepare(folder)
+    netlist = Path(os.environ.get("SIGNOFF_NETLIST", ""))
+    if not netlist.is_file():
+        raise spice.SpiceError("SIGNOFF_NETLIST names no file")
+    core = core_groups(netlist.read_text())
 
     spice.run(folder, "switch_conv", switching_deck("switch_conv", [LO_HZ + f for f in IF_HZ], False))
     conv = tones.read_wrdata(folder / "switch_conv.txt")
@@ -384,7 +425,7 @@ def estimate(folder, temperature_c):
             densities = {}
             for harmonic in HARMONICS:
                 raw = spice.read_raw(folder / f"{name}_{int(if_hz / 1e6)}_{harmonic}.raw")
-                densities[harmonic] = rf_side_groups(raw)
+                densities[harmonic] = rf_side_groups(raw, core)
             phases[if_hz].append(densities)
 
     result = {}
@@ -403,9 +444,9 @@ def estimate(folder, temperature_c):
         transimpedance = complex(ac["v(outp)"][0] - ac["v(outn)"][0])
 
         source = source_output_density(gain, transimpedance, temperature_c)
-        tia = tia_output_density(noise)
+        tia = tia_output_density(noise, core)
         figure = noise_figure_db(shares, tia, source)
-        frozen = noise_figure_db(shares, tia_output_density(noise_open), source)
+        frozen = noise_figure_db(shares, tia_output_density(noise_open, core), source)
         worst["nf"] = max(worst["nf"], figure)
         worst["frozen"] = max(worst["frozen"], frozen)
 

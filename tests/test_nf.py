@@ -76,10 +76,58 @@ def test_device_totals_and_groups():
         "n.xdut.xgm.xm2.nsg13_lv_nmos", "n.xdut.xtiai.xm3.nsg13_lv_nmos"])
     groups = nf.grouped_densities(vectors)
     assert groups == {"source": 1.0, "R_S": 4.0, "pair": 25.0, "tia": 25.0}
-    assert "tia" not in nf.rf_side_groups(vectors)
-    assert nf.tia_output_density(vectors) == pytest.approx(25.0)
+    assert "tia" not in nf.rf_side_groups(vectors, {})
+    assert nf.tia_output_density(vectors, {}) == pytest.approx(25.0)
     with pytest.raises(ValueError):
         nf.group_of("n.xdut.xmystery.xm1.nsg13_lv_nmos")
+
+
+SCHEMATIC_CORE = """.subckt switch_core mixp mixn ifip ifin lob0 vg0p vddlo
++ vss
+XMP0 lo0 lob0 vddlo vddlo sg13_lv_pmos w=15u l=0.13u ng=1 m=1
+XRD0p mixp deg0p vss rppd w=4e-6 l=4.5e-6 m=1 b=0
+XRG0p g0p vg0p vss rhigh w=0.5e-6 l=4.5e-6 m=1 b=0
+XMS0p1 deg0p g0p ifip vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XCCI ifip ifin cap_cmim w=45e-6 l=45e-6 m=1
+.ends
+"""
+
+# renumbered devices, drain and source swapped, a parallel R_deg segment and a dummy
+EXTRACTED_CORE = """.subckt other a b
+X0 a b vss rppd w=1u l=1u
+.ends
+.subckt switch_core mixp mixn ifip ifin lob0 vg0p vddlo vss
+X2 ifip g0p deg0p vss sg13_lv_nmos w=2u l=0.13u
+X47 mixp deg0p vss rppd l=4.5u w=2u
+X48 deg0p mixp vss
++ rppd l=4.5u w=2u
+X9 g0p vg0p vss rhigh w=0.5u l=4.5u
+X11 vss vss vss vss sg13_lv_nmos w=2u l=0.13u
+X30 lo0 lob0 vddlo vddlo sg13_lv_pmos w=3.75u l=0.13u
+C1 g0p vss 2.5e-15
+.ends
+"""
+
+
+def test_core_groups_schematic_and_extracted():
+    schematic = nf.core_groups(SCHEMATIC_CORE)
+    assert schematic == {"xmp0": "core_lo", "xrd0p": "R_deg", "xrg0p": "core_lo", "xms0p1": "switches",
+                         "xcci": "core_lo"}
+    extracted = nf.core_groups(EXTRACTED_CORE)
+    assert extracted == {"x2": "switches", "x47": "R_deg", "x48": "R_deg", "x9": "core_lo", "x11": "core_lo",
+                         "x30": "core_lo"}
+    assert nf.group_of("n.xdut.xcore.x47.nr1", extracted) == "R_deg"
+    assert nf.group_of("n.xcore.x2.nsg13_lv_nmos", extracted) == "switches"
+    with pytest.raises(ValueError):
+        nf.group_of("n.xdut.xcore.x99.nr1", extracted)
+    with pytest.raises(ValueError):
+        nf.group_of("n.xdut.xcore.x47.nr1")
+
+
+@pytest.mark.parametrize("text", ["", ".subckt tia a b\n.ends\n", SCHEMATIC_CORE.replace(".ends", "")])
+def test_core_groups_refuse_a_netlist_without_the_core(text):
+    with pytest.raises(ValueError):
+        nf.core_groups(text)
 
 
 RAW = """Title: test

@@ -26,7 +26,6 @@ for k, phase in enumerate(PHASES):
               "gate pulse starts on this edge, full swing at ss_cold")
     sheet.mos("nmos", x, -700, f"MN{phase}", "7u", "0.13u", 1, f"lo{phase}", f"lob{phase}", "vss", "vss",
               "ends the gate pulse, 300 ps of low time to settle")
-    sheet.wire_load(x + 300, -800, f"CW{phase}", "15f", f"lo{phase}", "LO wire to two C_g, estimate")
 
 # SWITCHES WITH R_DEG, C_G AND R_G
 for k, (switch, rf, out) in enumerate(SWITCHES):
@@ -47,8 +46,6 @@ for k, (switch, rf, out) in enumerate(SWITCHES):
 # IF CAPACITORS AND RF WIRES
 sheet.mim(5000, -300, "CCI", "45e-6", "45e-6", "ifip", "ifin", "C_c 3 pF")
 sheet.mim(5000, 0, "CCQ", "45e-6", "45e-6", "ifqp", "ifqn", "C_c 3 pF")
-sheet.wire_load(5300, -300, "CWP", "20f", "mixp", "RF wire to four R_deg, estimate")
-sheet.wire_load(5300, 0, "CWN", "20f", "mixn", "RF wire to four R_deg, estimate")
 
 sheet.write("switch_core.sch")
 sheet.write_symbol("switch_core.sym", "switch_core")
