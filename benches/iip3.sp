@@ -1,10 +1,11 @@
-megrim-quad out-of-band IIP3, reference tone then two tones
+megrim-quad out-of-band IIP3, reference tone, two tones at two levels, and no tone
 .include $ROOT/circuit/mixer_top.spice
 
-* First run: one small tone at 2.44 GHz gives the gain to 8 MHz. Second run:
-* tones at 2.52 and 2.60 GHz, whose IM3 lands at 2.44 GHz and so at 8 MHz.
+* The reference run's tone at 2.44 GHz gives the gain to 8 MHz. The two-tone runs put tones at
+* 2.52 and 2.60 GHz, whose IM3 lands at 2.44 GHz and so at 8 MHz, at -30 and -36 dBm each. The
+* last run has no tone and gives the floor at 8 MHz.
 .param flo=2.432e9 tlo={1/flo} edge=25p
-.param aref=1.414m atwo=0
+.param aref=0 atwo=0
 
 * SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}
@@ -42,21 +43,96 @@ cin outin 0 2p
 cqp outqp 0 2p
 cqn outqn 0 2p
 
-.tran 4p 350n 99n 4p
+* SLOW NODE PRESETS
+* The eight C_g gate nodes return to vgb through R_g, and vgb and vcm share one bias chain with
+* a time constant near 50 ns. Each gate therefore starts at its own switching level, taken from
+* a short run below, and vgb and vcm start at their operating point.
+.param vgbset=0.8 vcmset=0.65 drop={0.26*vddlo}
+.param drop0p={drop} drop0n={drop} drop90p={drop} drop90n={drop}
+.param drop180p={drop} drop180n={drop} drop270p={drop} drop270n={drop}
+.ic v(vgb)={vgbset} v(vcm)={vcmset}
+.ic v(xdut.xcore.g0p)={vgbset - drop0p} v(xdut.xcore.g0n)={vgbset - drop0n}
+.ic v(xdut.xcore.g90p)={vgbset - drop90p} v(xdut.xcore.g90n)={vgbset - drop90n}
+.ic v(xdut.xcore.g180p)={vgbset - drop180p} v(xdut.xcore.g180n)={vgbset - drop180n}
+.ic v(xdut.xcore.g270p)={vgbset - drop270p} v(xdut.xcore.g270n)={vgbset - drop270n}
+
+.tran 4p 300n 49n 4p
 
 .control
-save v(sp3) v(sn3) v(outip) v(outin) v(outqp) v(outqn)
+let period = 1/2.432e9
+let start = 5*period
+let stop = 7*period
+let missing = 1e30
+let failed = 0
+
+* BIAS FROM THE TREE
+op
+let vgbop = v(vgb)
+let vcmop = v(vcm)
+alterparam vgbset = $&vgbop
+alterparam vcmset = $&vcmop
+reset
+
+* GATE PRESETS
+* A gate's mean is vgb in steady state. Every LO input starts low, so each gate starts at vgb
+* less its own drop from mean to mid-low, read here over two periods of a short run.
+save v(xdut.xcore.g0p) v(xdut.xcore.g0n) v(xdut.xcore.g90p) v(xdut.xcore.g90n)
++ v(xdut.xcore.g180p) v(xdut.xcore.g180n) v(xdut.xcore.g270p) v(xdut.xcore.g270n)
+tran 2p $&stop 0 2p
+foreach s 0p 0n 90p 90n 180p 180n 270p 270n
+  let top = missing
+  let bottom = missing
+  let average = missing
+  let rise = missing
+  let fall = missing
+  let low = missing
+  meas tran top max v(xdut.xcore.g{$s}) from=$&start to=$&stop > /dev/null
+  meas tran bottom min v(xdut.xcore.g{$s}) from=$&start to=$&stop > /dev/null
+  meas tran average avg v(xdut.xcore.g{$s}) from=$&start to=$&stop > /dev/null
+  let mid = (top + bottom)/2
+  meas tran rise when v(xdut.xcore.g{$s})=$&mid rise=1 from=$&start > /dev/null
+  meas tran fall when v(xdut.xcore.g{$s})=$&mid fall=1 from=$&rise > /dev/null
+  let center = (rise + fall)/2 + period/2
+  meas tran low find v(xdut.xcore.g{$s}) at=$&center > /dev/null
+  let drop = average - low
+  let failed = failed + (average gt 1e29) + (low gt 1e29) + (drop le 0)
+  alterparam drop{$s} = $&drop
+end
+if failed gt 0
+  echo "iip3: a gate level measurement failed, no run made"
+  quit 1
+end
+
+* RUNS
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+
+alterparam aref=1.414m
+alterparam atwo=0
+reset
+save v(sp3) v(sn3) v(outip) v(outin) v(outqp) v(outqn)
 run
 wrdata iip3_ref.txt v(sp3) v(sn3) v(outip) v(outin) v(outqp) v(outqn)
 
-* -30 dBm available per tone from the 100 ohm differential source
+* -30 dBm available per tone from the 100 ohm differential source, then 6 dB less
 alterparam aref=0
 alterparam atwo=14.14m
 reset
+save v(sp3) v(sn3) v(outip) v(outin) v(outqp) v(outqn)
 run
 wrdata iip3_two.txt v(sp3) v(sn3) v(outip) v(outin) v(outqp) v(outqn)
+
+alterparam atwo=7.087m
+reset
+save v(sp3) v(sn3) v(outip) v(outin) v(outqp) v(outqn)
+run
+wrdata iip3_two_low.txt v(sp3) v(sn3) v(outip) v(outin) v(outqp) v(outqn)
+
+alterparam atwo=0
+reset
+save v(sp3) v(sn3) v(outip) v(outin) v(outqp) v(outqn)
+run
+wrdata iip3_floor.txt v(sp3) v(sn3) v(outip) v(outin) v(outqp) v(outqn)
 .endc
 .end

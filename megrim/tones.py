@@ -114,6 +114,12 @@ def mean(t, x, t0, t1):
     return tone(t, x, 0.0, t0, t1).real
 
 
+def peak(t, x, t0, t1):
+    """Largest magnitude of x(t) within a window."""
+    _, xw = _window(t, x, t0, t1)
+    return float(np.max(np.abs(xw)))
+
+
 # PULSE LEVELS
 
 def pulse_levels(t, x, t0, t1):

@@ -184,3 +184,25 @@ def test_pulse_levels_refuse_a_flat_wave():
     time = uneven_time(seed=9)
     with pytest.raises(ToneError):
         tones.pulse_levels(time, np.full_like(time, 0.7), *WINDOW)
+
+
+# PEAKS
+
+def test_peak_is_the_largest_magnitude_inside_the_window():
+    time = uneven_time(seed=11)
+    wave = 0.2 * np.cos(2 * math.pi * 8e6 * time)
+    wave[np.argmin(np.abs(time - 200e-9))] = -1.5
+    wave[np.argmin(np.abs(time - 20e-9))] = 3.0
+    assert tones.peak(time, wave, *WINDOW) == pytest.approx(1.5)
+    assert tones.peak(time, -wave, *WINDOW) == pytest.approx(1.5)
+    assert tones.peak(time, wave, 10e-9, 100e-9) == pytest.approx(3.0)
+
+
+def test_peak_refuses_bad_input():
+    time = uneven_time(seed=11)
+    wave = np.zeros_like(time)
+    wave[50] = np.nan
+    with pytest.raises(ToneError):
+        tones.peak(time, wave, *WINDOW)
+    with pytest.raises(ToneError):
+        tones.peak(time[:1000], np.zeros(1000), *WINDOW)

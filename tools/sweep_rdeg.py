@@ -166,7 +166,10 @@ def main():
                 jobs.append((bench, corner, config, config.parent))
     jobs.sort(key=lambda job: job[0] != "nf")
     results = collect(jobs, workers, keep)
-    failed = [f"{r['bench']} {r['corner']} in {r['values'].parent.parent}" for r in results if r["status"]]
+    # signoff sim also exits non-zero where a row is missed, which a sweep expects at its ends
+    failed = [f"{r['bench']} {r['corner']} in {r['values'].parent.parent}" for r in results if not r["figures"]]
+    missed = [f"{r['bench']} {r['corner']} in {r['values'].parent.parent}" for r in results
+              if r["status"] and r["figures"]]
 
     figures = {}
     for job, result in zip(jobs, results):
@@ -216,8 +219,10 @@ def main():
                      f"{row['nf_db']:.2f} | {row['cp1_ff']:.0f} | {row['cp2_ff']:.1f} |")
     cpu = sum(r["cpu"] for r in results)
     text = table + ["", f"{len(results)} runs, {cpu / 60:.0f} CPU minutes in all."]
+    if missed:
+        text += ["", "Runs that missed a row of the specification: " + "; ".join(missed) + "."]
     if failed:
-        text += ["", "Runs that failed: " + "; ".join(failed) + "."]
+        text += ["", "Runs that gave no figures: " + "; ".join(failed) + "."]
     (OUT / "results.md").write_text("\n".join(text) + "\n")
     print("\n".join(text))
     plot([row for row in rows if "missing" not in row])
