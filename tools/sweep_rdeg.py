@@ -138,7 +138,8 @@ def earlier(bench, corner, config, out):
     figures = read_figures(out / f"{bench}_{corner}", bench, corner)
     if not log.is_file() or "exited with" in log.read_text() or not figures:
         return None
-    return {"bench": bench, "corner": corner, "cpu": 0.0, "status": 0, "figures": figures,
+    return {"bench": bench, "corner": corner, "cpu": 0.0, "status": int(", missed " in log.read_text()),
+            "figures": figures,
             "values": out / f"{bench}_{corner}" / "spec" / "values.csv"}
 
 
@@ -218,7 +219,8 @@ def main():
                      f"{row['gain_db']:.2f} | {row['gain_eq5_db']:.2f} | {row['noise_factor']:.2f} | "
                      f"{row['nf_db']:.2f} | {row['cp1_ff']:.0f} | {row['cp2_ff']:.1f} |")
     cpu = sum(r["cpu"] for r in results)
-    text = table + ["", f"{len(results)} runs, {cpu / 60:.0f} CPU minutes in all."]
+    text = table + ["", f"{len(results)} runs, {cpu / 60:.0f} CPU minutes in all (runs kept from an earlier "
+                             "sweep count none)."]
     if missed:
         text += ["", "Runs that missed a row of the specification: " + "; ".join(missed) + "."]
     if failed:
