@@ -46,6 +46,8 @@ def configuration():
     lines = [f'kind = "{limits["kind"]}"', f'kit = "{limits["kit"]}"', "", "[models]",
              f'no_liberty = {toml_value(limits["models"]["no_liberty"])}', "", "[library]"]
     lines += [f"{key} = {toml_value(value)}" for key, value in base["library"].items()]
+    for cell in base.get("cell", []):
+        lines += ["", "[[cell]]"] + [f"{key} = {toml_value(value)}" for key, value in cell.items()]
     lines += ["", "[spice]"] + [f"{key} = {toml_value(value)}" for key, value in base["spice"].items()]
     for name, process, vdd, vddlo, temp, passives in CROSSINGS:
         lines += ["", "[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}",

@@ -24,18 +24,23 @@ BENCHES = {
     "rx": CORNERS, "iip3": ("tt",), "nf": CORNERS, "core": CORNERS, "loop": CORNERS,
     "gm": CORNERS, "gm_two_tone": CORNERS, "startup": CORNERS,
 }
-TRANSIENTS = {"rx": 1, "iip3": 2}
+TRANSIENTS = {"rx": 1, "iip3": 4}
 BLOCK_FIGURES = {
     "gm": ["gm_ms", "a", "k", "gm_drain_ms", "vdsat_margin_v"],
-    "core": ["rdeg_over_ron", "ron_max_ohm", "rdeg_ohm", "a_div", "von_v", "voff_v", "idd_lo_ma"],
-    "nf": ["nf_2mhz_db", "nf_8mhz_db", "nf_frozen_db", "rmix_2mhz_ohm", "gc_8mhz_ms", "share_tia_2mhz",
-           "gate_on_v", "gate_off_v"],
+    "core": ["rdeg_over_ron", "ron_max_ohm", "rdeg_ohm", "a_div", "von_v", "voff_v", "phase_gap_ps",
+             "pulse_0_ps", "pulse_90_ps", "pulse_180_ps", "pulse_270_ps", "ron_sigma_rel", "idd_lo_ma"],
+    "nf": ["nf_2mhz_db", "nf_8mhz_db", "nf_frozen_db", "rmix_2mhz_ohm", "gc_8mhz_ms", "gain_8mhz_db",
+           "share_tia_2mhz", "gate_on_v", "gate_off_v"],
     "loop": ["dm_pm_deg", "cm_pm_deg", "dm_ugf_mhz", "cm_ugf_mhz"],
-    "rx": ["gain_db", "s11_db", "irr_db", "idd_ma", "vcm_v", "ocm_err_mv", "gate_on_v", "gate_off_v"],
+    "rx": ["gain_db", "gain_12mhz_db", "gain_32mhz_db", "gain_48mhz_db", "s11_db", "irr_db", "iq_phase_deg",
+           "idd_ma", "vcm_v", "vcm_drift_mv", "ocm_err_mv", "gate_on_v", "gate_off_v", "switch_vg_max_v",
+           "lo_inv_vg_max_v"],
     "gm_two_tone": [],
     "startup": ["cm_err_mv"],
-    "iip3": ["iip3_dbm", "im3_i_dbc"],
+    "iip3": ["iip3_dbm", "im3_i_dbc", "im3_slope", "im3_margin_db"],
 }
+# benches whose deck or command holds the switch core, simulated there as its extracted layout
+HOLDS_CORE = {"rx", "iip3", "nf", "core", "loop", "gm"}
 
 
 def run(bench, corner, config=CONFIG, out=OUT):
@@ -73,8 +78,9 @@ def rows_table(results, limits):
             continue
         with open(result["values"]) as handle:
             for row in csv.DictReader(handle):
+                netlist = "extracted core" if result["bench"] in HOLDS_CORE else row["netlist"]
                 values.setdefault(row["row"], []).append((row["where"], float(row["value"]), row["unit"],
-                                                          row["netlist"]))
+                                                          netlist))
     lines = ["| Row | Limit | Worst | Corner | Range over corners | From | Status |",
              "|---|---|---|---|---|---|---|"]
     for spec in limits["spec"]:
@@ -85,7 +91,10 @@ def rows_table(results, limits):
         if "max" in spec:
             bound.append(f"at most {spec['max']:g}")
         unit = spec.get("unit", "")
-        found = [item for item in values.get(name, []) if item[0] in spec.get("corners", CORNERS)]
+        if "samples" in spec:
+            found = [item for item in values.get(name, []) if " sample " in item[0]]
+        else:
+            found = [item for item in values.get(name, []) if item[0] in spec.get("corners", CORNERS)]
         if not found:
             lines.append(f"| {name} | {', '.join(bound)} {unit} | | | | | not built yet |")
             continue
@@ -97,6 +106,8 @@ def rows_table(results, limits):
                   for _, value, _, _ in found)
         kind = "stretch, " if spec.get("stretch") else ""
         span = f"{min(v for _, v, _, _ in found):.5g} to {max(v for _, v, _, _ in found):.5g}"
+        if "samples" in spec:
+            span += f" over {len(found)} draws"
         lines.append(f"| {name} | {', '.join(bound)} {unit} | {worst[1]:.5g} | {worst[0]} | {span} | "
                      f"{worst[3]} | {kind}{'met' if met else 'missed'} |")
     return lines
@@ -156,7 +167,8 @@ def main():
     longest = max((r for r in results if r["bench"] in TRANSIENTS),
                   key=lambda r: r["cpu"] / TRANSIENTS[r["bench"]])
     stamp = datetime.date.today().isoformat()
-    text = [f"Run: `make report` on {stamp}, schematic netlists, every bench at its corners.", ""]
+    text = [f"Run: `make report` on {stamp}, every bench at its corners and its mismatch draws, with the "
+            "switch core extracted wherever a bench holds it.", ""]
     text += rows_table(results, limits)
     text += block_table(results)
     text += ["", f"CPU time of the same run, user and system, {wall / 60:.1f} minutes of wall time "

@@ -22,10 +22,10 @@ sheet.port("iopin", "vss")
 # LAST LO INVERTERS
 for k, phase in enumerate(PHASES):
     x = 1200 * k
-    sheet.mos("pmos", x, -900, f"MP{phase}", "15u", "0.13u", 1, f"lo{phase}", f"lob{phase}", "vddlo", "vddlo",
-              "gate pulse starts on this edge, full swing at ss_cold")
-    sheet.mos("nmos", x, -700, f"MN{phase}", "7u", "0.13u", 1, f"lo{phase}", f"lob{phase}", "vss", "vss",
-              "ends the gate pulse, 300 ps of low time to settle")
+    sheet.mos("pmos", x, -900, f"MP{phase}", "28u", "0.13u", 7, f"lo{phase}", f"lob{phase}", "vddlo", "vddlo",
+              "starts the gate pulse, full gate swing within the pulse at ss on the drawn core")
+    sheet.mos("nmos", x, -700, f"MN{phase}", "24u", "0.13u", 6, f"lo{phase}", f"lob{phase}", "vss", "vss",
+              "ends the gate pulse in 16 ps at tt, so the next phase starts after this one stops")
 
 # SWITCHES WITH R_DEG, C_G AND R_G
 for k, (switch, rf, out) in enumerate(SWITCHES):

@@ -24,3 +24,7 @@ The gate now swings fully at ss_cold. The price is a wider pulse (117 ps at tt, 
 ## Wire load on the LO line to the core
 
 Once the estimated wire load of 15 fF was added on lob, the line from each lo_driver to its last inverter in the core, the gate swing at ss_hot fell to a divider of 0.61 and R_on rose to 950 ohm, so rdeg_over_ron dropped to 0.36. The 25% pulse was only just surviving the chain at the slow corners. Every stage was enlarged (3/5 um, 4/9 um and 8/15 um). The core bench now gives a divider of 0.87 or more at every corner and rdeg_over_ron of 2.3 at ss_hot, better than before the wire load, for 3.1 mA from vddlo at tt instead of 2.35 mA.
+
+## Replaced
+
+The skewed three-stage chain widened the pulse past a quarter period at tt and ff, so adjacent phases overlapped. It was replaced by a single stage ahead of the last inverter, as described in the note on LO driver phase overlap.
