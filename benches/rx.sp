@@ -49,7 +49,7 @@ cqn outqn 0 2p
 * The eight C_g gate nodes return to vgb through R_g, and vgb and vcm share one bias chain with
 * a time constant near 50 ns. Each gate therefore starts at its own switching level, taken from
 * a short run below, and vgb and vcm start at their operating point.
-.param vgbset=0.8 vcmset=0.65 drop={0.26*vddlo}
+.param vgbset=0.8 vcmset=0.65 drop={0.21*vddlo}
 .param drop0p={drop} drop0n={drop} drop90p={drop} drop90n={drop}
 .param drop180p={drop} drop180n={drop} drop270p={drop} drop270n={drop}
 .ic v(vgb)={vgbset} v(vcm)={vcmset}
