@@ -129,3 +129,85 @@ project now.
        and at 8 MHz and reports the worse.
      - nf bench (nf_2mhz_db, nf_8mhz_db)
      - yes
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read again against its own bench results. Each case
+below got the run named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 22 7
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+     - Exists
+   * - C1
+     - The out-of-band IIP3 came from one tone level with IM3 at -69 dBc,
+       close to what reltol resolves, so a numerical floor could pass for
+       IM3.
+     - medium
+     - The two tones run at -30 and -36 dBm and a run with the tones off
+       gives the floor. The post-processing fails the bench unless the IM3
+       slope lies within 2.5 to 3.5 and IM3 stands at least 20 dB above the
+       floor. The tone-off run is exactly balanced, so the floor also takes
+       the empty 4 and 12 MHz bins of the two-tone runs.
+     - iip3 bench (im3_slope, im3_margin_db), at tt
+     - yes
+   * - C2
+     - The loop bench loaded the TIAs with a stand-in (3 pF, and 1.1 kohm
+       with 2 pF per side), not the core they see in use.
+     - medium
+     - The TIAs are loaded by the whole receiver in each of the four frozen
+       LO phases, at gate levels from a short switching run in the same
+       bench. The judged margins are the worst over phases, I and Q.
+     - loop bench (dm_pm_deg, cm_pm_deg) at every corner
+     - yes
+   * - C3
+     - Nothing checked the voltage across a device, and the switch gate
+       reached 1.65 V above ground at ff_cold.
+     - medium
+     - The rx bench prints the largest gate-to-source and gate-to-drain
+       voltage of the eight switches over its window, held by a project row
+       to 1.32 V (below the sg13_lv rating of 1.65 V in the SG13G2 process
+       specification, sections 2.1 and 2.2). The same figure for the last LO
+       inverters is printed beside it and is not a row.
+     - project row switch_voltage at every corner; rx lo_inv_vg_max_v
+     - yes
+   * - C4
+     - vcm and the output common mode still moved by about 14 mV through the
+       rx window. When the LO starts, the eight C_g discharge through R_g
+       into vgb, which shares the bias chain with vcm (time constant near
+       46 ns).
+     - low
+     - The rx and iip3 benches preset vgb, vcm and each gate node at its
+       switching level, taken from a short run in the same deck.
+     - rx vcm_drift_mv and ocm_drift_mv
+     - yes
+   * - C5
+     - The passband to 10 MHz was not measured on transistors.
+     - medium
+     - A fourth tone at 2.444 GHz gives a 12 MHz point beside 8, 32 and
+       48 MHz. It adds no product at 8 MHz.
+     - rx gain_12mhz_db, gain_32mhz_db, gain_48mhz_db
+     - yes
+   * - C6
+     - The gate pulses were 111 to 119 ps wide at mid-swing against a
+       quarter period of 103 ps, so adjacent phases conducted together.
+     - high
+     - One driver inverter ahead of a stronger last inverter, so the pulse
+       crosses two stages instead of four and the 25 ps LO edges set its
+       width. The core bench measures the gap where a switch conducts.
+     - core bench phase_gap_ps at every corner
+     - yes
+   * - C7
+     - The share k of drain current reaching the IF fell from 0.52 at tt to
+       0.38 at ss on the schematic core, and further on the drawn core.
+     - high
+     - See the README, section on the current share k.
+     - gm bench k, conv_gain at every corner
+     - yes

@@ -25,8 +25,11 @@ set inverter_n_w [netlist_size XMN0 w]
 # FLOORPLAN
 set unit_pitch 1.1                       ;# 0.29 um of diffusion between units
 set seg_pitch [expr {$rdeg_w / 2 + 0.8}] ;# pSD of neighbouring segments 0.44 um apart (pSD.b 0.31)
-set trunk_pitch 1.2                      ;# trunks 0.8 um apart, against coupling between switches
-set trunk_w 0.4
+set trunk_pitch 1.2                      ;# gate tracks; an empty track between gate trunks leaves 2.2 um
+set deg_pitch 1.2                        ;# a wider pitch lengthens the drain stubs by more than it saves
+set trunk_w 0.2
+set if_tracks {ifip ifin ifqp ifqn}
+set if_pitch 0.41                        ;# metal3 over the units at minimum pitch, IF coupling is harmless
 set row_pitch 17.5                       ;# C_g rows, TopMetal1 plates 3.9 um apart
 set finger_pitch 0.51                    ;# the generator's MOS finger pitch at L = 0.13 um
 
@@ -144,36 +147,42 @@ load switch_core
 box 0 0 0 0
 
 # SWITCH ROW
-# Units sit at y = 0 with the drain left of the gate. Drains and sources leave upwards on metal2 to
-# the trunks above; the gate leaves downwards from its lower contact.
+# Units sit at y = 0 with the drain left of the gate. Only the drain leaves upwards, on metal2 to the
+# deg trunks above. Sources join four IF tracks that run over the units on metal3, and the gate
+# leaves downwards from its lower contact. The generator's full-height metal2 on drain and source is
+# left out, since it faced the two terminals 0.31 um apart over the whole unit width.
 set half [expr {$unit_w / 2}]
-set unit [device sg13_lv_nmos w $unit_w l $unit_l nf 1 m 1 topc 1 botc 1 viagate 0]
+set unit [device sg13_lv_nmos w $unit_w l $unit_l nf 1 m 1 topc 1 botc 1 viagate 0 viadrn 0 viasrc 0]
 set gate_y [expr {-$half - 0.22}]
 set upper_tap [expr {$half + 0.75}]
 set lower_tap [expr {-$half - 0.85}]
 set row_end [expr {max(29 * $unit_pitch + 1.3, $channel_end + 1.2)}]
-set trunk_end [expr {max(29 * $unit_pitch + 0.5, $channel_end)}]
 
-# The drain trunks of a phase lie side by side between vss shields, so both switches of a phase see
-# the same neighbours. The gate trunks get empty tracks instead, since a shield loads the gate
-# more than a neighbour two tracks away does.
-set upper_tracks {ifip ifin ifqp ifqn shield deg0p deg0n shield deg90p deg90n shield
-    deg180p deg180n shield deg270p deg270n shield}
+# Nothing but deg trunks lies above the row. At RF an off switch's deg node hangs behind its R_deg,
+# so whatever it couples to (IF, vss or a shield) draws current away from the on branch. The gate
+# trunks get empty tracks instead of shields, since a shield loads the gate more than a neighbour
+# two tracks away does.
+set upper_tracks {deg0p deg0n deg90p deg90n deg180p deg180n deg270p deg270n}
 # Gate trunks run in the reverse order of the C_g rows: a phase with a long line from its C_g gets
 # short stubs to its units, which evens out the gate capacitance between phases.
-set lower_tracks {empty g270p g270n empty empty g180p g180n empty empty g90p g90n empty empty g0p g0n empty}
-set shields {}
+set lower_tracks {g270p empty g270n empty g180p empty g180n empty g90p empty g90n empty g0p empty g0n}
 foreach tracks [list $upper_tracks $lower_tracks] start [list [expr {$half + 1.6}] [expr {-$half - 1.7}]] \
-    step [list $trunk_pitch -$trunk_pitch] group {upper lower} {
+    step [list $deg_pitch -$trunk_pitch] group {upper lower} {
     set y $start
     foreach net $tracks {
-        if {$net eq "shield"} {lappend shields $y} elseif {$net ne "empty"} {set trunk_y($net) $y}
+        if {$net ne "empty"} {set trunk_y($net) $y}
         set last($group) $y
         set y [expr {$y + $step}]
     }
 }
 set upper_top [expr {$last(upper) + $trunk_w / 2}]
 set lower_bottom [expr {$last(lower) - $trunk_w / 2}]
+set y -0.74
+foreach net $if_tracks {
+    set if_y($net) $y
+    set y [expr {$y + $if_pitch}]
+}
+set drain_via 0.78                       ;# top of the drain strip, 0.055 um of metal1 beyond the cut
 
 tap_strip psubdiff psubdiffcont -$row_end $row_end $upper_tap
 tap_strip psubdiff psubdiffcont -$row_end $row_end $lower_tap
@@ -194,34 +203,57 @@ foreach s $slots {
     } else {
         if {![info exists units($s)]} {set units($s) 0}
         place $unit XMS$s[incr units($s)] $x 0
-        # Every stub runs to the far trunk of its group, past its own via where need be, so that the
-        # two switches of a phase carry the same metal.
+        lappend unit_x($s) $x
+
+        # drain stub to the far deg trunk of its phase, so the two switches of a phase carry the
+        # same metal
         set phase [string range $s 0 end-1]
         set drain_end [expr {max($trunk_y(deg${phase}p), $trunk_y(deg${phase}n))}]
-        set source_end [expr {max($trunk_y(ifip), $trunk_y(ifin), $trunk_y(ifqp), $trunk_y(ifqn))}]
-        set gate_end [expr {min($trunk_y(g${phase}p), $trunk_y(g${phase}n))}]
-        foreach {offset net end} [list -0.255 deg$s $drain_end 0.255 $if_net($s) $source_end] {
-            set xs [expr {$x + $offset}]
-            rect metal2 [expr {$xs - 0.1}] [expr {$half - 0.2}] [expr {$xs + 0.1}] [expr {$end + 0.2}]
-            centred via2 $xs $trunk_y($net) 0.2 0.3
-        }
+        set xd [expr {$x - 0.255}]
+        centred via1 $xd $drain_via 0.2 0.2
+        rect metal2 [expr {$xd - 0.1}] [expr {$drain_via - 0.15}] [expr {$xd + 0.1}] [expr {$drain_end + 0.2}]
+        centred via2 $xd $trunk_y(deg$s) 0.2 0.2
+
+        # source up to its IF track; the pad is wide rather than tall to clear the gate via below
+        set xs [expr {$x + 0.255}]
+        set ys $if_y($if_net($s))
+        centred via1 $xs $ys 0.2 0.2
+        rect metal2 [expr {$x + 0.105}] [expr {$ys - 0.21}] [expr {$x + 0.455}] [expr {$ys + 0.21}]
+        centred via2 $xs $ys 0.2 0.2
+
         # The generator's gate contacts carry too little metal1 (M1.d). The upper one gets a pad,
-        # and the lower one an own via, placed clear of the drain and source metal2.
+        # and the lower one an own via.
+        set gate_end [expr {min($trunk_y(g${phase}p), $trunk_y(g${phase}n))}]
         rect metal1 [expr {$x - 0.215}] [expr {$half + 0.115}] [expr {$x + 0.215}] [expr {$half + 0.325}]
         rect metal1 [expr {$x - 0.15}] [expr {$gate_y - 0.26}] [expr {$x + 0.15}] [expr {$gate_y + 0.08}]
         centred via1 $x [expr {$gate_y - 0.115}] 0.2 0.2
         rect metal2 [expr {$x - 0.1}] [expr {$gate_end - 0.2}] [expr {$x + 0.1}] [expr {$gate_y + 0.03}]
-        centred via2 $x $trunk_y(g$s) 0.2 0.3
+        centred via2 $x $trunk_y(g$s) 0.2 0.2
     }
     incr slot
 }
 
 # TRUNKS
+# Each trunk ends at its outermost unit, R_deg segment or gate line rather than at the row's end.
+# Vias onto a trunk are no taller than the trunk, since two bumps side by side leave a notch (M3.b).
+set k 0
+foreach s $segments {
+    if {$s ne "dummy"} {lappend ends(deg$s) [expr {($k - 8.5) * $seg_pitch}]}
+    incr k
+}
+foreach phase $phases row {0 1 2 3} {
+    foreach side {-1 1} suffix {p n} {
+        lappend ends(g$phase$suffix) [expr {$side * ($plate_out + 1.2 + $track_pitch * $row)}]
+    }
+}
 foreach s $switches {
-    centred metal3 0 $trunk_y(deg$s) [expr {2 * $trunk_end}] $trunk_w
-    centred metal3 0 $trunk_y(g$s) [expr {2 * $trunk_end}] $trunk_w
-    tag deg$s metal3 [expr {-$trunk_end + 0.3}] $trunk_y(deg$s)
-    tag g$s metal3 [expr {-$trunk_end + 0.3}] $trunk_y(g$s)
+    foreach net [list deg$s g$s] {
+        set xs [concat $unit_x($s) $ends($net)]
+        set left [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
+        set right [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
+        rect metal3 $left [expr {$trunk_y($net) - $trunk_w / 2}] $right [expr {$trunk_y($net) + $trunk_w / 2}]
+        tag $net metal3 [expr {$left + 0.3}] $trunk_y($net)
+    }
 }
 
 # R_DEG ROW
@@ -254,8 +286,8 @@ foreach s $segments {
         set copy [expr {$k < 9 ? "a" : "b"}]
         place $segment XRD$s$copy $x $rdeg_y
         stack $x $bottom 2 4 0.6 0.26
-        rect metal4 [expr {$x - 0.3}] [expr {$trunk_y(deg$s) - 0.2}] [expr {$x + 0.3}] $bottom
-        centred via3 $x $trunk_y(deg$s) 0.6 0.3
+        rect metal4 [expr {$x - 0.15}] [expr {$trunk_y(deg$s) - 0.15}] [expr {$x + 0.15}] $bottom
+        centred via3 $x $trunk_y(deg$s) 0.3 0.2
         set net [expr {[string index $s end] eq "p" ? "mixp" : "mixn"}]
         rect metal2 [expr {$x - 0.5}] $top [expr {$x + 0.5}] [expr {$mix_y($net) + 0.3}]
         centred via2 $x $mix_y($net) 0.8 0.5
@@ -264,19 +296,12 @@ foreach s $segments {
 }
 
 # VSS SPINES
-# Metal4 at both ends of the rows joins the three tap strips and the shields; the inverters join
-# at the centre.
+# Metal4 at both ends of the rows joins the three tap strips; the inverters join at the centre.
 foreach side {-1 1} {
     set x [expr {$side * ($row_end - 0.2)}]
     stack $x $lower_tap 1 4
     stack $x $top_tap 1 4
     rect metal4 [expr {$x - 0.2}] [expr {$lower_bottom + 0.05}] [expr {$x + 0.2}] $top_tap
-    foreach y $shields {
-        centred via3 $x $y 0.3 0.3
-    }
-}
-foreach y $shields {
-    centred metal3 0 $y [expr {2 * $row_end}] $trunk_w
 }
 pin vss metal1 [expr {-$row_end + 0.2}] $lower_tap
 
@@ -375,7 +400,7 @@ foreach phase $phases {
         place $rg XRG$s $xt $rg_y
         stack $xt [expr {$rg_y + $rg_pad}] 2 4 0.2 0.2
         rect metal4 [expr {$xt - 0.2}] [expr {$rg_y + $rg_pad - 0.2}] [expr {$xt + 0.2}] [expr {$trunk_y(g$s) + 0.2}]
-        centred via3 $xt $trunk_y(g$s) 0.3 0.3
+        centred via3 $xt $trunk_y(g$s) 0.3 0.2
         centred metal2 $xt [expr {$rg_y - $rg_pad}] 0.4 0.4
         pin vg$s metal2 $xt [expr {$rg_y - $rg_pad}]
     }
@@ -430,14 +455,15 @@ foreach side {-1 1} top {ifip ifqp} bottom {ifin ifqn} {
     rect metal5 [expr {$xb - 0.45}] [expr {$cc_y + $cc_side / 2}] [expr {$xb + 0.45}] [expr {$cc_landing + 0.45}]
     foreach xd [list $xt $xb] net [list $top $bottom] {
         stack $xd $cc_landing 4 5
-        rect metal4 [expr {$xd - 0.3}] $cc_landing [expr {$xd + 0.3}] [expr {$trunk_y($net) + 0.2}]
-        centred via3 $xd $trunk_y($net) 0.6 0.3
+        rect metal4 [expr {$xd - 0.3}] $cc_landing [expr {$xd + 0.3}] [expr {$if_y($net) + 0.1}]
+        centred via3 $xd $if_y($net) 0.3 0.2
     }
     set far [expr {$side * ($cc_x + 2.5)}]
+    set near [expr {-$side * (29 * $unit_pitch + 0.5)}]
     foreach net [list $top $bottom] {
-        rect metal3 [expr {min($far, -$side * $trunk_end)}] [expr {$trunk_y($net) - $trunk_w / 2}] \
-            [expr {max($far, -$side * $trunk_end)}] [expr {$trunk_y($net) + $trunk_w / 2}]
-        pin $net metal3 [expr {$far - $side * 0.3}] $trunk_y($net)
+        rect metal3 [expr {min($far, $near)}] [expr {$if_y($net) - 0.1}] \
+            [expr {max($far, $near)}] [expr {$if_y($net) + 0.1}]
+        pin $net metal3 [expr {$far - $side * 0.3}] $if_y($net)
     }
 }
 
