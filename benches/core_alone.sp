@@ -13,7 +13,7 @@ vsupply vdd 0 {vdd}
 * kit devices and sizes (50 uA through R_gb, the TIA input replica and R_cm), and both levels follow
 * the corner. A resize in bias_tree must be copied here.
 iref vdd vgbias 50u
-xrgb vgbias vcmbias 0 rppd w=1e-6 l=11.5e-6 m=1 b=0
+xrgb vgbias vcmbias 0 rppd w=1e-6 l=15.36e-6 m=1 b=0
 xmrep vcmbias vcmbias vrs 0 sg13_lv_nmos w=20u l=0.3u ng=4 m=1
 xrcm vrs 0 0 rppd w=1e-6 l=20.3e-6 m=1 b=0
 

@@ -132,6 +132,10 @@ def core_groups(netlist):
             continue
         if fields[0] == ".ends":
             return groups
+        if fields[0].startswith("r"):
+            # resistors that the extraction adds on floating nodes
+            groups[fields[0]] = "core_lo"
+            continue
         if not fields[0].startswith("x"):
             continue
         words = [field for field in fields[1:] if "=" not in field]
@@ -140,6 +144,9 @@ def core_groups(netlist):
             groups[fields[0]] = "R_deg"
         elif model == "sg13_lv_nmos" and len(nodes) == 4 and re.fullmatch(r"g\d+[pn]", nodes[1]):
             groups[fields[0]] = "switches"
+        elif model == "cap_cmim" and all(re.fullmatch(r"if[iq][pn]", node) for node in nodes):
+            # C_c and its series resistance sit on the IF nodes, where the TIA run counts them
+            groups[fields[0]] = "if_side"
         else:
             groups[fields[0]] = "core_lo"
     raise ValueError("switch_core has no .ends")

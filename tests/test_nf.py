@@ -105,6 +105,9 @@ X9 g0p vg0p vss rhigh w=0.5u l=4.5u
 X11 vss vss vss vss sg13_lv_nmos w=2u l=0.13u
 X30 lo0 lob0 vddlo vddlo sg13_lv_pmos w=3.75u l=0.13u
 C1 g0p vss 2.5e-15
+Rfloat0 net_1 vss 1e15
+X125 ifip ifin cap_cmim l=45u w=45u
+X126 g0p lo0 cap_cmim l=14u w=14u
 .ends
 """
 
@@ -112,10 +115,10 @@ C1 g0p vss 2.5e-15
 def test_core_groups_schematic_and_extracted():
     schematic = nf.core_groups(SCHEMATIC_CORE)
     assert schematic == {"xmp0": "core_lo", "xrd0p": "R_deg", "xrg0p": "core_lo", "xms0p1": "switches",
-                         "xcci": "core_lo"}
+                         "xcci": "if_side"}
     extracted = nf.core_groups(EXTRACTED_CORE)
     assert extracted == {"x2": "switches", "x47": "R_deg", "x48": "R_deg", "x9": "core_lo", "x11": "core_lo",
-                         "x30": "core_lo"}
+                         "x30": "core_lo", "rfloat0": "core_lo", "x125": "if_side", "x126": "core_lo"}
     assert nf.group_of("n.xdut.xcore.x47.nr1", extracted) == "R_deg"
     assert nf.group_of("n.xcore.x2.nsg13_lv_nmos", extracted) == "switches"
     with pytest.raises(ValueError):

@@ -11,7 +11,7 @@ grid.pmos("MP1", "vdd", "vbp", "ibti", "120u", "2u", 24, "50 uA to the I TIA bia
 grid.pmos("MP2", "vdd", "vbp", "ibtq", "120u", "2u", 24, "50 uA to the Q TIA bias diode")
 grid.pmos("MP3", "vdd", "vbp", "vgb", "120u", "2u", 24, "50 uA down the vgb and vcm chain, 0.19 V across it at ss_cold")
 grid.pmos("MP4", "vdd", "vbp", "vbn", "120u", "2u", 24, "50 uA into the common-gate replica, 0.23 V across it at ss_cold")
-grid.rppd("Rgb", "vgb", "vcm", "1e-6", "11.5e-6", "3 kohm, vgb 0.15 V above vcm")
+grid.rppd("Rgb", "vgb", "vcm", "1e-6", "15.36e-6", "4 kohm, vgb 0.2 V above vcm, so the switches conduct near 20% of the period at ss")
 grid.nmos("Mrep", "vcm", "vcm", "vrs", "20u", "0.3u", 4, "TIA input device replica, 2.5 uA/um as in the pair")
 grid.rppd("Rcm", "vrs", "vss", "1e-6", "20.3e-6", "5.3 kohm, 0.26 V for the TIA tail")
 grid.nmos("Mcg", "vbn", "vbn", "vsr", "6u", "0.13u", 3, "gm_cccg replica, 3 of its 42 fingers of 2 um (1/14)")

@@ -35,8 +35,8 @@ grid.cmim("Cmn", "mn", "aon", "36e-6", "36e-6", "Miller 1.95 pF, differential PM
 # OUTPUT AND FEEDBACK
 grid.rppd("Rop", "aop", "outp", "4e-6", "0.5e-6", "40 ohm output isolation, the loop bench breaks the loop here")
 grid.rppd("Ron", "aon", "outn", "4e-6", "0.5e-6", "40 ohm output isolation, the loop bench breaks the loop here")
-grid.rppd("Rfp", "outn", "inp", "2e-6", "39e-6", "R_TIA 5.1 kohm, 2 dB of gain margin at ss_hot")
-grid.rppd("Rfn", "outp", "inn", "2e-6", "39e-6", "R_TIA 5.1 kohm, 2 dB of gain margin at ss_hot")
+grid.rppd("Rfp", "outn", "inp", "2e-6", "42.9e-6", "R_TIA 5.6 kohm, gain margin at ss_hot on the drawn core")
+grid.rppd("Rfn", "outp", "inn", "2e-6", "42.9e-6", "R_TIA 5.6 kohm, gain margin at ss_hot on the drawn core")
 grid.cmim("Cfp", "outn", "inp", "26e-6", "26e-6", "C_TIA 1.0 pF, feedback pole near 31 MHz")
 grid.cmim("Cfn", "outp", "inn", "26e-6", "26e-6", "C_TIA 1.0 pF, feedback pole near 31 MHz")
 
