@@ -208,6 +208,6 @@ below got the run named in the last column.
      - The share k of drain current reaching the IF fell from 0.52 at tt to
        0.38 at ss on the schematic core, and further on the drawn core.
      - high
-     - See the README, section on the current share k.
+     - The switches conducted for only 19% of the period at ss, since vgb sat a fixed 0.15 V above vcm while the switch threshold rises at ss, and on the drawn core the deg nodes carried 37 to 43 fF of wiring behind R_deg. The deg wiring was redrawn, vgb raised to 0.2 V above vcm and R_TIA to 5.6 kohm.
      - gm bench k, conv_gain at every corner
      - yes

@@ -28,3 +28,5 @@ Shields remove coupling between phases but load the gate more than the neighbour
 - The unit order in the array was searched again with a cost on unequal neighbours between the two switches of a phase, weighted by stub length. All eight centroids still coincide, and the sums of squared positions stay within 1884 to 1982 (1888 to 1976 before).
 
 The extracted core now gives rdeg_over_ron of 1.72 at ss_cold, the two switches of a phase within 0.35% in R_on, and the phases within 5.5%. The gate divider is 0.80 to 0.86 over the corners, against 0.89 to 0.91 on the schematic. Recovering the rest would take a larger C_g or a stronger last inverter, which is a circuit change.
+
+The drain trunks no longer carry vss shields. The deg wiring was redrawn later (see the note on deg node wiring), and only the deg trunks run above the row now.
