@@ -18,25 +18,29 @@ rfn ─┘    │             │ switch │            └─ outin
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is extracted yet), from one run of `make report` (tools/report.py, which writes these tables to build/report/results.md) on 2026-12-23. The noise figures are estimates (see below). Rows marked not built yet wait for the behavioural model.
+Every figure below comes from one run of `make report` (tools/report.py, which writes these tables to build/report/results.md) on 2026-12-23, after the last circuit change. The switch core is its extracted layout in every bench that holds it (From: extracted core), and the other cells are schematics. The noise figures are estimates (see below). Rows marked not built yet wait for the behavioural model. In this run the iip3 bench and the nf bench at tt did not finish within signoff's 30 minutes of wall time, because signoff also ran the mismatch draws of every bench in parallel and the machine carried about 20 runs at once. Their rows are therefore empty here. The benches now have 90 minutes. The ss_hot nf figure of 9.94 dB is the worst of the three corners that finished. The rx, nf and core CPU times below include the mismatch draws that ran at each corner (three rx draws, twenty core draws), so they are not the cost of one run.
 
 | Row | Limit | Worst | Corner | Range over corners | From | Status |
 |---|---|---|---|---|---|---|
-| conv_gain | at least 20 dB | 22.781 | ss_hot | 22.781 to 26.102 | schematic | met |
-| nf_dsb | at most 11 dB | 8.5606 | ss_hot | 7.0448 to 8.5606 | schematic | met |
-| s11 | at most -8 dB | -13.326 | ss_cold | -14.063 to -13.326 | schematic | met |
-| iip3_oob | at least -8 dBm | 4.2783 | tt | 4.2783 to 4.2783 | schematic | met |
+| conv_gain | at least 20 dB | 22.445 | ss_hot | 22.445 to 25.642 | extracted core | met |
+| nf_dsb | at most 11 dB | 9.9409 | ss_hot | 8.2748 to 9.9409 | extracted core | met |
+| s11 | at most -8 dB | -13.852 | ss_cold | -14.267 to -13.852 | extracted core | met |
+| iip3_oob | at least -8 dBm | | | | | not built yet |
 | iip2 | at least 40 dBm | | | | | not built yet |
-| idd | at most 10 mA | 8.4649 | tt | 8.4649 to 8.4649 | schematic | met |
-| rdeg_over_ron | at least 1  | 2.2835 | ss_hot | 2.2835 to 4.2928 | schematic | met |
-| iq_phase | at least 87, at most 93 deg | 89.999 | tt | 89.999 to 89.999 | schematic | met |
-| image_rejection | at least 30 dB | 72.58 | ss_cold | 72.58 to 95.976 | schematic | met |
-| tia_dm_pm | at least 55 deg | 71.284 | ff_cold | 71.284 to 77.082 | schematic | met |
-| tia_cm_pm | at least 45 deg | 52.731 | ff_cold | 52.731 to 65.771 | schematic | met |
+| idd | at most 10 mA | 8.7458 | tt | 8.7458 to 8.7458 | extracted core | met |
+| rdeg_over_ron | at least 1  | 3.145 | ss_hot | 3.145 to 4.5759 | extracted core | met |
+| iq_phase | at least 87, at most 93 deg | 90.009 | tt | 90.009 to 90.009 | extracted core | met |
+| image_rejection | at least 30 dB | 52.901 | ss_hot | 52.901 to 74.063 | extracted core | met |
+| tia_dm_pm | at least 55 deg | 68.268 | ff_cold | 68.268 to 73.968 | extracted core | met |
+| tia_cm_pm | at least 45 deg | 52.423 | ff_cold | 52.423 to 65.186 | extracted core | met |
 | model_gain | at most 1 dB | | | | | not built yet |
-| nf_dsb_stretch | at most 9 dB | 7.6026 | tt | 7.6026 to 7.6026 | schematic | stretch, met |
+| tia_startup | at most 20 mV | 2.0635 | ss_cold | 1.4757 to 2.0635 | schematic | met |
+| nf_dsb_stretch | at most 9 dB | | | | | not built yet |
 | iip2_median_stretch | at least 0.505  | | | | | not built yet |
-| tia_startup | at most 20 mV | 2.1413 | ss_cold | 1.4488 to 2.1413 | schematic | met |
+| switch_voltage | at most 1.32 V | 1.114 | ff_cold | 0.98829 to 1.114 | extracted core | met |
+| rdeg_over_ron_mismatch | at least 1  | 3.0811 | ss_hot sample 6 | 3.0811 to 4.6277 over 80 draws | extracted core | met |
+| image_rejection_mismatch | at least 30 dB | 41.893 | ss_cold sample 1 | 41.893 to 57.058 over 12 draws | extracted core | met |
+| iq_phase_mismatch | at least 87, at most 93 deg | 90.469 | ss_hot sample 1 | 89.789 to 90.469 over 12 draws | extracted core | met |
 
 gm bench:
 
@@ -44,7 +48,7 @@ gm bench:
 |---|---|---|---|---|
 | gm_ms | 9.576 | 8.771 | 10.01 | 10.42 |
 | a | 0.912 | 0.9214 | 0.9129 | 0.9005 |
-| k | 0.5218 | 0.3844 | 0.3889 | 0.5879 |
+| k | 0.4466 | 0.3434 | 0.3399 | 0.5133 |
 | gm_drain_ms | 16.8 | 15.93 | 18 | 17.74 |
 | vdsat_margin_v | 0.3557 | 0.1813 | 0.2186 | 0.5346 |
 
@@ -52,61 +56,197 @@ core bench:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| rdeg_over_ron | 3.543 | 2.284 | 2.457 | 4.293 |
-| ron_max_ohm | 87.25 | 149.3 | 137.1 | 64.96 |
-| rdeg_ohm | 309.1 | 340.9 | 336.8 | 278.9 |
-| a_div | 0.9157 | 0.8711 | 0.9095 | 0.9076 |
-| von_v | 1.621 | 1.547 | 1.627 | 1.647 |
-| voff_v | 0.5355 | 0.6147 | 0.6525 | 0.4615 |
-| idd_lo_ma | 3.144 | 2.464 | 2.526 | 3.574 |
+| rdeg_over_ron | 3.861 | 3.145 | 3.204 | 4.576 |
+| ron_max_ohm | 79.84 | 108.1 | 104.8 | 60.78 |
+| rdeg_ohm | 308.3 | 340 | 335.8 | 278.1 |
+| a_div | 0.87 | 0.8764 | 0.8934 | 0.8666 |
+| von_v | 1.654 | 1.635 | 1.686 | 1.681 |
+| voff_v | 0.6107 | 0.6884 | 0.7214 | 0.5383 |
+| phase_gap_ps | 6.048 | 16.92 | 19.17 | 3.162 |
+| pulse_0_ps | 96.77 | 86.13 | 83.84 | 99.64 |
+| pulse_90_ps | 95.89 | 84.41 | 82.08 | 99.07 |
+| pulse_180_ps | 95.77 | 84.2 | 81.86 | 98.99 |
+| pulse_270_ps | 95.8 | 84.36 | 82.06 | 99.01 |
+| ron_sigma_rel | 0.003128 | 0.004663 | 0.004891 | 0.002847 |
+| idd_lo_ma | 3.422 | 2.899 | 2.933 | 3.811 |
 
 nf bench:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| nf_2mhz_db | 7.603 | 8.561 | 7.777 | 7.045 |
-| nf_8mhz_db | 6.879 | 7.913 | 7.211 | 6.378 |
-| nf_frozen_db | 6.133 | 7.228 | 6.652 | 5.692 |
-| rmix_2mhz_ohm | 2481 | 3489 | 3465 | 2219 |
-| gc_8mhz_ms | 0.9381 | 0.673 | 0.7248 | 1.071 |
-| share_tia_2mhz | 2.477 | 3.529 | 2.661 | 1.987 |
-| gate_on_v | 1.6 | 1.551 | 1.62 | 1.636 |
-| gate_off_v | 0.5027 | 0.6097 | 0.6354 | 0.4381 |
+| nf_2mhz_db |  | 9.941 | 9.106 | 8.275 |
+| nf_8mhz_db |  | 9.114 | 8.381 | 7.476 |
+| nf_frozen_db |  | 8.232 | 7.655 | 6.616 |
+| rmix_2mhz_ohm |  | 2915 | 2948 | 1985 |
+| gc_8mhz_ms |  | 0.5972 | 0.6315 | 0.9219 |
+| gain_8mhz_db |  | 22.47 | 23.43 | 25.56 |
+| share_tia_2mhz |  | 5.237 | 3.951 | 2.935 |
+| gate_on_v |  | 1.641 | 1.692 | 1.689 |
+| gate_off_v |  | 0.6916 | 0.7237 | 0.5414 |
 
 loop bench:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| dm_pm_deg | 71.58 | 71.58 | 77.08 | 71.28 |
-| cm_pm_deg | 58.12 | 62.84 | 65.77 | 52.73 |
-| dm_ugf_mhz | 53.6 | 39.97 | 49.73 | 71.57 |
-| cm_ugf_mhz | 123.1 | 94.35 | 118.9 | 154.3 |
+| dm_pm_deg | 68.9 | 69.27 | 73.97 | 68.27 |
+| cm_pm_deg | 57.73 | 62.37 | 65.19 | 52.42 |
+| dm_ugf_mhz | 59.71 | 44.73 | 55.29 | 79.08 |
+| cm_ugf_mhz | 123.7 | 95.27 | 119.6 | 155 |
 
 rx bench:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| gain_db | 25.31 | 22.78 | 23.89 | 26.1 |
-| s11_db | -14.03 | -13.47 | -13.33 | -14.06 |
-| irr_db | 83.8 | 77.66 | 72.58 | 95.98 |
-| idd_ma | 8.465 | 7.51 | 7.452 | 9.219 |
-| vcm_v | 0.6555 | 0.6845 | 0.7339 | 0.6182 |
-| ocm_err_mv | 1.526 | 1.64 | 2.058 | 1.791 |
-| gate_on_v | 1.598 | 1.551 | 1.615 | 1.633 |
-| gate_off_v | 0.4997 | 0.6075 | 0.633 | 0.4353 |
+| gain_db | 24.64 | 22.45 | 23.44 | 25.64 |
+| gain_12mhz_db | 24.28 | 21.93 | 22.95 | 25.43 |
+| gain_32mhz_db | 20.73 | 17.37 | 18.8 | 22.79 |
+| gain_48mhz_db | 17.28 | 12.81 | 14.77 | 20.42 |
+| s11_db | -14.27 | -14.19 | -13.85 | -13.95 |
+| irr_db | 69.55 | 52.9 | 53.98 | 74.06 |
+| iq_phase_deg | 90.01 | 90.03 | 90.02 | 89.98 |
+| idd_ma | 8.746 | 7.929 | 7.842 | 9.449 |
+| vcm_v | 0.6515 | 0.6759 | 0.7249 | 0.616 |
+| vcm_drift_mv | 0.2859 | 1.891 | 0.9405 | 0.3658 |
+| ocm_err_mv | 1.499 | 1.779 | 2.074 | 1.775 |
+| gate_on_v | 1.656 | 1.64 | 1.689 | 1.685 |
+| gate_off_v | 0.6092 | 0.6862 | 0.7195 | 0.5365 |
+| switch_vg_max_v | 1.069 | 0.9883 | 1.001 | 1.114 |
+| lo_inv_vg_max_v | 1.28 | 1.171 | 1.182 | 1.384 |
 
 startup bench:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| cm_err_mv | 1.449 | 1.581 | 2.141 | 1.738 |
+| cm_err_mv | 1.476 | 1.766 | 2.063 | 1.749 |
 
 iip3 bench:
 
 | Figure | tt |
 |---|---|
-| iip3_dbm | 4.278 |
-| im3_i_dbc | -68.56 |
+| iip3_dbm |  |
+| im3_i_dbc |  |
+| im3_slope |  |
+| im3_margin_db |  |
+
+## R_deg from its sweep
+
+`make sweep-rdeg` (tools/sweep_rdeg.py, outside CI) copies the schematic netlists with R_deg set to seven values from 30 ohm to 1.2 kohm, and runs the nf, core and rdeg_caps benches at tt and ss_hot, with the gm bench once per corner. R_mix (at 2 MHz) and the gain (RF port to TIA output at 8 MHz) come from the nf bench's switching runs, F is the nf estimate, and R_on is the largest of the eight from the core bench. The reference paper's equation (3) (Section III) is set beside R_mix, with C_p1 (the common-gate drain at its operating point plus the estimated wire loads on dp and mixp) and C_p2 (the seven units of one switch at its deg node) from the rdeg_caps bench, alpha = 4 and beta = 2. The paper prints that equation's exponent as a sum, and we take it as the product that its equation (2) has. Equation (5) (Section IV.B) is set beside the gain, with g_m and A from the gm bench, Z_out as R_L beside C_p1 at the LO, and R_TIA as drawn.
+
+The sweep ran on the schematic on 2026-12-23, before the switch core was drawn and before the repairs below (LO path with three driver stages, R_TIA 5.1 kohm, vgb 0.15 V above vcm). It took 161 CPU minutes for 44 runs. Two nf runs (30 ohm at tt, 80 ohm at ss_hot) failed on a convergence warning in the TIA's operating point; after the nf bench started the TIA's nodes near vcm, they were run again with `--keep` (21 CPU minutes). Runs that miss a row are kept and listed, as the ends of a sweep are expected to.
+
+| R_deg drawn (ohm, tt) | Corner | R_deg (ohm) | R_on (ohm) | R_deg/R_on | R_mix (ohm) | R_mix eq. (3) (ohm) | Gain (dB) | Gain eq. (5) (dB) | F | NF (dB) | C_p1 (fF) | C_p2 (fF) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 30 | tt | 30 | 86 | 0.35 | 1602 | 793 | 29.17 | 37.04 | 4.35 | 6.39 | 119 | 13.2 |
+| 30 | ss_hot | 30 | 146 | 0.21 | 2187 | 833 | 26.90 | 36.76 | 4.91 | 6.91 | 121 | 13.4 |
+| 80 | tt | 80 | 86 | 0.93 | 1758 | 832 | 28.38 | 36.41 | 4.46 | 6.50 | 119 | 13.2 |
+| 80 | ss_hot | 86 | 146 | 0.59 | 2418 | 895 | 26.04 | 36.12 | 5.49 | 7.40 | 121 | 13.4 |
+| 160 | tt | 160 | 86 | 1.86 | 2009 | 919 | 27.19 | 35.44 | 4.88 | 6.88 | 119 | 13.2 |
+| 160 | ss_hot | 175 | 147 | 1.19 | 2793 | 1008 | 24.79 | 35.12 | 5.89 | 7.70 | 121 | 13.4 |
+| 310 | tt | 310 | 86 | 3.60 | 2482 | 1113 | 25.25 | 33.78 | 5.76 | 7.60 | 119 | 13.2 |
+| 310 | ss_hot | 341 | 148 | 2.31 | 3491 | 1230 | 22.80 | 33.43 | 7.18 | 8.56 | 121 | 13.4 |
+| 500 | tt | 499 | 86 | 5.79 | 3075 | 1365 | 23.24 | 31.96 | 7.05 | 8.48 | 119 | 13.2 |
+| 500 | ss_hot | 552 | 149 | 3.71 | 4346 | 1505 | 20.80 | 31.59 | 9.06 | 9.57 | 121 | 13.4 |
+| 800 | tt | 799 | 86 | 9.25 | 3974 | 1738 | 20.76 | 29.62 | 9.43 | 9.75 | 119 | 13.2 |
+| 800 | ss_hot | 886 | 150 | 5.91 | 5604 | 1902 | 18.40 | 29.24 | 12.51 | 10.97 | 121 | 13.4 |
+| 1200 | tt | 1198 | 86 | 13.86 | 5091 | 2179 | 18.25 | 27.19 | 13.26 | 11.22 | 119 | 13.2 |
+| 1200 | ss_hot | 1330 | 151 | 8.79 | 7109 | 2362 | 16.05 | 26.81 | 17.91 | 12.53 | 121 | 13.4 |
+
+![R_mix against R_deg, and gain against noise factor](doc/plots/rdeg_sweep.png)
+
+What the sweep shows:
+- R_mix rises almost linearly, from 1.6 kohm at 30 ohm to 5.1 kohm at 1.2 kohm at tt, and has not levelled off by 1.2 kohm. Equation (3) has the same trend at a little under half the value. Its limit for a large R_deg is 1/(f_LO alpha C_p2), near 7.8 kohm, so the levelling that the paper shows lies above our range, because our C_p2 is small beside C_p1.
+- The gain falls and the noise factor rises over the whole range. The TIA's share of F - 1 rises with R_deg, because the conversion gain falls faster than the TIA's noise gain 1 + 2 R_TIA/R_mix. So there is no noise optimum inside the range. The lowest noise factor lies at 30 to 80 ohm, where R_deg is below R_on and does nothing for IIP2.
+- Equation (5) reads 8 to 10 dB above the transient gain. It counts the cross-coupled gain as g_m (2A + 1), loses nothing to the LO-harmonic shunt or to C_p2, and has 2/pi where the 25% mixer has sqrt(2)/pi.
+
+We keep R_deg at 310 ohm (4 um by 4.5 um rppd, 308 ohm extracted at tt). Switch mismatch enters IM2 as about dR_on/(R_deg + R_on), so R_deg against R_on is what buys IIP2. At 310 ohm the branch is 4.6 times R_on at tt on the schematic, about 13 dB less IM2 than the bare switches. 500 ohm would add another 3.4 dB of IIP2, but it left the schematic's ss_hot gain at 20.8 dB and its noise figure at 9.6 dB, and the drawn core costs gain as well (see below). 160 ohm would give back 2 dB of gain and 0.7 dB of noise figure for 4 dB less IIP2, with R_deg only 1.2 times R_on at ss_hot. 310 ohm is the largest value that keeps near 2 dB of gain margin at ss_hot, with R_deg at least three times R_on at typical.
+
+## Current share k
+
+k, the share of the common-gate drain current that reaches the IF (gm bench), read 0.52 at tt and 0.38 at both ss corners on the first circuit. At ss the core's input looked far more capacitive (376 - j361 ohm at 2.44 GHz against 316 - j175 ohm at tt), so more of the drain current went to R_L and the drain capacitance. Two causes were found (doc/notes/gm_cccg-current-share.md):
+- The switches conducted for less of the period at ss. vgb sat a fixed 0.15 V above vcm, while the switch threshold rises from vcm + 0.47 V at ff to vcm + 0.54 V at ss, so the threshold lay at 66% of the gate swing at ss and 53% at ff. This was a design choice. vgb now sits 0.2 V above vcm (R_gb 4 kohm).
+- On the drawn core, each off switch's deg node hangs behind its R_deg at RF. The first layout put 37 to 43 fF of wiring on each deg net, and k at tt was 0.37 against 0.53 on the schematic (0.49 with the deg capacitors deleted from the extracted netlist). The deg wiring was redrawn to 15 to 20 fF, which took k at tt to 0.43.
+
+R_TIA was also raised from 5.1 to 5.6 kohm. Together these took the ss_hot gain on the drawn core from 19.6 dB to 22.4 dB. On the drawn core k now reads 0.43 at tt (gm bench).
+
+## LO pulses
+
+The first LO path (three tapered inverters and the last inverter in the core) made gate pulses 111 to 119 ps wide at mid-swing against a quarter period of 103 ps, so adjacent phases conducted together. Every stage was skewed toward the edge that starts the pulse, which kept the pulse alive at ss but widened it at tt and ff. The driver is now one inverter (12/24 um, 3 and 6 fingers) ahead of a stronger last inverter (24/28 um, 6 and 7 fingers), so the pulse crosses two stages and the 25 ps LO edges set its width (doc/notes/lo_driver-phase-overlap.md). The core bench prints phase_gap_ps, the least gap over the four adjacent pairs measured where a switch conducts (gate above the IF node by the threshold of a nominal switch unit, vth_switch_v), negative for an overlap, and each phase's conducting width.
+
+From the core bench on the drawn core, in the report run below:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| rdeg_over_ron | 3.861 | 3.145 | 3.204 | 4.576 |
+| a_div | 0.87 | 0.8764 | 0.8934 | 0.8666 |
+| phase_gap_ps | 6.048 | 16.92 | 19.17 | 3.162 |
+| pulse_0_ps | 96.77 | 86.13 | 83.84 | 99.64 |
+| pulse_90_ps | 95.89 | 84.41 | 82.08 | 99.07 |
+| idd_lo_ma | 3.422 | 2.899 | 2.933 | 3.811 |
+
+Each LO input now loads its 100 ohm source with about 30 fF, against about 6 fF before.
+
+## Mismatch
+
+Three project rows run fixed-seed mismatch at tt: rdeg_over_ron on the core bench over 20 draws, and image_rejection and iq_phase on the rx bench over 3 draws (each rx draw costs about 4 CPU minutes, so three fit the CI budget). Every draw must hold.
+
+From the report run below (drawn core), and one core run on the schematic (`signoff sim signoff/megrim_quad.toml core --corner tt --schematic`), both on 2026-12-23:
+
+| Figure at tt, 20 draws | Schematic core | Drawn core |
+|---|---|---|
+| sigma of R_on over R_on, one switch over the draws (0p, 90n) | 1.0%, 0.9% (73.4 ohm) | 1.0%, 1.0% (79.6 ohm) |
+| spread of R_on over the eight switches in one draw (ron_sigma_rel) | 0.5% to 1.0% | 0.6% to 1.3% |
+| spread of the four conducting widths in one draw (pulse_spread_ps) | 0.5 to 2.4 ps | 0.6 to 2.7 ps |
+| least gap between adjacent phases (phase_gap_ps) | 0.1 to 1.8 ps | 4.5 to 6.7 ps |
+| rdeg_over_ron, least of the eight | 4.14 to 4.21 | 3.79 to 3.92 |
+
+The drawn core spreads R_on by 0.4% between phases with no mismatch at all, from the wiring that differs between phases. The two switches of one phase stay within 0.35%. The worst image rejection over the three rx draws at tt is 43.3 dB, and the I/Q phase stays within 89.8 to 90.4 degrees. In this report run signoff drew the rx mismatch at every corner, before the rows were limited to tt. The worst image rejection over all twelve draws is 41.9 dB (ss_cold). The schematic core shows almost no gap between adjacent phases at tt, because it has no wiring on the gate and lo nets, so the drawn core's figures are the ones that count.
+
+## Crossings
+
+`make crossings` (tools/crossings.py, outside CI) runs each block's shortest bench (gm for gm_cccg, core for the switch core and LO path, loop and startup for the TIAs and bias) at six crossings of the specification's ranges, on the drawn core, and holds the rows that those benches carry.
+
+Run on 2026-12-23 after the last circuit change, 24 runs, every row met and every block working at every crossing. ss_cold_fast_passives covers both the slow cold crossing at 1.08 V and the slow transistors with fast passives. k at the slow crossings (0.26 with fast passives) is the lowest we saw, and no whole-receiver gain was run there.
+
+| Crossing | Process | vdd (V) | vddlo (V) | Temp (C) | Passives | Bench | Figures | Rows |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold_fast_passives | ss | 1.08 | 1.08 | -20 | bcs | gm | gm_drain_ms 17.85, k 0.3367, id_ma 0.6747, vds_v 0.4751, vdsat_margin_v 0.34, gm_over_id 14.66, gm_ms 10.41, a 0.9023, rin_ohm 46.21 |  |
+| ss_cold_fast_passives | ss | 1.08 | 1.08 | -20 | bcs | core | rdeg_over_ron 2.219, ron_max_ohm 125.3, rdeg_ohm 278.1, a_div 0.8723, von_v 1.589, voff_v 0.6478, pulse_ps 93.28, phase_gap_ps 22.84, pulse_0_ps 80.13, pulse_90_ps 78.31, pulse_180_ps 78.09, pulse_270_ps 78.35, pulse_spread_ps 2.042, vth_switch_v 0.5778, ron_sigma_rel 0.006084, ron_0p_ohm 124.2, ron_0n_ohm 123.6, ron_90p_ohm 125, ron_90n_ohm 124.6, ron_180p_ohm 125.3, ron_180n_ohm 125, ron_270p_ohm 123.6, ron_270n_ohm 123.3, idd_lo_ma 2.901 | rdeg_over_ron met |
+| ss_cold_fast_passives | ss | 1.08 | 1.08 | -20 | bcs | loop | dm_pm_deg 65.28, dm_ugf_mhz 66.45, dm_gain_db 41.02, dm_pm_on_deg 68.24, dm_pm_off_deg 65.28, cm_pm_deg 51.56, cm_ugf_mhz 133.6, cm_gain_db 46.29, cm_pm_on_deg 51.56, cm_pm_off_deg 53.4, gate_on_v 1.556, gate_off_v 0.6215 | tia_dm_pm met; tia_cm_pm met |
+| ss_cold_fast_passives | ss | 1.08 | 1.08 | -20 | bcs | startup | cm_err_mv_preset0 1.382, cm_err_mv_preset1 1.382, cm_err_mv 1.382, dm_mv 5.917e-09 | tia_startup met |
+| ss_hot_fast_passives | ss | 1.08 | 1.08 | 85 | bcs | gm | gm_drain_ms 15.86, k 0.3419, id_ma 0.6793, vds_v 0.4626, vdsat_margin_v 0.3002, gm_over_id 12.81, gm_ms 9.202, a 0.9114, rin_ohm 51.29 |  |
+| ss_hot_fast_passives | ss | 1.08 | 1.08 | 85 | bcs | core | rdeg_over_ron 2.231, ron_max_ohm 126, rdeg_ohm 281.1, a_div 0.8549, von_v 1.532, voff_v 0.6086, pulse_ps 91, phase_gap_ps 20.8, pulse_0_ps 82.2, pulse_90_ps 80.41, pulse_180_ps 80.19, pulse_270_ps 80.43, pulse_spread_ps 2.008, vth_switch_v 0.5378, ron_sigma_rel 0.005525, ron_0p_ohm 124.7, ron_0n_ohm 124.2, ron_90p_ohm 125.7, ron_90n_ohm 125.4, ron_180p_ohm 126, ron_180n_ohm 125.7, ron_270p_ohm 124.6, ron_270n_ohm 124.4, idd_lo_ma 2.871 | rdeg_over_ron met |
+| ss_hot_fast_passives | ss | 1.08 | 1.08 | 85 | bcs | loop | dm_pm_deg 60.95, dm_ugf_mhz 54.58, dm_gain_db 39.36, dm_pm_on_deg 63.19, dm_pm_off_deg 60.95, cm_pm_deg 49.33, cm_ugf_mhz 109.9, cm_gain_db 44.54, cm_pm_on_deg 49.33, cm_pm_off_deg 51.27, gate_on_v 1.502, gate_off_v 0.5852 | tia_dm_pm met; tia_cm_pm met |
+| ss_hot_fast_passives | ss | 1.08 | 1.08 | 85 | bcs | startup | cm_err_mv_preset0 4.618, cm_err_mv_preset1 4.618, cm_err_mv 4.618, dm_mv 1.612e-09 | tia_startup met |
+| ff_hot_low_supply | ff | 1.08 | 1.08 | 85 | bcs | gm | gm_drain_ms 15.74, k 0.4448, id_ma 0.6958, vds_v 0.4476, vdsat_margin_v 0.2739, gm_over_id 12.46, gm_ms 9.104, a 0.9077, rin_ohm 51.71 |  |
+| ff_hot_low_supply | ff | 1.08 | 1.08 | 85 | bcs | core | rdeg_over_ron 3.016, ron_max_ohm 93.22, rdeg_ohm 281.1, a_div 0.8559, von_v 1.44, voff_v 0.5167, pulse_ps 94.53, phase_gap_ps 5.756, pulse_0_ps 97.04, pulse_90_ps 96.21, pulse_180_ps 96.09, pulse_270_ps 96.14, pulse_spread_ps 0.9495, vth_switch_v 0.4272, ron_sigma_rel 0.002796, ron_0p_ohm 92.96, ron_0n_ohm 92.73, ron_90p_ohm 93.07, ron_90n_ohm 92.94, ron_180p_ohm 93.22, ron_180n_ohm 93.08, ron_270p_ohm 92.59, ron_270n_ohm 92.48, idd_lo_ma 3.116 | rdeg_over_ron met |
+| ff_hot_low_supply | ff | 1.08 | 1.08 | 85 | bcs | loop | dm_pm_deg 62.55, dm_ugf_mhz 59.2, dm_gain_db 40.4, dm_pm_on_deg 64.81, dm_pm_off_deg 62.55, cm_pm_deg 50.19, cm_ugf_mhz 116.8, cm_gain_db 42.47, cm_pm_on_deg 50.19, cm_pm_off_deg 52.05, gate_on_v 1.413, gate_off_v 0.4991 | tia_dm_pm met; tia_cm_pm met |
+| ff_hot_low_supply | ff | 1.08 | 1.08 | 85 | bcs | startup | cm_err_mv_preset0 7.798, cm_err_mv_preset1 7.798, cm_err_mv 7.798, dm_mv 2.348e-10 | tia_startup met |
+| ff_cold_slow_passives | ff | 1.32 | 1.32 | -20 | wcs | gm | gm_drain_ms 17.8, k 0.49, id_ma 0.7042, vds_v 0.5541, vdsat_margin_v 0.4108, gm_over_id 13.87, gm_ms 10.01, a 0.9111, rin_ohm 48.08 |  |
+| ff_cold_slow_passives | ff | 1.32 | 1.32 | -20 | wcs | core | rdeg_over_ron 6.051, ron_max_ohm 55.5, rdeg_ohm 335.8, a_div 0.8877, von_v 1.802, voff_v 0.6309, pulse_ps 97.69, phase_gap_ps 1.59, pulse_0_ps 101.2, pulse_90_ps 100.7, pulse_180_ps 100.6, pulse_270_ps 100.6, pulse_spread_ps 0.6345, vth_switch_v 0.4788, ron_sigma_rel 0.002129, ron_0p_ohm 55.37, ron_0n_ohm 55.27, ron_90p_ohm 55.43, ron_90n_ohm 55.37, ron_180p_ohm 55.5, ron_180n_ohm 55.43, ron_270p_ohm 55.21, ron_270n_ohm 55.16, idd_lo_ma 3.849 | rdeg_over_ron met |
+| ff_cold_slow_passives | ff | 1.32 | 1.32 | -20 | wcs | loop | dm_pm_deg 77.45, dm_ugf_mhz 67.2, dm_gain_db 44.22, dm_pm_on_deg 80.94, dm_pm_off_deg 77.45, cm_pm_deg 66.76, cm_ugf_mhz 144.7, cm_gain_db 46.14, cm_pm_on_deg 66.76, cm_pm_off_deg 69.11, gate_on_v 1.76, gate_off_v 0.5954 | tia_dm_pm met; tia_cm_pm met |
+| ff_cold_slow_passives | ff | 1.32 | 1.32 | -20 | wcs | startup | cm_err_mv_preset0 1.102, cm_err_mv_preset1 1.102, cm_err_mv 1.102, dm_mv 7.64e-09 | tia_startup met |
+| vdd_low_vddlo_high | tt | 1.08 | 1.32 | 27 | typical | gm | gm_drain_ms 16.66, k 0.4574, id_ma 0.6754, vds_v 0.4064, vdsat_margin_v 0.2509, gm_over_id 13.53, gm_ms 9.424, a 0.9113, rin_ohm 50.54 |  |
+| vdd_low_vddlo_high | tt | 1.08 | 1.32 | 27 | typical | core | rdeg_over_ron 4.584, ron_max_ohm 67.25, rdeg_ohm 308.3, a_div 0.874, von_v 1.719, voff_v 0.5669, pulse_ps 97.38, phase_gap_ps 4.302, pulse_0_ps 98.51, pulse_90_ps 97.78, pulse_180_ps 97.68, pulse_270_ps 97.69, pulse_spread_ps 0.8285, vth_switch_v 0.5134, ron_sigma_rel 0.002838, ron_0p_ohm 67.04, ron_0n_ohm 66.88, ron_90p_ohm 67.14, ron_90n_ohm 67.04, ron_180p_ohm 67.25, ron_180n_ohm 67.14, ron_270p_ohm 66.78, ron_270n_ohm 66.71, idd_lo_ma 3.774 | rdeg_over_ron met |
+| vdd_low_vddlo_high | tt | 1.08 | 1.32 | 27 | typical | loop | dm_pm_deg 68.43, dm_ugf_mhz 57.09, dm_gain_db 40.52, dm_pm_on_deg 70.95, dm_pm_off_deg 68.43, cm_pm_deg 57.39, cm_ugf_mhz 118.9, cm_gain_db 44.85, cm_pm_on_deg 57.39, cm_pm_off_deg 59.78, gate_on_v 1.681, gate_off_v 0.5374 | tia_dm_pm met; tia_cm_pm met |
+| vdd_low_vddlo_high | tt | 1.08 | 1.32 | 27 | typical | startup | cm_err_mv_preset0 1.309, cm_err_mv_preset1 1.309, cm_err_mv 1.309, dm_mv 1.433e-08 | tia_startup met |
+| vdd_high_vddlo_low | tt | 1.32 | 1.08 | 27 | typical | gm | gm_drain_ms 16.94, k 0.4198, id_ma 0.7088, vds_v 0.6131, vdsat_margin_v 0.4614, gm_over_id 13.09, gm_ms 9.722, a 0.9126, rin_ohm 49.39 |  |
+| vdd_high_vddlo_low | tt | 1.32 | 1.08 | 27 | typical | core | rdeg_over_ron 3.248, ron_max_ohm 94.92, rdeg_ohm 308.3, a_div 0.8768, von_v 1.599, voff_v 0.6538, pulse_ps 95.28, phase_gap_ps 9.741, pulse_0_ps 93.13, pulse_90_ps 91.97, pulse_180_ps 91.8, pulse_270_ps 91.89, pulse_spread_ps 1.329, vth_switch_v 0.515, ron_sigma_rel 0.003887, ron_0p_ohm 94.92, ron_0n_ohm 94.64, ron_90p_ohm 94.65, ron_90n_ohm 94.5, ron_180p_ohm 94.75, ron_180n_ohm 94.58, ron_270p_ohm 94, ron_270n_ohm 93.87, idd_lo_ma 3.045 | rdeg_over_ron met |
+| vdd_high_vddlo_low | tt | 1.32 | 1.08 | 27 | typical | loop | dm_pm_deg 69.4, dm_ugf_mhz 62.09, dm_gain_db 43.13, dm_pm_on_deg 72.38, dm_pm_off_deg 69.4, cm_pm_deg 58.13, cm_ugf_mhz 127.5, cm_gain_db 46.03, cm_pm_on_deg 58.13, cm_pm_off_deg 60.3, gate_on_v 1.564, gate_off_v 0.6263 | tia_dm_pm met; tia_cm_pm met |
+| vdd_high_vddlo_low | tt | 1.32 | 1.08 | 27 | typical | startup | cm_err_mv_preset0 1.694, cm_err_mv_preset1 1.694, cm_err_mv 1.694, dm_mv 1.497e-08 | tia_startup met |
+
+24 runs, 22.1 CPU minutes, 0 missed rows or failed runs.
+
+## Layout of the switch core
+
+The switch core is drawn by `layout/switch_core.tcl` (`make layout`, Magic with the kit's device generators), and `layout/resistor_marks.py` adds the EXTBlock and nSD marks that Magic leaves out of its resistors. The 56 unit switches (2 um by 0.13 um, seven per switch) sit in one common-centroid row with dummies at both ends and at the centre, and all eight switches share one centroid. The eight R_deg are pairs of 2 um rppd segments in a mirrored row with dummies at both ends. The four last LO inverters sit on the array's axis with their two C_g mirrored beside them, so each phase's two LO wires are equal, and the two C_c lie on either side. The gate, deg and LO nets are labelled so that benches probe them as in the schematic.
+
+![Layout of the switch core](doc/plots/switch_core_layout.png)
+
+`signoff run signoff/switch_core.toml` (kind analog) passes DRC in the kit's KLayout deck, the LVS match and capacitance extraction, and holds core_rdeg_over_ron on the core_alone bench at the four corners. The area is 19,264 um2. Every bench of the receiver that holds the switch core simulates it as this extracted layout (capacitance only), and the schematic has lost its estimated wire loads. The extracted wiring is 15 to 20 fF on each deg net, 21 to 24 fF on each gate net and 32 fF on each lo net. The gate wiring loads the last inverter through C_g, so the gate divider a_div reads 0.86 to 0.89 against 0.92 on the schematic.
+
+core_alone on the extracted core gives rdeg_over_ron of at least 2.35 over the four corners (`signoff run signoff/switch_core.toml`, SIGNOFF PASS, 2026-12-23).
+
+Two planted faults guard this configuration. A slip in the layout script draws switch 0p's R_deg segments 0.75 um long, and core_rdeg_over_ron fails at every corner. The switch unit width typed as 0.2 um in the schematic fails the LVS match, since the receiver no longer simulates the core's schematic.
 
 ## Ports of mixer_top
 
@@ -116,7 +256,7 @@ iip3 bench:
 | lo0, lo90, lo180, lo270 | in | 0 to vddlo, 25% duty | lo90 is a quarter period after lo0 |
 | ibias | in | 50 uA into the pin | reference current, sunk by the IP |
 | vcm | out | near 0.65 V | common-mode reference, no DC load |
-| vgb | out | near vcm + 0.15 V | switch gate bias, no DC load |
+| vgb | out | near vcm + 0.2 V | switch gate bias, no DC load |
 | vg0p, vg0n, vg90p, vg90n, vg180p, vg180n, vg270p, vg270n | in | DC | gate bias of each of the eight switches, tied to vgb in use |
 | outip, outin, outqp, outqn | out | DC at vcm | each loaded by 2 pF |
 | vdd | supply | 1.08 to 1.32 V | transconductance stage, TIAs, bias |
@@ -129,7 +269,8 @@ Each switch has its own gate-bias pin, so that a later IIP2 trim can move the sw
 
 ## Design
 
-- `circuit/` holds one xschem schematic and symbol per leaf cell (gm_cccg, switch_core, lo_driver, tia, bias_tree) and `mixer_top.spice`, which joins them. tia, bias_tree, switch_core and lo_driver are drawn from device lists by the scripts in `circuit/draw/` (`make schematics`). gm_cccg is drawn by hand.
+- `circuit/` holds one xschem schematic and symbol per leaf cell (gm_cccg, switch_core, lo_driver, tia, bias_tree) and `mixer_top.spice`, which joins them. tia, bias_tree, switch_core and lo_driver are still written from device lists by the scripts in `circuit/draw/` (`make schematics`), so their sheets are grids of labelled devices. gm_cccg is drawn by hand.
+- `layout/` holds the Magic script of the switch core. `tools/` holds the report, the R_deg sweep, the crossing runs and the layout picture.
 - `benches/` holds the ngspice decks. `megrim/` holds the measurements: the coherent DFT on ngspice's own time points (`tones.py`), the figures of the rx and iip3 benches, and the noise figure estimate (`nf.py`).
 - `doc/design_review.rst` keeps the review of the plan and what covers each finding. `doc/notes/` keeps a note on each design failure met, with its cause and fix.
 
@@ -142,38 +283,39 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 - `.noise` of the whole circuit in each of the four frozen LO phases at n f_LO + f_IF (n = 1, 3, 5, 7), which gives each RF-side source's density at the core output as a ratio to the RF source resistor's, weighted by the 25% mixer's harmonic conversion
 - `.noise` and `.ac` of a TIA in place with the core held off at its inputs and R_mix as a noiseless stand-in across them, for the TIA's own output noise and its transimpedance
 
+The extracted core renumbers its devices, so the bench tells R_deg, the switches and C_c from the nets that each device joins. C_c and its series resistance count on the IF side, as in the TIA run.
+
 The bench reports the worse of 2 MHz and 8 MHz as nf_dsb_db. It also prints nf_frozen_db, the same estimate with the TIA's noise gain taken from the frozen state (C_c alone at its inputs), which reads low.
 
 ## Sign-off
 
-The project needs `signoff`, the installed sign-off command (see `signoff help`). It runs the benches at the corners of `signoff/megrim_quad.limits.toml`, a copy of the locked limits, and holds every figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which also names each part not built yet with its reason.
+The project needs `signoff`, the installed sign-off command (see `signoff help`). `signoff/megrim_quad.toml` runs the receiver's benches at the corners of `signoff/megrim_quad.limits.toml`, a copy of the locked limits, with the switch core extracted, and holds every figure to the specification and to the project's own rows (switch device voltage and the mismatch rows). `signoff/switch_core.toml` judges the drawn core alone against `signoff/switch_core.limits.toml`. signoff labels the receiver's rows "on the schematic", because the other cells in those benches are schematics. The switch core in them is the extracted layout, which each run's cells.spice shows. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which also names each part not built yet with its reason.
 
 ## Use
 
-On a fresh machine with the kit in `$PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, make and signoff, two commands do all the set-up and the work:
+On a fresh machine with the kit in `$PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Magic, Netgen, KLayout, make and signoff, two commands do all the set-up and the work:
 
 ```
 make rx      # the whole receiver at typical: gain, S11, image rejection, I/Q phase, supply current
 make test    # pytest, then signoff run on every configuration in signoff/
 ```
 
-`make rx` runs at tt. `make BENCH CORNER=ss_cold` runs one bench at another corner (rx, iip3, nf, core, loop, gm, gm_two_tone, startup). CI runs `.ci/run`, which installs the Python packages, runs `make test` and prints `signoff/pending`.
+`make layout` draws the switch core (build/gds/switch_core.gds), and every bench target draws it first. `make sweep-rdeg`, `make crossings` and `make report` run outside CI. `make rx` runs at tt. `make BENCH CORNER=ss_cold` runs one bench at another corner (rx, iip3, nf, core, loop, gm, gm_two_tone, startup). CI runs `.ci/run`, which installs the Python packages, runs `make test` and prints `signoff/pending`.
 
 ## CPU time
 
-CPU time of the same run, user and system, 22.8 minutes of wall time with 6 runs at once:
+CPU time of the same run, user and system, 41.1 minutes of wall time with 8 runs at once:
 
 | Bench | Corners | CPU s, each corner | CPU s, all corners | Exit |
 |---|---|---|---|---|
-| rx | tt, ss_hot, ss_cold, ff_cold | 350, 323, 332, 457 | 1462 | 0, 0, 0, 0 |
-| iip3 | tt | 661 | 661 | 0 |
-| nf | tt, ss_hot, ss_cold, ff_cold | 852, 742, 743, 1023 | 3360 | 0, 0, 0, 0 |
-| core | tt, ss_hot, ss_cold, ff_cold | 4, 4, 4, 4 | 16 | 0, 0, 0, 0 |
-| loop | tt, ss_hot, ss_cold, ff_cold | 3, 9, 3, 3 | 18 | 0, 0, 0, 0 |
-| gm | tt, ss_hot, ss_cold, ff_cold | 125, 135, 114, 207 | 581 | 0, 0, 0, 0 |
-| gm_two_tone | tt, ss_hot, ss_cold, ff_cold | 4, 3, 4, 4 | 15 | 0, 0, 0, 0 |
-| startup | tt, ss_hot, ss_cold, ff_cold | 5, 5, 5, 5 | 20 | 0, 0, 0, 0 |
+| rx | tt, ss_hot, ss_cold, ff_cold | 1701, 1387, 1443, 2022 | 6553 | 0, 0, 0, 0 |
+| iip3 | tt | 1091 | 1091 | 1 |
+| nf | tt, ss_hot, ss_cold, ff_cold | 598, 1004, 1081, 1422 | 4104 | 1, 0, 0, 0 |
+| core | tt, ss_hot, ss_cold, ff_cold | 165, 155, 167, 170 | 658 | 0, 0, 0, 0 |
+| loop | tt, ss_hot, ss_cold, ff_cold | 7, 7, 7, 7 | 29 | 0, 0, 0, 0 |
+| gm | tt, ss_hot, ss_cold, ff_cold | 216, 187, 177, 269 | 850 | 0, 0, 0, 0 |
+| gm_two_tone | tt, ss_hot, ss_cold, ff_cold | 3, 3, 3, 3 | 12 | 0, 0, 0, 0 |
+| startup | tt, ss_hot, ss_cold, ff_cold | 4, 4, 4, 4 | 15 | 0, 0, 0, 0 |
 
-Longest single whole-circuit transient: rx at ff_cold, 7.6 CPU minutes against the budget of 8.
+The rx entry at ff_cold holds four runs (nominal and three draws) in 2022 CPU seconds, about 8.4 CPU minutes a run against the budget of 8, measured while about 20 runs shared the 8 cores.
 
-The whole of CI (`.ci/run` on a clean clone, pytest and `signoff run` with both planted faults) took 19.4 minutes of wall time and 98 CPU minutes on this 8-core machine on 2026-12-23, against the aim of 30 minutes on 8 cores. `signoff run` does not run the gm and gm_two_tone benches, since no row uses them; `make report` does.
