@@ -18,7 +18,7 @@ rfn ─┘    │             │ switch │            └─ outin
 
 ## Results
 
-Every figure below comes from one run of `make report` (tools/report.py, which writes these tables to build/report/results.md) on 2026-12-23, after the last circuit change. The switch core is its extracted layout in every bench that holds it (From: extracted core), and the other cells are schematics. The noise figures are estimates (see below). Rows marked not built yet wait for the behavioural model. In this run the iip3 bench and the nf bench at tt did not finish within signoff's 30 minutes of wall time, because signoff also ran the mismatch draws of every bench in parallel and the machine carried about 20 runs at once. Their rows are therefore empty here. The benches now have 90 minutes. The ss_hot nf figure of 9.94 dB is the worst of the three corners that finished. The rx, nf and core CPU times below include the mismatch draws that ran at each corner (three rx draws, twenty core draws), so they are not the cost of one run.
+Every figure below comes from one run of `make report` (tools/report.py, which writes these tables to build/report/results.md) on 2026-12-23, after the last circuit change. The switch core is its extracted layout in every bench that holds it (From: extracted core), and the other cells are schematics. The noise figures are estimates (see below). Rows marked not built yet wait for the behavioural model. In this run the iip3 bench and the nf bench at tt did not finish within signoff's 30 minutes of wall time, because signoff also ran the mismatch draws of every bench in parallel and the machine carried about 20 runs at once. Their rows are therefore empty here. The clean-clone CI run that followed measured nf_dsb_stretch at 8.97 dB at tt, and its iip3 bench refused its result: on the extracted core the IM3 slope between -30 and -36 dBm is 1.95 on I and 3.92 on Q, outside 2.5 to 3.5, so iip3_oob stands unmet in signoff/pending until the cause is found. The benches now have 90 minutes. The ss_hot nf figure of 9.94 dB is the worst of the three corners that finished. The rx, nf and core CPU times below include the mismatch draws that ran at each corner (three rx draws, twenty core draws), so they are not the cost of one run.
 
 | Row | Limit | Worst | Corner | Range over corners | From | Status |
 |---|---|---|---|---|---|---|
