@@ -1,9 +1,14 @@
-megrim-quad out-of-band IIP3, reference tone, two tones at two levels, and no tone
+megrim-quad out-of-band IIP3, one run of four
 .include $ROOT/circuit/mixer_top.spice
 
-* The reference run's tone at 2.44 GHz gives the gain to 8 MHz. The two-tone runs put tones at
-* 2.52 and 2.60 GHz, whose IM3 lands at 2.44 GHz and so at 8 MHz, at -30 and -36 dBm each. The
-* last run has no tone and gives the floor at 8 MHz.
+* The command megrim.iip3 runs this deck four times at once, each in a folder of its own, with
+* the tone amplitudes of that run on the .param line for aref and atwo:
+* - reference: one tone at 2.44 GHz, -50 dBm, for the gain to 8 MHz;
+* - two and two_low: tones at 2.52 and 2.60 GHz, whose IM3 lands at 2.44 GHz and so at 8 MHz,
+*   at -24 and at -30 dBm each;
+* - floor: no tone, for the floor at 8 MHz.
+* Tones, LO and IF are multiples of 8 MHz, so one IF period of 125 ns after 50 ns of settling is a
+* whole window for every product.
 .param flo=2.432e9 tlo={1/flo} edge=25p
 .param aref=0 atwo=0
 
@@ -56,7 +61,7 @@ cqn outqn 0 2p
 .ic v(xdut.xcore.g180p)={vgbset - drop180p} v(xdut.xcore.g180n)={vgbset - drop180n}
 .ic v(xdut.xcore.g270p)={vgbset - drop270p} v(xdut.xcore.g270n)={vgbset - drop270n}
 
-.tran 4p 300n 49n 4p
+.tran 4p 175n 49n 4p
 
 .control
 let period = 1/2.432e9
@@ -103,36 +108,13 @@ if failed gt 0
   quit 1
 end
 
-* RUNS
+* RUN
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-
-alterparam aref=1.414m
-alterparam atwo=0
 reset
 save v(sp3) v(sn3) v(outip) v(outin) v(outqp) v(outqn)
 run
-wrdata iip3_ref.txt v(sp3) v(sn3) v(outip) v(outin) v(outqp) v(outqn)
-
-* -30 dBm available per tone from the 100 ohm differential source, then 6 dB less
-alterparam aref=0
-alterparam atwo=14.14m
-reset
-save v(sp3) v(sn3) v(outip) v(outin) v(outqp) v(outqn)
-run
-wrdata iip3_two.txt v(sp3) v(sn3) v(outip) v(outin) v(outqp) v(outqn)
-
-alterparam atwo=7.087m
-reset
-save v(sp3) v(sn3) v(outip) v(outin) v(outqp) v(outqn)
-run
-wrdata iip3_two_low.txt v(sp3) v(sn3) v(outip) v(outin) v(outqp) v(outqn)
-
-alterparam atwo=0
-reset
-save v(sp3) v(sn3) v(outip) v(outin) v(outqp) v(outqn)
-run
-wrdata iip3_floor.txt v(sp3) v(sn3) v(outip) v(outin) v(outqp) v(outqn)
+wrdata iip3.txt v(sp3) v(sn3) v(outip) v(outin) v(outqp) v(outqn)
 .endc
 .end

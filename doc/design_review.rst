@@ -151,11 +151,14 @@ below got the run named in the last column.
        close to what reltol resolves, so a numerical floor could pass for
        IM3.
      - medium
-     - The two tones run at -30 and -36 dBm and a run with the tones off
+     - The two tones run at -24 and -30 dBm and a run with the tones off
        gives the floor. The post-processing fails the bench unless the IM3
        slope lies within 2.5 to 3.5 and IM3 stands at least 20 dB above the
        floor. The tone-off run is exactly balanced, so the floor also takes
-       the empty 4 and 12 MHz bins of the two-tone runs.
+       the empty 16 and 24 MHz bins of the two-tone runs. The levels were
+       -30 and -36 dBm at first; on the extracted core a part on the image
+       side near -101 to -110 dBV turned the slope at -36 dBm, so they moved
+       6 dB up.
      - iip3 bench (im3_slope, im3_margin_db), at tt
      - yes
    * - C2

@@ -1,15 +1,13 @@
 """Out-of-band IIP3 from the reference, two-tone and no-tone transients of the iip3 bench."""
 
-import sys
+from megrim import tones
 
-from megrim import bench, tones
-
-WINDOW = (50e-9, 300e-9)
+WINDOW = (50e-9, 175e-9)  # one period of 8 MHz, which every tone and the LO divide
 IF_HZ = 8e6
-# Tones and LO are all multiples of 8 MHz, so no product of them lands on these bins. With the
-# tones on they show the simulator's own floor, which the run with no tone cannot show in a
-# balanced circuit.
-FLOOR_BINS_HZ = (4e6, 12e6)
+# Tones and LO are all multiples of 8 MHz. No product below sixth order of the two tones' IF
+# images (88 and 168 MHz) lands on these bins, so with the tones on they show the simulator's own
+# floor, which the run with no tone cannot show in a balanced circuit.
+FLOOR_BINS_HZ = (16e6, 24e6)
 REFERENCE_HZ = 2.44e9
 TWO_TONES_HZ = (2.52e9, 2.60e9)
 SOURCE_OHM = 100.0
@@ -17,8 +15,9 @@ SLOPE_RANGE = (2.5, 3.5)
 FLOOR_MARGIN_DB = 20.0
 LEVEL_STEP_DB = 3.0  # least spacing of the two tone levels for a slope
 NAMES = ["v(sp3)", "v(sn3)", "v(outip)", "v(outin)", "v(outqp)", "v(outqn)"]
-FILES = {"reference": "iip3_ref.txt", "two": "iip3_two.txt", "two_low": "iip3_two_low.txt",
-         "floor": "iip3_floor.txt"}
+# one folder a run, each written by the iip3 deck (see megrim.iip3)
+FILES = {"reference": "reference/iip3.txt", "two": "two/iip3.txt", "two_low": "two_low/iip3.txt",
+         "floor": "floor/iip3.txt"}
 PATHS = ("i", "q")
 
 
@@ -110,11 +109,3 @@ def check(result):
 def load(folder):
     runs = {key: tones.read_wrdata(folder / name, NAMES) for key, name in FILES.items()}
     return check(figures(runs["reference"], runs["two"], runs["two_low"], runs["floor"]))
-
-
-def main():
-    return bench.post("iip3", load)
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -16,6 +16,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -416,9 +417,12 @@ def estimate(folder, temperature_c):
         raise spice.SpiceError("SIGNOFF_NETLIST names no file")
     core = core_groups(netlist.read_text())
 
-    spice.run(folder, "switch_conv", switching_deck("switch_conv", [LO_HZ + f for f in IF_HZ], False))
+    # the two switching transients are the bench's cost (about 9 CPU minutes each), so they run at once
+    switching = {"switch_conv": ([LO_HZ + f for f in IF_HZ], False), "switch_rmix": ([], True)}
+    with ThreadPoolExecutor(max_workers=len(switching)) as pool:
+        # list() raises the first failure here
+        list(pool.map(lambda name: spice.run(folder, name, switching_deck(name, *switching[name])), switching))
     conv = tones.read_wrdata(folder / "switch_conv.txt")
-    spice.run(folder, "switch_rmix", switching_deck("switch_rmix", [], True))
     rmix_run = tones.read_wrdata(folder / "switch_rmix.txt")
 
     levels = gate_levels(conv)

@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from megrim import gm_post, iip3_post, rx_post, tones
+from megrim import gm_post, iip3, iip3_post, rx_post, tones
+from megrim.spice import SpiceError
 from megrim.tones import ToneError
 
 from test_tones import uneven_time
@@ -177,11 +178,12 @@ def iip3_columns(emf, freqs, outputs, time, spurs=()):
     }
 
 
-def iip3_runs(im3_dbc, slopes=(3.0, 3.0), floor_dbm=-160.0, low_dbm=-36.0, beside_dbm=(-170.0, -170.0)):
-    """Reference at -50 dBm through a gain of 0.1 per path, two tones at -30 dBm and at low_dbm.
+def iip3_runs(im3_dbc, slopes=(3.0, 3.0), floor_dbm=-160.0, low_dbm=-36.0, beside_dbm=(-170.0, -170.0),
+              high_dbm=-30.0):
+    """Reference at -50 dBm through a gain of 0.1 per path, two tones at high_dbm and at low_dbm.
 
-    Levels are given as the power of a 2.44 GHz tone with the same output: im3_dbc at -30 dBm,
-    floor_dbm at 8 MHz with no tone, and beside_dbm (I, Q) at 4 and 12 MHz in both two-tone runs.
+    Levels are given as the power of a 2.44 GHz tone with the same output: im3_dbc at high_dbm,
+    floor_dbm at 8 MHz with no tone, and beside_dbm (I, Q) on the floor bins in both two-tone runs.
     """
     time = uneven_time()
     wanted = [0.1, 0.1j]
@@ -190,10 +192,10 @@ def iip3_runs(im3_dbc, slopes=(3.0, 3.0), floor_dbm=-160.0, low_dbm=-36.0, besid
     def outputs(equivalent_dbm):
         return [w * 10 ** ((level + 50) / 20) for w, level in zip(wanted, equivalent_dbm)]
 
-    spurs = [(freq, outputs(beside_dbm)) for freq in (4e6, 12e6)]
-    high = [-30 + im3 for im3 in im3_dbc]
-    low = [h - slope * (-30 - low_dbm) for h, slope in zip(high, slopes)]
-    two = iip3_columns(tones.emf_peak_for_dbm(-30, 100), [2.52e9, 2.60e9], outputs(high), time, spurs)
+    spurs = [(freq, outputs(beside_dbm)) for freq in iip3_post.FLOOR_BINS_HZ]
+    high = [high_dbm + im3 for im3 in im3_dbc]
+    low = [h - slope * (high_dbm - low_dbm) for h, slope in zip(high, slopes)]
+    two = iip3_columns(tones.emf_peak_for_dbm(high_dbm, 100), [2.52e9, 2.60e9], outputs(high), time, spurs)
     two_low = iip3_columns(tones.emf_peak_for_dbm(low_dbm, 100), [2.52e9, 2.60e9], outputs(low), time, spurs)
     floor = iip3_columns(0.0, [2.52e9], outputs([floor_dbm, floor_dbm]), time)
     return reference, two, two_low, floor
@@ -211,6 +213,18 @@ def test_iip3_known_answer(im3_i, im3_q):
     assert result["floor_tones_dbm"] == pytest.approx(-170.0, abs=0.1)
     # the weaker product at -36 dBm: -30 - 70 - 18 = -118 dBm, 42 dB above the floor
     assert result["im3_margin_db"] == pytest.approx(42.0, abs=0.1)
+
+
+@pytest.mark.parametrize("im3_i, im3_q", [(-62.0, -60.0), (-60.0, -62.0)])
+def test_iip3_known_answer_at_the_bench_levels(im3_i, im3_q):
+    # the bench's levels: -24 dBm and -30 dBm per tone
+    result = iip3_post.check(iip3_post.figures(*iip3_runs((im3_i, im3_q), high_dbm=-24.0, low_dbm=-30.0)))
+    assert result["tone_dbm"] == pytest.approx(-24, abs=0.02)
+    assert result["tone_low_dbm"] == pytest.approx(-30, abs=0.02)
+    assert result["iip3_dbm"] == pytest.approx(-24 + 60 / 2, abs=0.02)
+    assert result["im3_slope"] == pytest.approx(3.0, abs=0.01)
+    # the weaker product at -30 dBm: -24 - 62 - 18 = -104 dBm, 56 dB above the floor
+    assert result["im3_margin_db"] == pytest.approx(56.0, abs=0.1)
 
 
 @pytest.mark.parametrize("slopes, expected", [((3.2, 2.9), 3.2), ((2.9, 3.2), 3.2), ((2.7, 3.1), 2.7)])
@@ -243,7 +257,7 @@ def test_iip3_floor_too_close_fails(floor_dbm):
 
 @pytest.mark.parametrize("beside", [(-128.0, -150.0), (-150.0, -128.0)])
 def test_iip3_floor_beside_the_tones_too_close_fails(beside):
-    # a quiet run with no tone, but spurs at 4 and 12 MHz 12 dB under the product at -36 dBm
+    # a quiet run with no tone, but spurs on the floor bins 12 dB under the product at -36 dBm
     result = iip3_post.figures(*iip3_runs((-68.0, -68.0), floor_dbm=-200.0, beside_dbm=beside))
     assert result["floor_tones_dbm"] == pytest.approx(-128.0, abs=0.1)
     assert result["im3_margin_db"] == pytest.approx(12.0, abs=0.1)
@@ -266,6 +280,7 @@ def test_iip3_unequal_tones_fail():
 def write_columns(path, columns):
     names = ["time"] + iip3_post.NAMES
     rows = np.column_stack([columns[name] for name in names])
+    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.12e}" for v in row) for row in rows))
 
 
@@ -315,3 +330,18 @@ def test_gm_drain_file(tmp_path):
         gm_post.read_drain(path)
     with pytest.raises(ToneError):
         gm_post.read_drain(tmp_path / "none.txt")
+
+
+def test_iip3_case_deck_sets_the_amplitudes(tmp_path):
+    text = iip3.DECK.read_text()
+    deck = iip3.case_deck(text, tmp_path, tmp_path / "h.spice", tmp_path / "n.spice", iip3.CASES["two"])
+    assert deck.splitlines()[0] == text.splitlines()[0]
+    assert f".include {tmp_path / 'h.spice'}" in deck
+    assert ".param aref=0 atwo=0.02821" in deck
+    assert "$ROOT" not in deck
+
+
+def test_iip3_case_deck_without_its_param_line_fails(tmp_path):
+    text = iip3.DECK.read_text().replace(".param aref=0 atwo=0", ".param aref=0")
+    with pytest.raises(SpiceError):
+        iip3.case_deck(text, tmp_path, tmp_path / "h", tmp_path / "n", iip3.CASES["two"])

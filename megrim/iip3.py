@@ -1,0 +1,71 @@
+"""Out-of-band IIP3: the iip3 deck run four times at once, then its figures.
+
+signoff runs this as a command bench. Each of the four runs (reference tone, two tones at two
+levels, no tone) is one whole-receiver transient of about 5 CPU minutes; run one after another
+they were the longest job in CI, so each gets a folder and an ngspice process of its own.
+"""
+
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from megrim import iip3_post, spice, tones
+
+DECK = Path("benches/iip3.sp")
+# amplitude of each tone source per side, volts: the 100 ohm differential source gives -50 dBm
+# available with 1.414 mV, -24 dBm with 28.21 mV and -30 dBm with 14.14 mV
+CASES = {
+    "reference": {"aref": 1.414e-3, "atwo": 0.0},
+    "two": {"aref": 0.0, "atwo": 28.21e-3},
+    "two_low": {"aref": 0.0, "atwo": 14.14e-3},
+    "floor": {"aref": 0.0, "atwo": 0.0},
+}
+PARAM_LINE = re.compile(r"^\.param aref=0 atwo=0$", re.MULTILINE)
+
+
+def case_deck(text, root, header, netlist, amplitudes):
+    """The iip3 deck with the signoff header and cells included and one run's tone amplitudes."""
+    if len(PARAM_LINE.findall(text)) != 1:
+        raise spice.SpiceError(f"{DECK} has no single '.param aref=0 atwo=0' line to set")
+    title, _, body = text.partition("\n")
+    body = body.replace("$ROOT", str(root))
+    body = PARAM_LINE.sub(f".param aref={amplitudes['aref']:.6g} atwo={amplitudes['atwo']:.6g}", body)
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def run_all(folder, text):
+    root = Path.cwd()
+    paths = []
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        value = os.environ.get(key)
+        if not value or not Path(value).is_file():
+            raise spice.SpiceError(f"{key} names no file")
+        paths.append(Path(value).resolve())
+
+    def one(case):
+        sub = folder / case
+        spice.prepare(sub)
+        spice.run(sub, "iip3", case_deck(text, root, *paths, CASES[case]))
+
+    with ThreadPoolExecutor(max_workers=len(CASES)) as pool:
+        # list() raises the first failure here
+        list(pool.map(one, CASES))
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/iip3"))
+    try:
+        run_all(folder, DECK.read_text())
+        result = iip3_post.load(folder)
+    except (OSError, spice.SpiceError, tones.ToneError) as error:
+        print(f"iip3: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

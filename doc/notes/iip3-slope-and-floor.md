@@ -22,3 +22,28 @@ With the slow bias nodes preset (see the note on vcm settling), every run of the
 | 100 ns | 4.29 dBm | 3.01 | -168 dBm | 55 dB |
 
 The start of the run leaves a decaying residue that raises the floor beside the tones, and at 30 ns both checks refuse the result. From 50 ns the intercept agrees with the 100 ns window within 0.01 dB.
+
+## On the extracted core: a product on the image side
+
+Failure. With the drawn core extracted, the clean-clone CI run of 2026-12-23 refused the intercept at tt. The IM3 slope between -30 and -36 dBm was 1.95 on I and 3.92 on Q, and the floor check would have refused it too (10 dB of margin beside the tones, against 20).
+
+Cause, as far as it was found. We split each run's 8 MHz outputs into the part on the wanted side, (I - jQ)/2, and the part on the image side, (I + jQ)/2. For the reference tone these are -32.8 dBV and -98.7 dBV (66 dB of image rejection).
+
+| Two-tone run | Wanted side | Image side |
+|---|---|---|
+| -24 dBm per tone | -68.1 dBV, 81 deg | -110.2 dBV, -119 deg |
+| -30 dBm per tone | -86.1 dBV, 85 deg | -101.1 dBV, 152 deg |
+| -36 dBm per tone | -102.0 dBV, 136 deg | -104.0 dBV, 159 deg |
+
+- The wanted side is a clean third-order product from -24 to -30 dBm: 18.0 dB for 6 dB, with its phase held within 4 degrees.
+- The image side stays near -101 to -110 dBV at every level. It does not scale with any one power. At -36 dBm it was within 2 dB of the wanted side, and so it turned I and Q apart.
+- It is about 2e-4 of the 88 MHz image of the first tone at the output (-27.9 dBV), which is near the simulator's reltol of 1e-4. It holds the same value and phase in both halves of a 250 ns window, so it is not a start-up residue.
+- What makes it was not found. On the schematic core both slopes were 3.00 between -30 and -36 dBm, so there it was too small to matter.
+
+Fix. The two levels moved up 6 dB, to -24 and -30 dBm per tone. Both stay 16 dB or more below the specification's -8 dBm and 30 dB or more below the measured intercept, and the wanted-side product now stands 15 dB or more above the image-side part. The window is one 8 MHz period, 50 to 175 ns, which every tone and the LO divide. The floor bins beside the tones moved from 4 and 12 MHz to 16 and 24 MHz, where no product of the two tones' IF images (88 and 168 MHz) below sixth order lands.
+
+Result, `signoff sim signoff/megrim_quad.toml iip3 --corner tt --samples 0` on the extracted core (2026-12-23):
+- IIP3 +6.60 dBm (I +6.66, Q +6.60).
+- Slopes 2.87 on I and 3.09 on Q.
+- IM3 25.2 dB above the floor beside the tones (-124.0 dBm equivalent input), with the no-tone floor at -137.9 dBm.
+- The four runs took 20.3 CPU minutes, on a machine shared with the R_deg sweep.
