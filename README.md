@@ -18,14 +18,20 @@ rfn ─┘    │             │ switch │            └─ outin
 
 ## Results
 
-Every figure below comes from one run of `make report` (tools/report.py, which writes these tables to build/report/results.md) on 2026-12-23, after the last circuit change. The switch core is its extracted layout in every bench that holds it (From: extracted core), and the other cells are schematics. The noise figures are estimates (see below). Rows marked not built yet wait for the behavioural model. In this run the iip3 bench and the nf bench at tt did not finish within signoff's 30 minutes of wall time, because signoff also ran the mismatch draws of every bench in parallel and the machine carried about 20 runs at once. Their rows are therefore empty here. The clean-clone CI run that followed measured nf_dsb_stretch at 8.97 dB at tt, and its iip3 bench refused its result: on the extracted core the IM3 slope between -30 and -36 dBm is 1.95 on I and 3.92 on Q, outside 2.5 to 3.5, so iip3_oob stands unmet in signoff/pending until the cause is found. The benches now have 90 minutes. The ss_hot nf figure of 9.94 dB is the worst of the three corners that finished. The rx, nf and core CPU times below include the mismatch draws that ran at each corner (three rx draws, twenty core draws), so they are not the cost of one run.
+Every figure below comes from one run of `make report` (tools/report.py, which writes these tables to build/report/results.md) on 2026-12-23, after the last circuit change, except the iip3 rows. The switch core is its extracted layout in every bench that holds it (From: extracted core), and the other cells are schematics. The noise figures are estimates (see below). Rows marked not built yet wait for the behavioural model.
+
+Two benches did not finish in that run: the iip3 bench, and the nf bench at tt. They hit signoff's 30 minutes of wall time, because signoff also ran the mismatch draws of every bench in parallel and the machine carried about 20 runs at once. The benches now have 90 minutes.
+- **nf at tt.** The clean-clone CI run that followed measured nf_dsb_stretch at 8.97 dB there. The ss_hot figure of 9.94 dB is the worst of the three corners that finished.
+- **iip3.** The same CI run refused the iip3 result. On the extracted core, a part on the image side near -101 dBV turned the IM3 slope between -30 and -36 dBm (doc/notes/iip3-slope-and-floor.md). The tones now run at -24 and -30 dBm, and the four runs go at once. The iip3 rows below come from `signoff sim signoff/megrim_quad.toml iip3 --corner tt --samples 0` on 2026-12-23, on the extracted core.
+
+The rx, nf and core CPU times below include the mismatch draws that ran at each corner (three rx draws, twenty core draws), so they are not the cost of one run.
 
 | Row | Limit | Worst | Corner | Range over corners | From | Status |
 |---|---|---|---|---|---|---|
 | conv_gain | at least 20 dB | 22.445 | ss_hot | 22.445 to 25.642 | extracted core | met |
 | nf_dsb | at most 11 dB | 9.9409 | ss_hot | 8.2748 to 9.9409 | extracted core | met |
 | s11 | at most -8 dB | -13.852 | ss_cold | -14.267 to -13.852 | extracted core | met |
-| iip3_oob | at least -8 dBm | | | | | not built yet |
+| iip3_oob | at least -8 dBm | 6.5964 | tt | 6.5964 to 6.5964 | extracted core | met |
 | iip2 | at least 40 dBm | | | | | not built yet |
 | idd | at most 10 mA | 8.7458 | tt | 8.7458 to 8.7458 | extracted core | met |
 | rdeg_over_ron | at least 1  | 3.145 | ss_hot | 3.145 to 4.5759 | extracted core | met |
@@ -123,42 +129,53 @@ iip3 bench:
 
 | Figure | tt |
 |---|---|
-| iip3_dbm |  |
-| im3_i_dbc |  |
-| im3_slope |  |
-| im3_margin_db |  |
+| iip3_dbm | 6.596 |
+| im3_i_dbc | -61.34 |
+| im3_slope | 2.867 |
+| im3_margin_db | 25.22 |
 
 ## R_deg from its sweep
 
-`make sweep-rdeg` (tools/sweep_rdeg.py, outside CI) copies the schematic netlists with R_deg set to seven values from 30 ohm to 1.2 kohm, and runs the nf, core and rdeg_caps benches at tt and ss_hot, with the gm bench once per corner. R_mix (at 2 MHz) and the gain (RF port to TIA output at 8 MHz) come from the nf bench's switching runs, F is the nf estimate, and R_on is the largest of the eight from the core bench. The reference paper's equation (3) (Section III) is set beside R_mix, with C_p1 (the common-gate drain at its operating point plus the estimated wire loads on dp and mixp) and C_p2 (the seven units of one switch at its deg node) from the rdeg_caps bench, alpha = 4 and beta = 2. The paper prints that equation's exponent as a sum, and we take it as the product that its equation (2) has. Equation (5) (Section IV.B) is set beside the gain, with g_m and A from the gm bench, Z_out as R_L beside C_p1 at the LO, and R_TIA as drawn.
+`make sweep-rdeg` (tools/sweep_rdeg.py, outside CI) copies the schematic netlists with R_deg set to seven values from 30 ohm to 1.2 kohm, and runs the nf, core and rdeg_caps benches at tt and ss_hot, with the gm bench once per corner. R_mix (at 2 MHz) and the gain (RF port to TIA output at 8 MHz) come from the nf bench's switching runs, F is the nf estimate, and R_on is the largest of the eight from the core bench. The reference paper's equation (3) (Section III) is set beside R_mix, with C_p1 (the common-gate drain at its operating point, plus any wire loads that the schematics still carry on dp and mixp) and C_p2 (the seven units of one switch at its deg node) from the rdeg_caps bench, alpha = 4 and beta = 2. The paper prints that equation's exponent as a sum, and we take it as the product that its equation (2) has. Equation (5) (Section IV.B) is set beside the gain, with g_m and A from the gm bench, Z_out as R_L beside C_p1 at the LO, and R_TIA as drawn.
 
-The sweep ran on the schematic on 2026-12-23, before the switch core was drawn and before the repairs below (LO path with three driver stages, R_TIA 5.1 kohm, vgb 0.15 V above vcm). It took 161 CPU minutes for 44 runs. Two nf runs (30 ohm at tt, 80 ohm at ss_hot) failed on a convergence warning in the TIA's operating point; after the nf bench started the TIA's nodes near vcm, they were run again with `--keep` (21 CPU minutes). Runs that miss a row are kept and listed, as the ends of a sweep are expected to.
+The sweep ran again on 2026-12-23 after the last circuit change: one LO inverter ahead of the core's last inverter, R_TIA 5.6 kohm, and vgb 0.2 V above vcm. It ran on the schematic of the switch core, since each value of R_deg is set in a copy of the schematic netlist, so the drawn core's wiring is not in these figures. It took 226 CPU minutes for 44 runs. Runs that miss a row are kept and listed, as the ends of a sweep are expected to:
+- 30 ohm at tt and ss_hot, and 80 ohm at ss_hot, miss rdeg_over_ron.
+- 1200 ohm at ss_hot misses nf_dsb (11.39 dB).
+- One run gave no figures: the nf bench at 80 ohm and ss_hot. Its frozen-phase operating point for phase 0 warned of a singular matrix at node xtiaq.mn, and the bench refuses a run with that warning. It stays a failed point of the sweep. The earlier sweep failed at the same point on a convergence warning.
+
+An earlier sweep, before these repairs and before the core was drawn, gave the same ordering, with 1.0 to 1.2 dB less gain at tt and 2.1 to 2.5 dB less at ss_hot.
 
 | R_deg drawn (ohm, tt) | Corner | R_deg (ohm) | R_on (ohm) | R_deg/R_on | R_mix (ohm) | R_mix eq. (3) (ohm) | Gain (dB) | Gain eq. (5) (dB) | F | NF (dB) | C_p1 (fF) | C_p2 (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 30 | tt | 30 | 86 | 0.35 | 1602 | 793 | 29.17 | 37.04 | 4.35 | 6.39 | 119 | 13.2 |
-| 30 | ss_hot | 30 | 146 | 0.21 | 2187 | 833 | 26.90 | 36.76 | 4.91 | 6.91 | 121 | 13.4 |
-| 80 | tt | 80 | 86 | 0.93 | 1758 | 832 | 28.38 | 36.41 | 4.46 | 6.50 | 119 | 13.2 |
-| 80 | ss_hot | 86 | 146 | 0.59 | 2418 | 895 | 26.04 | 36.12 | 5.49 | 7.40 | 121 | 13.4 |
-| 160 | tt | 160 | 86 | 1.86 | 2009 | 919 | 27.19 | 35.44 | 4.88 | 6.88 | 119 | 13.2 |
-| 160 | ss_hot | 175 | 147 | 1.19 | 2793 | 1008 | 24.79 | 35.12 | 5.89 | 7.70 | 121 | 13.4 |
-| 310 | tt | 310 | 86 | 3.60 | 2482 | 1113 | 25.25 | 33.78 | 5.76 | 7.60 | 119 | 13.2 |
-| 310 | ss_hot | 341 | 148 | 2.31 | 3491 | 1230 | 22.80 | 33.43 | 7.18 | 8.56 | 121 | 13.4 |
-| 500 | tt | 499 | 86 | 5.79 | 3075 | 1365 | 23.24 | 31.96 | 7.05 | 8.48 | 119 | 13.2 |
-| 500 | ss_hot | 552 | 149 | 3.71 | 4346 | 1505 | 20.80 | 31.59 | 9.06 | 9.57 | 121 | 13.4 |
-| 800 | tt | 799 | 86 | 9.25 | 3974 | 1738 | 20.76 | 29.62 | 9.43 | 9.75 | 119 | 13.2 |
-| 800 | ss_hot | 886 | 150 | 5.91 | 5604 | 1902 | 18.40 | 29.24 | 12.51 | 10.97 | 121 | 13.4 |
-| 1200 | tt | 1198 | 86 | 13.86 | 5091 | 2179 | 18.25 | 27.19 | 13.26 | 11.22 | 119 | 13.2 |
-| 1200 | ss_hot | 1330 | 151 | 8.79 | 7109 | 2362 | 16.05 | 26.81 | 17.91 | 12.53 | 121 | 13.4 |
+| 30 | tt | 30 | 73 | 0.41 | 1677 | 919 | 30.35 | 38.06 | 3.81 | 5.81 | 99 | 13.2 |
+| 30 | ss_hot | 30 | 97 | 0.32 | 1894 | 914 | 29.37 | 38.23 | 4.15 | 6.18 | 101 | 13.4 |
+| 80 | tt | 80 | 73 | 1.09 | 1844 | 942 | 29.55 | 37.46 | 3.99 | 6.01 | 99 | 13.2 |
+| 80 | ss_hot | no figure 'rmix_2mhz_ohm' | | | | | | | | | | |
+| 160 | tt | 160 | 73 | 2.18 | 2115 | 1011 | 28.36 | 36.54 | 4.33 | 6.36 | 99 | 13.2 |
+| 160 | ss_hot | 175 | 97 | 1.81 | 2414 | 1041 | 27.30 | 36.66 | 4.83 | 6.84 | 101 | 13.4 |
+| 310 | tt | 310 | 73 | 4.21 | 2625 | 1184 | 26.39 | 34.96 | 5.05 | 7.03 | 99 | 13.2 |
+| 310 | ss_hot | 341 | 97 | 3.52 | 3025 | 1243 | 25.27 | 35.03 | 5.77 | 7.61 | 101 | 13.4 |
+| 500 | tt | 499 | 73 | 6.79 | 3266 | 1422 | 24.35 | 33.24 | 6.12 | 7.87 | 99 | 13.2 |
+| 500 | ss_hot | 552 | 97 | 5.67 | 3781 | 1507 | 23.20 | 33.24 | 7.14 | 8.54 | 101 | 13.4 |
+| 800 | tt | 799 | 74 | 10.87 | 4253 | 1783 | 21.83 | 31.00 | 8.11 | 9.09 | 99 | 13.2 |
+| 800 | ss_hot | 886 | 98 | 9.07 | 4909 | 1897 | 20.68 | 30.94 | 9.70 | 9.87 | 101 | 13.4 |
+| 1200 | tt | 1198 | 74 | 16.30 | 5496 | 2214 | 19.30 | 28.66 | 11.31 | 10.54 | 99 | 13.2 |
+| 1200 | ss_hot | 1330 | 98 | 13.61 | 6279 | 2354 | 18.19 | 28.55 | 13.77 | 11.39 | 101 | 13.4 |
 
 ![R_mix against R_deg, and gain against noise factor](doc/plots/rdeg_sweep.png)
 
 What the sweep shows:
-- R_mix rises almost linearly, from 1.6 kohm at 30 ohm to 5.1 kohm at 1.2 kohm at tt, and has not levelled off by 1.2 kohm. Equation (3) has the same trend at a little under half the value. Its limit for a large R_deg is 1/(f_LO alpha C_p2), near 7.8 kohm, so the levelling that the paper shows lies above our range, because our C_p2 is small beside C_p1.
-- The gain falls and the noise factor rises over the whole range. The TIA's share of F - 1 rises with R_deg, because the conversion gain falls faster than the TIA's noise gain 1 + 2 R_TIA/R_mix. So there is no noise optimum inside the range. The lowest noise factor lies at 30 to 80 ohm, where R_deg is below R_on and does nothing for IIP2.
+- R_mix rises almost linearly at tt, from 1.7 kohm at 30 ohm to 5.5 kohm at 1.2 kohm, and has not levelled off by 1.2 kohm. Equation (3) has the same trend at 0.4 to 0.55 of the value. Its limit for a large R_deg is 1/(f_LO alpha C_p2), near 7.8 kohm. So the levelling that the paper shows lies above our range, because our C_p2 is small beside C_p1.
+- The gain falls and the noise factor rises over the whole range. The TIA's share of F - 1 rises with R_deg, because the conversion gain falls faster than the TIA's noise gain 1 + 2 R_TIA/R_mix. So there is no noise optimum inside the range. The lowest noise factor lies at 30 to 80 ohm, where R_deg is at most about R_on and does little for IIP2.
 - Equation (5) reads 8 to 10 dB above the transient gain. It counts the cross-coupled gain as g_m (2A + 1), loses nothing to the LO-harmonic shunt or to C_p2, and has 2/pi where the 25% mixer has sqrt(2)/pi.
 
-We keep R_deg at 310 ohm (4 um by 4.5 um rppd, 308 ohm extracted at tt). Switch mismatch enters IM2 as about dR_on/(R_deg + R_on), so R_deg against R_on is what buys IIP2. At 310 ohm the branch is 4.6 times R_on at tt on the schematic, about 13 dB less IM2 than the bare switches. 500 ohm would add another 3.4 dB of IIP2, but it left the schematic's ss_hot gain at 20.8 dB and its noise figure at 9.6 dB, and the drawn core costs gain as well (see below). 160 ohm would give back 2 dB of gain and 0.7 dB of noise figure for 4 dB less IIP2, with R_deg only 1.2 times R_on at ss_hot. 310 ohm is the largest value that keeps near 2 dB of gain margin at ss_hot, with R_deg at least three times R_on at typical.
+We keep R_deg at 310 ohm (4 um by 4.5 um rppd, 308 ohm extracted at tt). Switch mismatch enters IM2 as about dR_on/(R_deg + R_on), so R_deg against R_on is what buys IIP2. At 310 ohm the branch (R_deg + R_on) is 5.2 times R_on at tt on the schematic, about 14 dB less IM2 than the bare switches.
+
+The other values:
+- **500 ohm** would add another 3.5 dB of IIP2. But its gain at ss_hot is 23.2 dB on the schematic, and the drawn core costs about 2.8 dB more there (25.3 dB on the schematic against 22.45 dB on the drawn core at 310 ohm). That would leave about 20.4 dB against the specification's 20.
+- **160 ohm** would give back 2.0 dB of gain and 0.8 dB of noise figure at ss_hot, for 4.3 dB less IIP2, with R_deg only 1.8 times R_on at ss_hot.
+
+310 ohm is the largest value that keeps about 2 dB of gain margin at ss_hot on the drawn core, with R_deg at least 3.5 times R_on at both corners.
 
 ## Current share k
 
@@ -318,4 +335,6 @@ CPU time of the same run, user and system, 41.1 minutes of wall time with 8 runs
 | startup | tt, ss_hot, ss_cold, ff_cold | 4, 4, 4, 4 | 15 | 0, 0, 0, 0 |
 
 The rx entry at ff_cold holds four runs (nominal and three draws) in 2022 CPU seconds, about 8.4 CPU minutes a run against the budget of 8, measured while about 20 runs shared the 8 cores.
+
+The iip3 and nf entries predate two changes made to shorten CI, whose clean-clone run took 33 minutes of wall time and 151 CPU minutes. In that run the iip3 bench's four runs, one after another, took 26 minutes and ended last. The iip3 bench now runs its four transients at once, each over 175 ns in place of 300 ns: 1317 CPU seconds and 5.7 minutes of wall time in the signoff sim run named above. The nf bench runs its two switching transients at once.
 
