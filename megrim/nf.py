@@ -2,9 +2,10 @@
 
 ngspice has no periodic noise analysis, so the figure is an estimate built from
 three kinds of run at the same corner:
-- a switching transient of gm_cccg, the LO path and the core with the IF nodes
-  held at vcm, for the gate levels, the mixer's IF resistance R_mix and its
-  conversion transconductance, at 2 MHz and 8 MHz;
+- one switching transient of gm_cccg, the LO path and the core with the IF nodes
+  held at vcm, for the gate levels, the conversion transconductance at 2 MHz and
+  8 MHz (RF tones at f_LO + 2 MHz and f_LO + 8 MHz), and the mixer's IF resistance
+  R_mix (test voltages at 4 MHz and 6 MHz on the I nodes, which no RF tone reaches);
 - .noise of the whole circuit in each of the four frozen LO phases at
   n f_LO + f_IF (n = 1, 3, 5, 7), giving each RF-side source's density at the
   core output as a ratio to the RF source resistor's;
@@ -16,7 +17,6 @@ import math
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -26,6 +26,9 @@ from megrim import spice, tones
 BOLTZMANN = 1.380649e-23
 LO_HZ = 2.432e9
 IF_HZ = (2e6, 8e6)
+# R_mix test frequencies, between the IF points and on bins of the 500 ns window that the
+# converted RF tones leave empty; R_mix at an IF point is the straight line through them
+RMIX_TEST_HZ = (4e6, 6e6)
 HARMONICS = (1, 3, 5, 7)
 PHASES = ("0", "90", "180", "270")
 SIDES = ("p", "n")
@@ -237,12 +240,12 @@ def _ascii_control(analyses):
     return "\n".join([".control", "set filetype=ascii", *analyses, ".endc", ".end"])
 
 
-def switching_deck(name, tone_hz, if_test):
-    """gm_cccg, LO path and core with the IF nodes held at a copy of vcm."""
+def switching_deck(name, tone_hz, test_hz):
+    """gm_cccg, LO path and core with the IF nodes held at a copy of vcm, test voltages on I."""
     hold = ["ehold hold 0 vcm 0 1"]
     for path in ("i", "q"):
         node_p, node_n = "hold", "hold"
-        for index, freq in enumerate(IF_HZ if (if_test and path == "i") else ()):
+        for index, freq in enumerate(test_hz if path == "i" else ()):
             hold.append(f"vt{path}p{index} t{path}p{index} {node_p} sin(0 2.5m {freq:.9g})")
             hold.append(f"vt{path}n{index} t{path}n{index} {node_n} sin(0 -2.5m {freq:.9g})")
             node_p, node_n = f"t{path}p{index}", f"t{path}n{index}"
@@ -378,6 +381,13 @@ def mixer_resistance(columns, freq):
     return 1 / admittance.real
 
 
+def mixer_resistance_at(columns, if_hz):
+    """R_mix at an IF point, on the straight line through the two test frequencies."""
+    low, high = RMIX_TEST_HZ
+    r_low, r_high = mixer_resistance(columns, low), mixer_resistance(columns, high)
+    return r_low + (r_high - r_low) * (if_hz - low) / (high - low)
+
+
 def conversion(columns, if_hz):
     time = columns["time"]
     emf = (tones.tone(time, columns["v(sp)"], LO_HZ + if_hz, *_window())
@@ -417,13 +427,9 @@ def estimate(folder, temperature_c):
         raise spice.SpiceError("SIGNOFF_NETLIST names no file")
     core = core_groups(netlist.read_text())
 
-    # the two switching transients are the bench's cost (about 9 CPU minutes each), so they run at once
-    switching = {"switch_conv": ([LO_HZ + f for f in IF_HZ], False), "switch_rmix": ([], True)}
-    with ThreadPoolExecutor(max_workers=len(switching)) as pool:
-        # list() raises the first failure here
-        list(pool.map(lambda name: spice.run(folder, name, switching_deck(name, *switching[name])), switching))
-    conv = tones.read_wrdata(folder / "switch_conv.txt")
-    rmix_run = tones.read_wrdata(folder / "switch_rmix.txt")
+    # the switching transient is the bench's cost (about 12 CPU minutes)
+    spice.run(folder, "switching", switching_deck("switching", [LO_HZ + f for f in IF_HZ], RMIX_TEST_HZ))
+    conv = tones.read_wrdata(folder / "switching.txt")
 
     levels = gate_levels(conv)
     off_level = float(np.mean([level["off"] for level in levels.values()]))
@@ -443,7 +449,7 @@ def estimate(folder, temperature_c):
     worst = {"nf": -math.inf, "frozen": -math.inf}
     for if_hz in IF_HZ:
         tag = int(if_hz / 1e6)
-        rmix = mixer_resistance(rmix_run, if_hz)
+        rmix = mixer_resistance_at(conv, if_hz)
         gain = conversion(conv, if_hz)
         shares = rf_side_shares(phases[if_hz])
 
@@ -471,6 +477,8 @@ def estimate(folder, temperature_c):
         for group, value in sorted(shares.items()):
             result[f"share_{group.lower()}_{tag}mhz"] = value
 
+    for test_hz in RMIX_TEST_HZ:
+        result[f"rmix_{int(test_hz / 1e6)}mhz_ohm"] = mixer_resistance(conv, test_hz)
     result["nf_dsb_db"] = worst["nf"]
     result["nf_frozen_db"] = worst["frozen"]
     result["gate_on_v"] = float(np.mean([level["on"] for level in levels.values()]))

@@ -177,16 +177,22 @@ def test_read_raw_missing(tmp_path):
 
 
 def switching_columns(rmix, gc, seed=11, cap=0.0):
+    """One switching run: RF tones converted at the IF points, test voltages at the R_mix frequencies.
+
+    rmix is one resistance, or a dict of one a test frequency.
+    """
     from test_tones import uneven_time
     time = uneven_time(seed=seed, start=0.0, stop=560e-9, mean_step=4e-12)
 
     def wave(parts, offset=0.0):
         return offset + sum(abs(a) * np.cos(2 * math.pi * f * time + np.angle(a)) for f, a in parts)
 
+    resistance = rmix if isinstance(rmix, dict) else {f: rmix for f in nf.RMIX_TEST_HZ}
     emf = {nf.LO_HZ + f: 0.009 * np.exp(0.2j) for f in nf.IF_HZ}
-    test = {f: 0.005 for f in nf.IF_HZ}
-    # source current: the mixer takes v/R_mix from the held node and delivers gc*emf into it
-    into = {f: gc * emf[nf.LO_HZ + f] - test[f] * (1 / rmix + 2j * math.pi * f * cap) for f in nf.IF_HZ}
+    test = {f: 0.005 for f in nf.RMIX_TEST_HZ}
+    # source current: the mixer delivers gc*emf into the held node and takes v/R_mix from it
+    into = {f: gc * emf[nf.LO_HZ + f] for f in nf.IF_HZ}
+    into.update({f: -v * (1 / resistance[f] + 2j * math.pi * f * cap) for f, v in test.items()})
     columns = {
         "time": time,
         "v(sp)": wave([(f, e / 2) for f, e in emf.items()]),
@@ -207,16 +213,29 @@ def switching_columns(rmix, gc, seed=11, cap=0.0):
 
 
 def test_switching_measurements_known_answer():
-    # conversion and resistance are taken from separate runs; one synthetic run holds both
+    # conversion and resistance come from one run, on separate frequencies
     columns = switching_columns(1100.0, 0.004)
-    gc_run = switching_columns(1e12, 0.004)
-    rmix_run = switching_columns(1100.0, 0.0)
-    assert nf.mixer_resistance(rmix_run, 8e6) == pytest.approx(1100.0, rel=1e-3)
-    assert nf.mixer_resistance(rmix_run, 2e6) == pytest.approx(1100.0, rel=1e-3)
-    assert abs(nf.conversion(gc_run, 8e6)) == pytest.approx(0.004, rel=1e-3)
+    assert nf.mixer_resistance(columns, 4e6) == pytest.approx(1100.0, rel=1e-3)
+    assert nf.mixer_resistance_at(columns, 2e6) == pytest.approx(1100.0, rel=1e-3)
+    assert nf.mixer_resistance_at(columns, 8e6) == pytest.approx(1100.0, rel=1e-3)
+    assert abs(nf.conversion(columns, 8e6)) == pytest.approx(0.004, rel=1e-3)
+    assert abs(nf.conversion(columns, 2e6)) == pytest.approx(0.004, rel=1e-3)
     levels = nf.gate_levels(columns)
     assert levels["g0p"]["on"] == pytest.approx(1.3, abs=1e-3)
     assert levels["g270n"]["off"] == pytest.approx(0.3, abs=1e-3)
+
+
+@pytest.mark.parametrize("r4, r6", [(1000.0, 1100.0), (1100.0, 1000.0)])
+def test_mixer_resistance_on_the_line_through_the_test_points(r4, r6):
+    columns = switching_columns({4e6: r4, 6e6: r6}, 0.004)
+    assert nf.mixer_resistance_at(columns, 2e6) == pytest.approx(2 * r4 - r6, rel=1e-3)
+    assert nf.mixer_resistance_at(columns, 8e6) == pytest.approx(2 * r6 - r4, rel=1e-3)
+
+
+def test_conversion_is_not_moved_by_the_test_voltages():
+    with_test = switching_columns(1100.0, 0.004)
+    without = switching_columns(1e12, 0.004)
+    assert nf.conversion(with_test, 2e6) == pytest.approx(nf.conversion(without, 2e6), rel=1e-6)
 
 
 def test_voltage_gain_known_answer():
@@ -234,9 +253,9 @@ def test_voltage_gain_refuses_a_silent_port():
 
 def test_mixer_resistance_drops_the_parallel_capacitor():
     run = switching_columns(2500.0, 0.0, cap=3e-12)
-    assert nf.mixer_resistance(run, 8e6) == pytest.approx(2500.0, rel=1e-3)
+    assert nf.mixer_resistance(run, 6e6) == pytest.approx(2500.0, rel=1e-3)
 
 
 def test_mixer_resistance_refuses_a_negative_conductance():
     with pytest.raises(nf.tones.ToneError):
-        nf.mixer_resistance(switching_columns(-2500.0, 0.0), 8e6)
+        nf.mixer_resistance(switching_columns(-2500.0, 0.0), 4e6)

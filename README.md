@@ -296,7 +296,7 @@ The stacked complementary current-reuse input of the reference paper (Kim, Apari
 ## Noise figure
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so every noise figure here is an estimate. The nf bench takes it from three kinds of run at the same corner:
-- a switching transient of gm_cccg, the LO path and the core with the IF nodes held at vcm, for the gate levels, the mixer's IF resistance R_mix and its conversion transconductance, at 2 MHz and at 8 MHz
+- one switching transient of gm_cccg, the LO path and the core with the IF nodes held at vcm, for the gate levels and the conversion transconductance at 2 MHz and at 8 MHz (RF tones at f_LO + 2 and f_LO + 8 MHz), and for the mixer's IF resistance R_mix (test voltages at 4 and 6 MHz on the I nodes, on bins that no RF tone reaches; R_mix at 2 and 8 MHz is the straight line through them)
 - `.noise` of the whole circuit in each of the four frozen LO phases at n f_LO + f_IF (n = 1, 3, 5, 7), which gives each RF-side source's density at the core output as a ratio to the RF source resistor's, weighted by the 25% mixer's harmonic conversion
 - `.noise` and `.ac` of a TIA in place with the core held off at its inputs and R_mix as a noiseless stand-in across them, for the TIA's own output noise and its transimpedance
 
@@ -336,5 +336,5 @@ CPU time of the same run, user and system, 41.1 minutes of wall time with 8 runs
 
 The rx entry at ff_cold holds four runs (nominal and three draws) in 2022 CPU seconds, about 8.4 CPU minutes a run against the budget of 8, measured while about 20 runs shared the 8 cores.
 
-The iip3 and nf entries predate two changes made to shorten CI, whose clean-clone run took 33 minutes of wall time and 151 CPU minutes. In that run the iip3 bench's four runs, one after another, took 26 minutes and ended last. The iip3 bench now runs its four transients at once, each over 175 ns in place of 300 ns: 1317 CPU seconds and 5.7 minutes of wall time in the signoff sim run named above. The nf bench runs its two switching transients at once.
+The iip3 and nf entries predate two changes made to shorten CI, whose clean-clone run took 33 minutes of wall time and 151 CPU minutes. In that run the iip3 bench's four runs, one after another, took 26 minutes and ended last. The iip3 bench now runs its four transients at once, each over 175 ns in place of 300 ns: 1317 CPU seconds and 5.7 minutes of wall time in the signoff sim run named above. The nf bench had two switching transients, one for the conversion and one for R_mix; it now takes both from one (see Noise figure).
 

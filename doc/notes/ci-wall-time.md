@@ -8,6 +8,19 @@ Cause. Two benches ran their transients one after another inside a single job:
 
 Fix.
 - The iip3 bench is now a command, megrim/iip3.py. It runs benches/iip3.sp four times at once, one folder and one ngspice thread for each run. Each run now spans 175 ns: 50 ns of settling and one 8 MHz period (see the note on the IM3 slope). At tt this took 1317 CPU seconds and 5.7 minutes of wall time.
-- The nf bench now runs its two switching transients at once.
+- The nf bench now runs one switching transient in place of two. The RF tones still give the conversion at 2 and 8 MHz. The R_mix test voltages moved from 2 and 8 MHz to 4 and 6 MHz, on bins that no converted RF tone reaches, and R_mix at 2 and 8 MHz is the straight line through them. R_mix read 2250 and 2253 ohm at 2 and 8 MHz at tt, so the line costs little.
 
-Neither change alters what a run simulates, apart from the iip3 window. The CPU total is about the same. What shrinks is the longest chain of runs, which sets the wall time.
+  The same bench at tt, from `signoff sim signoff/megrim_quad.toml nf --corner tt --samples 0` (extracted core, 2026-12-23):
+
+  | Figure | Two transients | One transient |
+  |---|---|---|
+  | nf_dsb_db | 8.967 | 8.965 |
+  | R_mix at 2 / 8 MHz (ohm) | 2250 / 2253 | 2255 / 2239 (2250 and 2245 measured at 4 and 6 MHz) |
+  | gain at 2 MHz (dB) | 24.884 | 24.876 |
+  | CPU minutes | 25 | 13.6 |
+
+  The straight line misses R_mix at 8 MHz by 0.6%, which moves the noise figure at 8 MHz by 0.008 dB.
+
+First try. The first fix ran nf's two transients at once, alongside iip3's four. The next clean-clone run was no shorter: 31.7 minutes of wall time and 215 CPU minutes. With up to 16 ngspice processes on 8 cores, every run slowed down, and each nf corner took 21 to 28 minutes. So the second transient was removed rather than run beside the first.
+
+The iip3 change shortens the longest chain of runs, which sets the wall time. The nf change saves one transient of about 12 CPU minutes at each corner.
