@@ -21,6 +21,6 @@ Fix.
 
   The straight line misses R_mix at 8 MHz by 0.6%, which moves the noise figure at 8 MHz by 0.008 dB.
 
-First try. The first fix ran nf's two transients at once, alongside iip3's four. The next clean-clone run was no shorter: 31.7 minutes of wall time and 215 CPU minutes. With up to 16 ngspice processes on 8 cores, every run slowed down, and each nf corner took 21 to 28 minutes. So the second transient was removed rather than run beside the first.
+First try. The first fix ran nf's two transients at once, alongside iip3's four. The next clean-clone run was no shorter: 31.7 minutes of wall time and 216 CPU minutes. With up to about 16 ngspice processes on 8 cores, every run slowed down, and each nf corner took 21 to 28 minutes. So the second transient was removed rather than run beside the first.
 
 The iip3 change shortens the longest chain of runs, which sets the wall time. The nf change saves one transient of about 12 CPU minutes at each corner.

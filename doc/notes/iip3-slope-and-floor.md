@@ -37,7 +37,8 @@ Cause, as far as it was found. We split each run's 8 MHz outputs into the part o
 
 - The wanted side is a clean third-order product from -24 to -30 dBm: 18.0 dB for 6 dB, with its phase held within 4 degrees.
 - The image side stays near -101 to -110 dBV at every level. It does not scale with any one power. At -36 dBm it was within 2 dB of the wanted side, and so it turned I and Q apart.
-- It is about 2e-4 of the 88 MHz image of the first tone at the output (-27.9 dBV), which is near the simulator's reltol of 1e-4. It holds the same value and phase in both halves of a 250 ns window, so it is not a start-up residue.
+- It is about 2e-4 of the 88 MHz image of the first tone at the output (-27.9 dBV), which is near the simulator's reltol of 1e-4.
+- Between the two halves of the 250 ns window, the I output at 8 MHz held within 0.4 dB and 1 degree at -36 dBm, but the Q output moved by 5 dB. Whether the image-side part settles within the window was therefore not shown.
 - What makes it was not found. On the schematic core both slopes were 3.00 between -30 and -36 dBm, so there it was too small to matter.
 
 Fix. The two levels moved up 6 dB, to -24 and -30 dBm per tone. Both stay 16 dB or more below the specification's -8 dBm and 30 dB or more below the measured intercept, and the wanted-side product now stands 15 dB or more above the image-side part. The window is one 8 MHz period, 50 to 175 ns, which every tone and the LO divide. The floor bins beside the tones moved from 4 and 12 MHz to 16 and 24 MHz, where no product of the two tones' IF images (88 and 168 MHz) below sixth order lands.
