@@ -3,7 +3,8 @@ megrim-quad out-of-band IIP3, one run of four
 
 * The command megrim.iip3 runs this deck four times at once, each in a folder of its own, with
 * the tone amplitudes of that run on the .param line for aref and atwo:
-* - reference: one tone at 2.44 GHz, -50 dBm, for the gain to 8 MHz;
+* - reference: one tone at 2.44 GHz, -50 dBm, for the gain to 8 MHz (model_gain runs this case
+*   alone as its transistor transient);
 * - two and two_low: tones at 2.52 and 2.60 GHz, whose IM3 lands at 2.44 GHz and so at 8 MHz,
 *   at -24 and at -30 dBm each;
 * - floor: no tone, for the floor at 8 MHz.
@@ -113,8 +114,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 reset
-save v(sp3) v(sn3) v(outip) v(outin) v(outqp) v(outqn)
+save v(sp3) v(sn3) v(rfp) v(rfn) v(outip) v(outin) v(outqp) v(outqn)
 run
-wrdata iip3.txt v(sp3) v(sn3) v(outip) v(outin) v(outqp) v(outqn)
+wrdata iip3.txt v(sp3) v(sn3) v(rfp) v(rfn) v(outip) v(outin) v(outqp) v(outqn)
 .endc
 .end

@@ -6,7 +6,6 @@ they were the longest job in CI, so each gets a folder and an ngspice process of
 """
 
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -22,32 +21,18 @@ CASES = {
     "two_low": {"aref": 0.0, "atwo": 14.14e-3},
     "floor": {"aref": 0.0, "atwo": 0.0},
 }
-PARAM_LINE = re.compile(r"^\.param aref=0 atwo=0$", re.MULTILINE)
 
 
-def case_deck(text, root, header, netlist, amplitudes):
+def case_deck(text, amplitudes):
     """The iip3 deck with the signoff header and cells included and one run's tone amplitudes."""
-    if len(PARAM_LINE.findall(text)) != 1:
-        raise spice.SpiceError(f"{DECK} has no single '.param aref=0 atwo=0' line to set")
-    title, _, body = text.partition("\n")
-    body = body.replace("$ROOT", str(root))
-    body = PARAM_LINE.sub(f".param aref={amplitudes['aref']:.6g} atwo={amplitudes['atwo']:.6g}", body)
-    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+    return spice.signoff_deck(spice.with_params(text, amplitudes))
 
 
 def run_all(folder, text):
-    root = Path.cwd()
-    paths = []
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        value = os.environ.get(key)
-        if not value or not Path(value).is_file():
-            raise spice.SpiceError(f"{key} names no file")
-        paths.append(Path(value).resolve())
-
     def one(case):
         sub = folder / case
         spice.prepare(sub)
-        spice.run(sub, "iip3", case_deck(text, root, *paths, CASES[case]))
+        spice.run(sub, "iip3", case_deck(text, CASES[case]))
 
     with ThreadPoolExecutor(max_workers=len(CASES)) as pool:
         # list() raises the first failure here

@@ -1,6 +1,7 @@
 """Running ngspice from a command bench and reading what it writes."""
 
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -79,3 +80,26 @@ def read_raw(path):
         raise SpiceError(f"{path}: unparsed value ({error})") from error
     table = np.array(parsed).reshape(points, count)
     return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def with_params(text, values):
+    """A deck with the defaults of some .param entries replaced; each must be set exactly once."""
+    for name, value in values.items():
+        pattern = re.compile(rf"^(\.param\b.*?\b{re.escape(name)}=)(\S+)", re.MULTILINE)
+        if len(pattern.findall(text)) != 1:
+            raise SpiceError(f"the deck has no single .param default for {name}")
+        text = pattern.sub(lambda match: f"{match.group(1)}{value:.9g}", text)
+    return text
+
+
+def signoff_deck(text, root=None):
+    """A bench deck with the signoff header and cells included after its title line."""
+    paths = []
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        value = os.environ.get(key)
+        if not value or not Path(value).is_file():
+            raise SpiceError(f"{key} names no file")
+        paths.append(Path(value).resolve())
+    title, _, body = text.partition("\n")
+    body = body.replace("$ROOT", str(root or Path.cwd()))
+    return f"{title}\n.include {paths[0]}\n.include {paths[1]}\n{body}"

@@ -332,16 +332,30 @@ def test_gm_drain_file(tmp_path):
         gm_post.read_drain(tmp_path / "none.txt")
 
 
-def test_iip3_case_deck_sets_the_amplitudes(tmp_path):
+def _signoff_files(tmp_path, monkeypatch):
+    for key, name in (("SIGNOFF_HEADER", "h.spice"), ("SIGNOFF_NETLIST", "n.spice")):
+        (tmp_path / name).write_text("* stand-in\n")
+        monkeypatch.setenv(key, str(tmp_path / name))
+
+
+def test_iip3_case_deck_sets_the_amplitudes(tmp_path, monkeypatch):
+    _signoff_files(tmp_path, monkeypatch)
     text = iip3.DECK.read_text()
-    deck = iip3.case_deck(text, tmp_path, tmp_path / "h.spice", tmp_path / "n.spice", iip3.CASES["two"])
+    deck = iip3.case_deck(text, iip3.CASES["two"])
     assert deck.splitlines()[0] == text.splitlines()[0]
     assert f".include {tmp_path / 'h.spice'}" in deck
     assert ".param aref=0 atwo=0.02821" in deck
     assert "$ROOT" not in deck
 
 
-def test_iip3_case_deck_without_its_param_line_fails(tmp_path):
+def test_iip3_case_deck_without_its_param_line_fails(tmp_path, monkeypatch):
+    _signoff_files(tmp_path, monkeypatch)
     text = iip3.DECK.read_text().replace(".param aref=0 atwo=0", ".param aref=0")
     with pytest.raises(SpiceError):
-        iip3.case_deck(text, tmp_path, tmp_path / "h", tmp_path / "n", iip3.CASES["two"])
+        iip3.case_deck(text, iip3.CASES["two"])
+
+
+def test_deck_without_signoff_files_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(SpiceError):
+        iip3.case_deck(iip3.DECK.read_text(), iip3.CASES["two"])

@@ -1,0 +1,128 @@
+megrim-quad transconductance stage for the behavioural model
+
+.csparam portcurrent=1m
+
+* SUPPLIES AND BIAS
+vdd vdd 0 {vdd}
+iref vdd ibias 50u
+xbias ibias vbn vcm vgb ibti ibtq vdd 0 bias_tree
+xloadi ibti ibti 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+xloadq ibtq ibtq 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+
+* RF PORT
+* 50 ohm per side through a DC block; isp and isn step the sources for the second-order drain
+* current.
+vrp rsp 0 dc 0 ac 1
+vrn rsn 0 dc 0 ac 1 180
+rrp rsp rbp 50
+rrn rsn rbn 50
+vsp rbp bp 0
+vsn rbn bn 0
+cbp bp rfp 100n
+cbn bn rfn 100n
+isp 0 rfp dc 0
+isn 0 rfn dc 0
+
+* DEVICE UNDER TEST
+* The core side is held at a fixed level through rholdp and rholdn, which open it for the
+* open-circuit run; C_ac keeps that level from the stage's bias.
+xgm rfp rfn mixp mixn vbn vdd 0 gm_cccg
+vmixp holdp 0 dc 0.65 ac 0
+vmixn holdn 0 dc 0.65 ac 0
+rholdp mixp holdp 1
+rholdn mixn holdn 1
+
+.control
+set num_threads=1
+let missing = 1e30
+let idp0 = missing
+let idn0 = missing
+let vsp0 = missing
+let vsn0 = missing
+let idpu = missing
+let idnu = missing
+let dvpu = missing
+let dvnu = missing
+let idpd = missing
+let idnd = missing
+let dvpd = missing
+let dvnd = missing
+let step = 0
+
+* PORT AND CORE SIDE, SHORTED AND OPEN
+* The stage is a two-port between the source EMF (1 V per side) and the core node. Shorted, it
+* gives the short-circuit current and the port voltage; open, the port voltage again and the
+* open-circuit voltage, so the port voltage under any core load follows by superposition.
+ac lin 1 2.44e9 2.44e9
+let short = i(vmixp)
+let shortr = real(short)
+let shorti = imag(short)
+let portr = real(v(rfp))
+let porti = imag(v(rfp))
+let gsratio = abs(v(xgm.gp) - v(rfp))/abs(v(rfp))
+echo "short_re = $&shortr" > model_gm.txt
+echo "short_im = $&shorti" >> model_gm.txt
+echo "port_short_re = $&portr" >> model_gm.txt
+echo "port_short_im = $&porti" >> model_gm.txt
+echo "gate_ratio = $&gsratio" >> model_gm.txt
+alter rholdp = 1e9
+alter rholdn = 1e9
+ac lin 1 2.44e9 2.44e9
+let portr = real(v(rfp))
+let porti = imag(v(rfp))
+let openr = real(v(mixp))
+let openi = imag(v(mixp))
+echo "port_open_re = $&portr" >> model_gm.txt
+echo "port_open_im = $&porti" >> model_gm.txt
+echo "open_re = $&openr" >> model_gm.txt
+echo "open_im = $&openi" >> model_gm.txt
+alter rholdp = 1
+alter rholdn = 1
+
+* SOURCE IMPEDANCE SEEN FROM THE CORE
+alter vrp ac = 0
+alter vrn ac = 0
+alter vmixp ac = 1
+foreach f 8e6 2.432e9 7.296e9
+  ac lin 1 $f $f
+  let z = -v(mixp)/i(vmixp)
+  let zr = real(z)
+  let zi = imag(z)
+  echo "zsource_re_$f = $&zr" >> model_gm.txt
+  echo "zsource_im_$f = $&zi" >> model_gm.txt
+end
+alter vmixp ac = 0
+
+* SECOND-ORDER DRAIN CURRENT
+* Currents into rfp and rfn step the common-gate sources at DC, where C_cp is open and each gate
+* stays at vbn. The even part of the drain current over the step squared is the coefficient.
+option reltol=1e-6 vntol=1e-9 abstol=1e-13
+op
+let idp0 = @n.xgm.xm1.nsg13_lv_nmos[ids]
+let idn0 = @n.xgm.xm2.nsg13_lv_nmos[ids]
+let vsp0 = v(rfp)
+let vsn0 = v(rfn)
+let step = portcurrent
+alter isp dc = $&step
+alter isn dc = $&step
+op
+let idpu = @n.xgm.xm1.nsg13_lv_nmos[ids]
+let idnu = @n.xgm.xm2.nsg13_lv_nmos[ids]
+let dvpu = v(rfp) - vsp0
+let dvnu = v(rfn) - vsn0
+let step = -portcurrent
+alter isp dc = $&step
+alter isn dc = $&step
+op
+let idpd = @n.xgm.xm1.nsg13_lv_nmos[ids]
+let idnd = @n.xgm.xm2.nsg13_lv_nmos[ids]
+let dvpd = v(rfp) - vsp0
+let dvnd = v(rfn) - vsn0
+let secondp = (idpu + idpd - 2*idp0)/(dvpu^2 + dvpd^2)
+let secondn = (idnu + idnd - 2*idn0)/(dvnu^2 + dvnd^2)
+echo "second_p = $&secondp" >> model_gm.txt
+echo "second_n = $&secondn" >> model_gm.txt
+quit 0
+.endc
+
+.end
