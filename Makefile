@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BENCHES := rx iip3 nf core loop gm gm_two_tone startup
 
-.PHONY: netlist schematics report rx test pytest signoff $(filter-out rx,$(BENCHES)) sweep-rdeg crossings clean
+.PHONY: netlist report rx test pytest signoff $(filter-out rx,$(BENCHES)) sweep-rdeg crossings clean
 
 netlist: $(NETLISTS)
 
@@ -19,11 +19,6 @@ DEPS := build/.deps
 $(DEPS):
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
 	@mkdir -p build && touch $@
-
-# tia, bias_tree, switch_core and lo_driver are drawn from device lists in circuit/draw
-DRAWN := tia bias_tree switch_core lo_driver
-schematics:
-	cd circuit/draw && for cell in $(DRAWN); do $(PYTHON) $$cell.py || exit 1; done
 
 # xschem wants its user folder; CI runs with an empty HOME
 build/netlist/%.spice: circuit/%.sch

@@ -263,7 +263,7 @@ The switch core is drawn by `layout/switch_core.tcl` (`make layout`, Magic with 
 
 core_alone on the extracted core gives rdeg_over_ron of at least 2.35 over the four corners (`signoff run signoff/switch_core.toml`, SIGNOFF PASS, 2026-12-23).
 
-Two planted faults guard this configuration. A slip in the layout script draws switch 0p's R_deg segments 0.75 um long, and core_rdeg_over_ron fails at every corner. The switch unit width typed as 0.2 um in the schematic fails the LVS match, since the receiver no longer simulates the core's schematic.
+Two planted faults guard this configuration. A slip in the layout script draws switch 0p's R_deg segments 0.75 um long, and core_rdeg_over_ron fails at every corner. One unit switch of 0p with its width typed as 0.2 um on the schematic sheet fails the LVS match, since the receiver no longer simulates the core's schematic.
 
 ## Ports of mixer_top
 
@@ -286,7 +286,7 @@ Each switch has its own gate-bias pin, so that a later IIP2 trim can move the sw
 
 ## Design
 
-- `circuit/` holds one xschem schematic and symbol per leaf cell (gm_cccg, switch_core, lo_driver, tia, bias_tree) and `mixer_top.spice`, which joins them. tia, bias_tree, switch_core and lo_driver are still written from device lists by the scripts in `circuit/draw/` (`make schematics`), so their sheets are grids of labelled devices. gm_cccg is drawn by hand.
+- `circuit/` holds one xschem schematic and symbol per leaf cell (gm_cccg, switch_core, lo_driver, tia, bias_tree) and `mixer_top.spice`, which joins them. The sheets are drawn and edited by hand: signal left to right, supplies at the top, mirrored halves, and the reason for each size beside its device. `make netlist` writes their netlists into `build/netlist/`.
 - `layout/` holds the Magic script of the switch core. `tools/` holds the report, the R_deg sweep, the crossing runs and the layout picture.
 - `benches/` holds the ngspice decks. `megrim/` holds the measurements: the coherent DFT on ngspice's own time points (`tones.py`), the figures of the rx and iip3 benches, and the noise figure estimate (`nf.py`).
 - `doc/design_review.rst` keeps the review of the plan and what covers each finding. `doc/notes/` keeps a note on each design failure met, with its cause and fix.
