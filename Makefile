@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BENCHES := rx iip3 nf core loop gm gm_two_tone startup
 
-.PHONY: netlist report rx test pytest signoff $(filter-out rx,$(BENCHES)) sweep-rdeg crossings clean
+.PHONY: netlist report iip2-check rx test pytest signoff $(filter-out rx,$(BENCHES)) sweep-rdeg crossings clean
 
 netlist: $(NETLISTS)
 
@@ -56,6 +56,10 @@ test: netlist layout pytest
 # outside CI: R_deg from 30 ohm to 1.2 kohm at tt and ss_hot (build/sweep-rdeg/results.md)
 sweep-rdeg: netlist $(DEPS) $(PLOTS)
 	$(PYTHON) tools/sweep_rdeg.py
+
+# outside CI: IIP2 of the transistors beside the model's with switch 0p's gate-bias pin moved
+iip2-check: netlist layout $(DEPS)
+	signoff sim checks/iip2_check.toml iip2_check --corner tt --samples 0 --out build/iip2-check
 
 # outside CI: each block's shortest bench at the crossings of the ranges (build/crossings/results.md)
 crossings: netlist $(DEPS)

@@ -9,9 +9,11 @@ megrim-quad out-of-band IIP3, one run of four
 *   at -24 and at -30 dBm each;
 * - floor: no tone, for the floor at 8 MHz.
 * Tones, LO and IF are multiples of 8 MHz, so one IF period of 125 ns after 50 ns of settling is a
-* whole window for every product.
+* whole window for every product. make iip2-check runs the same deck with its own tones (ftwo,
+* fthree), a longer run (tstop) and one gate-bias pin moved from vgb (offset0p).
 .param flo=2.432e9 tlo={1/flo} edge=25p
 .param aref=0 atwo=0
+.param ftwo=2.52e9 fthree=2.60e9 tstop=175e-9 offset0p=0
 
 * SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}
@@ -20,11 +22,11 @@ iref vdd ibias 50u
 
 * RF PORT, 50 OHM PER SIDE WITH DC BLOCK
 vp1 sp1 0 sin(0 {aref} 2.44g)
-vp2 sp2 sp1 sin(0 {atwo} 2.52g)
-vp3 sp3 sp2 sin(0 {atwo} 2.60g)
+vp2 sp2 sp1 sin(0 {atwo} {ftwo})
+vp3 sp3 sp2 sin(0 {atwo} {fthree})
 vn1 sn1 0 sin(0 {-aref} 2.44g)
-vn2 sn2 sn1 sin(0 {-atwo} 2.52g)
-vn3 sn3 sn2 sin(0 {-atwo} 2.60g)
+vn2 sn2 sn1 sin(0 {-atwo} {ftwo})
+vn3 sn3 sn2 sin(0 {-atwo} {fthree})
 rsp sp3 bp 50
 rsn sn3 bn 50
 cbp bp rfp 100p
@@ -42,12 +44,13 @@ rlo270 l270 lo270 100
 
 * DEVICE UNDER TEST
 xdut rfp rfn lo0 lo90 lo180 lo270 ibias vcm vgb
-+ vgb vgb vgb vgb vgb vgb vgb vgb
++ pin0p vgb vgb vgb vgb vgb vgb vgb
 + outip outin outqp outqn vdd vddlo 0 mixer_top
 cip outip 0 2p
 cin outin 0 2p
 cqp outqp 0 2p
 cqn outqn 0 2p
+voffset pin0p vgb {offset0p}
 
 * SLOW NODE PRESETS
 * The eight C_g gate nodes return to vgb through R_g, and vgb and vcm share one bias chain with
@@ -57,12 +60,12 @@ cqn outqn 0 2p
 .param drop0p={drop} drop0n={drop} drop90p={drop} drop90n={drop}
 .param drop180p={drop} drop180n={drop} drop270p={drop} drop270n={drop}
 .ic v(vgb)={vgbset} v(vcm)={vcmset}
-.ic v(xdut.xcore.g0p)={vgbset - drop0p} v(xdut.xcore.g0n)={vgbset - drop0n}
+.ic v(xdut.xcore.g0p)={vgbset + offset0p - drop0p} v(xdut.xcore.g0n)={vgbset - drop0n}
 .ic v(xdut.xcore.g90p)={vgbset - drop90p} v(xdut.xcore.g90n)={vgbset - drop90n}
 .ic v(xdut.xcore.g180p)={vgbset - drop180p} v(xdut.xcore.g180n)={vgbset - drop180n}
 .ic v(xdut.xcore.g270p)={vgbset - drop270p} v(xdut.xcore.g270n)={vgbset - drop270n}
 
-.tran 4p 175n 49n 4p
+.tran 4p {tstop} 49n 4p
 
 .control
 let period = 1/2.432e9

@@ -191,6 +191,11 @@ def iip3_dbm(tone_dbm, equivalent_dbm):
     return tone_dbm + (tone_dbm - equivalent_dbm) / 2
 
 
+def iip2_dbm(tone_dbm, equivalent_dbm):
+    """Input intercept from a tone's power and the power of an in-band tone equal to its IM2."""
+    return 2 * tone_dbm - equivalent_dbm
+
+
 # WORST CASES
 
 def worst_low(values):

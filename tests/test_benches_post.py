@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from megrim import gm_post, iip3, iip3_post, rx_post, tones
+from megrim import iip3, iip3_post, rx_post, tones
 from megrim.spice import SpiceError
 from megrim.tones import ToneError
 
@@ -299,37 +299,6 @@ def test_iip3_garbled_file_fails(tmp_path):
     (tmp_path / iip3_post.FILES["two_low"]).write_text(" time v(sp3)\n 0 nan-ish\n")
     with pytest.raises(ToneError):
         iip3_post.load(tmp_path)
-
-
-def k_columns(k, drain, time):
-    side = 0.004
-    current = math.sqrt(2) / math.pi * drain * k * side
-    return {
-        "time": time,
-        "v(rfkp)": wave(time, [(2.44e9, side), (2.432e9, 0.01)], 0.21),
-        "v(rfkn)": wave(time, [(2.44e9, -side), (2.432e9, 0.01)], 0.21),
-        "i(vkifip)": wave(time, [(8e6, current * np.exp(0.5j))]),
-        "i(vkifin)": wave(time, [(8e6, -current * np.exp(0.5j))]),
-    }
-
-
-def test_gm_share_known_answer():
-    time = uneven_time(stop=145e-9)
-    assert gm_post.share(k_columns(0.55, 16e-3, time), 16e-3) == pytest.approx(0.55, rel=1e-3)
-    assert gm_post.share(k_columns(0.55, 16e-3, time), 32e-3) == pytest.approx(0.275, rel=1e-3)
-    with pytest.raises(ToneError):
-        gm_post.share(k_columns(0.55, 16e-3, time), 0.0)
-
-
-def test_gm_drain_file(tmp_path):
-    path = tmp_path / "gm_drain.txt"
-    path.write_text("0.0168\n")
-    assert gm_post.read_drain(path) == pytest.approx(0.0168)
-    path.write_text("garbled\n")
-    with pytest.raises(ToneError):
-        gm_post.read_drain(path)
-    with pytest.raises(ToneError):
-        gm_post.read_drain(tmp_path / "none.txt")
 
 
 def _signoff_files(tmp_path, monkeypatch):

@@ -26,7 +26,7 @@ BENCHES = {
 }
 TRANSIENTS = {"rx": 1, "iip3": 4}
 BLOCK_FIGURES = {
-    "gm": ["gm_ms", "a", "k", "gm_drain_ms", "vdsat_margin_v"],
+    "gm": ["gm_ms", "a", "gm_drain_ms", "vdsat_margin_v"],
     "core": ["rdeg_over_ron", "ron_max_ohm", "rdeg_ohm", "a_div", "von_v", "voff_v", "phase_gap_ps",
              "pulse_0_ps", "pulse_90_ps", "pulse_180_ps", "pulse_270_ps", "ron_sigma_rel", "idd_lo_ma"],
     "nf": ["nf_2mhz_db", "nf_8mhz_db", "nf_frozen_db", "rmix_2mhz_ohm", "gc_8mhz_ms", "gain_8mhz_db",
