@@ -10,9 +10,6 @@ from pathlib import Path
 from megrim import iip3, model, model_runs, spice, tones
 
 IF_HZ = 8e6
-# model IF response, RF above the LO; rx holds transistor points at 8, 12, 32 and 48 MHz
-RESPONSE_HZ = (2e6, 4e6, 8e6, 10e6, 12e6, 20e6, 32e6, 48e6)
-PASSBAND_HZ = 10e6
 WINDOW = (50e-9, 175e-9)
 RF_HZ = model.LO_HZ + IF_HZ
 GM_TWO_TONE = Path("benches/gm_two_tone.sp")
@@ -58,31 +55,20 @@ def run(folder):
         deck = iip3.case_deck(iip3.DECK.read_text(), iip3.CASES["reference"])
         receiver = pool.submit(spice.run, transient, "iip3", deck)
 
-        blocks, voff = model_runs.blocks(folder / "blocks")
-        network = model.Model(blocks)
-        rmix = network.mixer_resistance(IF_HZ)
-        hz, zt = model_runs.transimpedance(folder / "tia", rmix, voff)
+        network, rmix, gains = model_runs.response(folder, (2e6, IF_HZ))
         spice.prepare(folder / "stage")
         stage = stage_iip3(spice.run(folder / "stage", "gm_two_tone",
                                      spice.signoff_deck(GM_TWO_TONE.read_text())))
         receiver.result()
 
-    gains = {freq: [tones.db20(g) for g in network.gains(freq, model_runs.at(hz, zt, freq))]
-             for freq in RESPONSE_HZ}
     measured = [tones.db20(g) for g in transistor_gains(transient / "iip3.txt")]
     nominal = network.iip2()
-
     result = {"gain_error_db": gain_error_db(gains[IF_HZ], measured),
               "model_gain_db": min(gains[IF_HZ]),
-              "transistor_gain_db": min(measured)}
-    for freq in RESPONSE_HZ:
-        result[f"model_gain_{int(freq / 1e6)}mhz_db"] = min(gains[freq])
-    result["passband_drop_db"] = min(gains[2e6]) - min(gains[PASSBAND_HZ])
-    result["model_rmix_ohm"] = rmix
-    result["model_k"] = network.share(IF_HZ)
-    result["short_ms"] = abs(blocks.short) * 1e3  # per volt of source EMF
-    result["zt_8mhz_kohm"] = abs(model_runs.at(hz, zt, IF_HZ)) / 1e3
-    result["model_iip3_dbm"] = stage
+              "model_gain_2mhz_db": min(gains[2e6]),
+              "transistor_gain_db": min(measured),
+              "model_rmix_ohm": rmix,
+              "model_iip3_dbm": stage}
     # a term that the nominal circuit does not have at all (no mismatch) is left out
     for name, value in nominal.items():
         if math.isfinite(value):

@@ -61,3 +61,14 @@ def at(hz, values, freq):
     magnitude = np.interp(np.log(freq), log, np.log(np.abs(values)))
     phase = np.interp(np.log(freq), log, np.unwrap(np.angle(values)))
     return complex(np.exp(magnitude) * np.exp(1j * phase))
+
+
+def response(folder, freqs, if_hz=8e6):
+    """The model at this corner: (network, R_mix at if_hz, {freq: [gain I, gain Q] in dB})."""
+    folder = Path(folder)
+    blocks_, voff = blocks(folder / "blocks")
+    network = model.Model(blocks_)
+    rmix = network.mixer_resistance(if_hz)
+    hz, zt = transimpedance(folder / "tia", rmix, voff)
+    gains = {freq: [tones.db20(g) for g in network.gains(freq, at(hz, zt, freq))] for freq in freqs}
+    return network, rmix, gains
