@@ -1,7 +1,8 @@
 megrim-quad TIA transimpedance for the behavioural model
 
-* The mixer is a current source with R_mix across the TIA inputs. The core sits at the inputs
-* with every switch off, so that C_c and the switches' IF side load them as in the receiver.
+* The mixer is a current source with R_mix across the TIA inputs, noiseless because the model
+* counts the mixer's own noise elsewhere. The core sits at the inputs with every switch off, so
+* that C_c and the switches' IF side load them as in the receiver.
 .param rmix=2250 voff=0.6
 
 * SUPPLIES AND BIAS
@@ -23,7 +24,7 @@ rmp mixp vcm 1meg
 rmn mixn vcm 1meg
 rqp qp vcm 1meg
 rqn qn vcm 1meg
-rmix inp inn {rmix}
+rmix inp inn {rmix} noisy=0
 iin inn inp dc 0 ac 1
 .nodeset v(inp)=0.65 v(inn)=0.65 v(outp)=0.65 v(outn)=0.65 v(xtia.ocm)=0.65
 
@@ -35,6 +36,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata model_tia.txt real(zt) imag(zt)
+noise v(outp,outn) iin dec 40 1e6 1e8
+setplot noise1
+wrdata model_tia_noise.txt onoise_spectrum
 quit 0
 .endc
 

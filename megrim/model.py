@@ -406,3 +406,20 @@ def intercept_dbm(wanted, im2):
         return math.inf
     emf = abs(wanted / im2)
     return 10 * math.log10(emf**2 / 200 / 1e-3)
+
+
+# NOISE
+
+BOLTZMANN = 1.380649e-23
+
+
+def tia_share(output_density, current, transimpedance, temperature_c, source_ohm=100.0):
+    """The TIA's share of F - 1: its output noise over what the source resistor gives, DSB.
+
+    current is the IF half current per volt of EMF per side, so the EMF across the 100 ohm source
+    is 2 V and the source's output density is 2 (sidebands) 4kTR |Z_T I / 2|^2.
+    """
+    source = 2 * 4 * BOLTZMANN * (temperature_c + 273.15) * source_ohm * abs(transimpedance * current / 2) ** 2
+    if not source > 0:
+        raise ModelError("the source gives no output noise")
+    return output_density / source

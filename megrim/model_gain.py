@@ -55,7 +55,7 @@ def run(folder):
         deck = iip3.case_deck(iip3.DECK.read_text(), iip3.CASES["reference"])
         receiver = pool.submit(spice.run, transient, "iip3", deck)
 
-        network, rmix, gains = model_runs.response(folder, (2e6, IF_HZ))
+        network, rmix, gains, _ = model_runs.response(folder, (2e6, IF_HZ))
         spice.prepare(folder / "stage")
         stage = stage_iip3(spice.run(folder / "stage", "gm_two_tone",
                                      spice.signoff_deck(GM_TWO_TONE.read_text())))

@@ -44,13 +44,16 @@ def sweep(path, columns):
 
 
 def transimpedance(folder, rmix_ohm, voff_v):
-    """TIA transimpedance against frequency with R_mix across its inputs: (hz, complex ohm)."""
+    """TIA transimpedance and output noise with R_mix across its inputs: (hz, complex ohm, V/rtHz)."""
     folder = Path(folder)
     spice.prepare(folder)
     deck = spice.with_params(TIA_DECK.read_text(), {"rmix": rmix_ohm, "voff": voff_v})
     spice.run(folder, "model_tia", spice.signoff_deck(deck))
     data = sweep(folder / "model_tia.txt", 3)
-    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+    noise = sweep(folder / "model_tia_noise.txt", 2)
+    if not np.allclose(noise[:, 0], data[:, 0], rtol=1e-9):
+        raise spice.SpiceError("the TIA's noise and AC sweeps have different points")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2], noise[:, 1]
 
 
 def at(hz, values, freq):
@@ -63,12 +66,18 @@ def at(hz, values, freq):
     return complex(np.exp(magnitude) * np.exp(1j * phase))
 
 
-def response(folder, freqs, if_hz=8e6):
-    """The model at this corner: (network, R_mix at if_hz, {freq: [gain I, gain Q] in dB})."""
+def response(folder, freqs, temperature_c=27.0, if_hz=8e6):
+    """The model at this corner: network, R_mix at if_hz, {freq: [gain I, gain Q] in dB} and
+    {freq: the TIA's share of F - 1}."""
     folder = Path(folder)
     blocks_, voff = blocks(folder / "blocks")
     network = model.Model(blocks_)
     rmix = network.mixer_resistance(if_hz)
-    hz, zt = transimpedance(folder / "tia", rmix, voff)
-    gains = {freq: [tones.db20(g) for g in network.gains(freq, at(hz, zt, freq))] for freq in freqs}
-    return network, rmix, gains
+    hz, zt, noise = transimpedance(folder / "tia", rmix, voff)
+    gains, shares = {}, {}
+    for freq in freqs:
+        transfer = at(hz, zt, freq)
+        gains[freq] = [tones.db20(g) for g in network.gains(freq, transfer)]
+        density = float(np.interp(np.log(freq), np.log(hz), noise)) ** 2
+        shares[freq] = model.tia_share(density, network.norton(freq)[0], transfer, temperature_c)
+    return network, rmix, gains, shares

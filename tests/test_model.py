@@ -228,3 +228,12 @@ def test_stage_iip3_is_read_once():
         model_gain.stage_iip3("iip3_dbm = 7\niip3_dbm = 8\n")
     with pytest.raises(SpiceError):
         model_gain.stage_iip3("no figure\n")
+
+
+def test_tia_share_known_answer():
+    # 1 V/V from EMF to output: the source gives 2 * 4kT * 100 * 1 at the output
+    source = 2 * 4 * model.BOLTZMANN * 300.0 * 100.0
+    assert model.tia_share(3 * source, 1.0, 2.0, 300.0 - 273.15) == pytest.approx(3.0)
+    assert model.tia_share(3 * source, 2.0, 2.0, 300.0 - 273.15) == pytest.approx(0.75)
+    with pytest.raises(model.ModelError):
+        model.tia_share(source, 0.0, 2.0, 27.0)
