@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BENCHES := rx iip3 nf core loop gm gm_two_tone startup
 
-.PHONY: netlist schematics report rx test pytest signoff $(filter-out rx,$(BENCHES)) sweep-rdeg crossings clean
+.PHONY: netlist schematics report rx test pytest signoff $(filter-out rx,$(BENCHES)) sweep-rdeg crossings nf-check clean
 
 netlist: $(NETLISTS)
 
@@ -65,6 +65,10 @@ sweep-rdeg: netlist $(DEPS) $(PLOTS)
 # outside CI: each block's shortest bench at the crossings of the ranges (build/crossings/results.md)
 crossings: netlist $(DEPS)
 	$(PYTHON) tools/crossings.py
+
+# outside CI: the nf estimate at tt against seeded pseudo-noise in a transient (build/nf-check/results.md)
+nf-check: netlist layout $(DEPS)
+	$(PYTHON) tools/nf_check.py
 
 # LAYOUT
 # Magic leaves a script error in its log and still exits 0, so the rule checks for the GDS itself.

@@ -214,3 +214,21 @@ below got the run named in the last column.
      - The switches conducted for only 19% of the period at ss, since vgb sat a fixed 0.15 V above vcm while the switch threshold rises at ss, and on the drawn core the deg nodes carried 37 to 43 fF of wiring behind R_deg. The deg wiring was redrawn, vgb raised to 0.2 V above vcm and R_TIA to 5.6 kohm.
      - gm bench k, conv_gain at every corner
      - yes
+   * - C8
+     - The frozen ``.noise`` read each RF-side source as a voltage across the
+       IF nodes, where C_c sets the transfer at the LO harmonics, so every
+       harmonic term came out n^2 too small beside its folding weight. At tt
+       the source's density at 3 f_LO over f_LO read 0.026 against 0.228 as
+       current, and the estimate read 8.97 dB.
+     - medium
+     - The frozen decks read the current into the TIAs through 0 V probes and
+       noiseless current-controlled sources, run the odd harmonics to 15 and
+       add the tail. The estimate at tt is now 9.48 dB, 10.43 dB at ss_hot and
+       9.63 dB at ss_cold (nf runs of 2026-12-23, extracted core), so the
+       stretch row at tt is missed. A transient with seeded
+       pseudo-noise at tt puts the RF source within 0.03 dB of the
+       estimate and R_deg 0.27 dB below it up to 7 f_LO (0.67 dB above
+       the estimate before the change).
+     - nf bench (nf_dsb_db, share_tail_2mhz) at every corner; ``make
+       nf-check`` at tt, outside CI
+     - yes

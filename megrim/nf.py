@@ -7,8 +7,9 @@ three kinds of run at the same corner:
   8 MHz (RF tones at f_LO + 2 MHz and f_LO + 8 MHz), and the mixer's IF resistance
   R_mix (test voltages at 4 MHz and 6 MHz on the I nodes, which no RF tone reaches);
 - .noise of the whole circuit in each of the four frozen LO phases at
-  n f_LO + f_IF (n = 1, 3, 5, 7), giving each RF-side source's density at the
-  core output as a ratio to the RF source resistor's;
+  n f_LO + f_IF (odd n to 15, with the tail beyond), giving each RF-side source's
+  density in the current that the core drives into the TIA as a ratio to the RF
+  source resistor's;
 - .noise and .ac of a TIA in place, with R_mix as a noiseless stand-in across its
   inputs, for the TIA's own output noise and its transimpedance.
 """
@@ -29,7 +30,9 @@ IF_HZ = (2e6, 8e6)
 # R_mix test frequencies, between the IF points and on bins of the 500 ns window that the
 # converted RF tones leave empty; R_mix at an IF point is the straight line through them
 RMIX_TEST_HZ = (4e6, 6e6)
-HARMONICS = (1, 3, 5, 7)
+HARMONICS = (1, 3, 5, 7, 9, 11, 13, 15)
+# the summed shares beyond the last harmonic may be at most this part of F - 1
+TAIL_LIMIT = 0.05
 PHASES = ("0", "90", "180", "270")
 SIDES = ("p", "n")
 SOURCE_OHM = 100.0
@@ -46,32 +49,55 @@ def folding_weight(harmonic):
     return (math.sin(harmonic * math.pi / 4) / (harmonic * math.sin(math.pi / 4))) ** 2
 
 
-def rf_side_shares(phases):
+def tail_weight(last):
+    """Summed folding weight of the odd harmonics above the last one run.
+
+    The odd weights are 1/n^2 and sum to pi^2/8.
+    """
+    if last < 1 or last % 2 == 0:
+        raise ValueError(f"the last harmonic run must be odd, not {last}")
+    return math.pi ** 2 / 8 - sum(folding_weight(n) for n in range(1, last + 1, 2))
+
+
+def rf_side_shares(phases, harmonics=HARMONICS):
     """F - 1 shares of the RF-side sources, averaged over the frozen phases.
 
-    phases: one {harmonic: {group: density in V^2/Hz}} per phase, each holding the
-    group "source" (the RF source resistor). The source's own noise at the
-    fundamental is the reference; at higher harmonics it folds in as excess noise.
+    phases: one {harmonic: {group: density}} per phase, each holding the group "source"
+    (the RF source resistor). The source's own noise at the fundamental is the reference;
+    at higher harmonics it folds in as excess noise. Harmonics above the last one run add
+    the tail, at the last harmonic's density. Returns the shares and the part of them that
+    the tail makes.
     """
     if not phases:
         raise ValueError("no frozen phase")
+    if 1 not in harmonics:
+        raise ValueError("the fundamental is not among the harmonics")
+    last = max(harmonics)
+    remainder = tail_weight(last)
     totals = {}
+    tail = 0.0
     for densities in phases:
-        missing = [n for n in HARMONICS if n not in densities]
+        missing = [n for n in harmonics if n not in densities]
         if missing:
             raise ValueError(f"harmonics {missing} missing")
         reference = densities[1].get("source", 0.0)
         if not reference > 0:
             raise ValueError("the source resistor adds no noise at the fundamental")
-        for harmonic in HARMONICS:
+        for harmonic in harmonics:
             weight = folding_weight(harmonic)
+            if harmonic == last:
+                weight += remainder
             for group, density in densities[harmonic].items():
+                share = weight
                 if group == "source":
-                    if harmonic == 1:
-                        continue
+                    # the source's fundamental is the reference itself
+                    share -= 1.0 if harmonic == 1 else 0.0
                     group = "source_folding"
-                totals[group] = totals.get(group, 0.0) + weight * density / reference
-    return {group: value / len(phases) for group, value in totals.items()}
+                totals[group] = totals.get(group, 0.0) + share * density / reference
+                if harmonic == last:
+                    tail += remainder * density / reference
+    count = len(phases)
+    return {group: value / count for group, value in totals.items()}, tail / count
 
 
 def source_output_density(conversion, transimpedance, temperature_c):
@@ -280,19 +306,31 @@ wrdata {name}.txt {probes}
 """
 
 
-def frozen_deck(name, phase, levels):
-    """Whole circuit with one LO phase held on, .noise at the core output."""
+def probe_readout(path):
+    """v(ifsense) = i(vprobeXp) - i(vprobeXn) at 1 V/A, the differential current into the TIA of path X.
+
+    H sources add no noise, so .noise reads the probe currents through them.
+    """
+    return f"hsensep ifsensep 0 vprobe{path}p 1\nhsensen ifsense ifsensep vprobe{path}n -1"
+
+
+def frozen_deck(name, phase, levels, harmonics=None):
+    """Whole receiver with one LO phase held on, .noise of the current into the TIAs.
+
+    The blocks are placed as in mixer_top, with 0 V probes between the core and each TIA. The
+    voltage across C_c would read each LO harmonic n^2 low, since C_c sets the transfer there.
+    """
+    harmonics = HARMONICS if harmonics is None else harmonics
     pins = []
     for gate in GATES:
         on = gate[1:-1] == phase
         pins.append(f"v{gate} pin{gate} 0 {levels[gate]['on' if on else 'off']:.6f}")
     path = "i" if phase in ("0", "180") else "q"
-    output = f"v(xdut.if{path}p,xdut.if{path}n)"
     analyses = []
     for if_hz in IF_HZ:
-        for harmonic in HARMONICS:
+        for harmonic in harmonics:
             freq = harmonic * LO_HZ + if_hz
-            analyses.append(f"noise {output} vp lin 1 {freq:.9g} {freq:.9g} 1")
+            analyses.append(f"noise v(ifsense) vp lin 1 {freq:.9g} {freq:.9g} 1")
             analyses.append(f"write {name}_{int(if_hz / 1e6)}_{harmonic}.raw all")
     return f"""{name}
 {_includes()}
@@ -300,27 +338,46 @@ def frozen_deck(name, phase, levels):
 {_rf_port((), ac=True)}
 {_lo_sources(False)}
 {chr(10).join(pins)}
-xdut rfp rfn lo0 lo90 lo180 lo270 ibias vcm vgb {' '.join('pin' + g for g in GATES)}
-+ outip outin outqp outqn vdd vddlo 0 mixer_top
+xbias ibias vbn vcm vgb ibti ibtq vdd 0 bias_tree
+xgm rfp rfn mixp mixn vbn vdd 0 gm_cccg
+xlod0 lo0 lob0 vddlo 0 lo_driver
+xlod90 lo90 lob90 vddlo 0 lo_driver
+xlod180 lo180 lob180 vddlo 0 lo_driver
+xlod270 lo270 lob270 vddlo 0 lo_driver
+xcore mixp mixn ifip ifin ifqp ifqn lob0 lob90 lob180 lob270 {' '.join('pin' + g for g in GATES)} vddlo 0 switch_core
+vprobeip ifip tiaip 0
+vprobein ifin tiain 0
+vprobeqp ifqp tiaqp 0
+vprobeqn ifqn tiaqn 0
+xtiai tiaip tiain outip outin vcm ibti vdd 0 tia
+xtiaq tiaqp tiaqn outqp outqn vcm ibtq vdd 0 tia
+{probe_readout(path)}
 cip outip 0 2p
 cin outin 0 2p
 cqp outqp 0 2p
 cqn outqn 0 2p
-{_tia_nodeset(["outip", "outin", "outqp", "outqn", "xdut.ifip", "xdut.ifin", "xdut.ifqp", "xdut.ifqn",
-               "xdut.xtiai.ocm", "xdut.xtiaq.ocm"])}
+{_tia_nodeset(["outip", "outin", "outqp", "outqn", "ifip", "ifin", "ifqp", "ifqn",
+               "xtiai.ocm", "xtiaq.ocm"])}
 {_ascii_control(analyses)}
 """
 
 
-def tia_deck(name, off_level, rmix_ohm):
-    """One TIA with bias_tree and the core held off at its inputs; R_mix as a noiseless stand-in."""
+def tia_deck(name, off_level, rmix_ohm, sweep=None):
+    """One TIA with bias_tree and the core held off at its inputs; R_mix as a noiseless stand-in.
+
+    sweep (start, stop, points) replaces the IF points by one linear .ac sweep of the transimpedance.
+    """
     analyses = []
-    for if_hz in IF_HZ:
+    for if_hz in IF_HZ if sweep is None else ():
         tag = int(if_hz / 1e6)
         analyses.append(f"noise v(outp,outn) iin lin 1 {if_hz:.9g} {if_hz:.9g} 1")
         analyses.append(f"write {name}_noise_{tag}.raw all")
         analyses.append(f"ac lin 1 {if_hz:.9g} {if_hz:.9g}")
         analyses.append(f"write {name}_ac_{tag}.raw v(outp) v(outn)")
+    if sweep is not None:
+        start, stop, points = sweep
+        analyses.append(f"ac lin {points} {start:.9g} {stop:.9g}")
+        analyses.append(f"write {name}_sweep.raw v(outp) v(outn)")
     stand_in = "" if rmix_ohm is None else f"rmix inp inn {rmix_ohm:.6g} noisy=0"
     return f"""{name}
 {_includes()}
@@ -451,7 +508,7 @@ def estimate(folder, temperature_c):
         tag = int(if_hz / 1e6)
         rmix = mixer_resistance_at(conv, if_hz)
         gain = conversion(conv, if_hz)
-        shares = rf_side_shares(phases[if_hz])
+        shares, tail = rf_side_shares(phases[if_hz])
 
         spice.run(folder, f"tia_{tag}", tia_deck(f"tia_{tag}", off_level, rmix))
         spice.run(folder, f"tiaopen_{tag}", tia_deck(f"tiaopen_{tag}", off_level, None))
@@ -463,6 +520,9 @@ def estimate(folder, temperature_c):
         source = source_output_density(gain, transimpedance, temperature_c)
         tia = tia_output_density(noise, core)
         figure = noise_figure_db(shares, tia, source)
+        excess = 10 ** (figure / 10) - 1
+        if tail > TAIL_LIMIT * excess:
+            raise ValueError(f"harmonics above {max(HARMONICS)} carry {tail / excess:.1%} of F - 1 at {tag} MHz")
         frozen = noise_figure_db(shares, tia_output_density(noise_open, core), source)
         worst["nf"] = max(worst["nf"], figure)
         worst["frozen"] = max(worst["frozen"], frozen)
@@ -474,6 +534,7 @@ def estimate(folder, temperature_c):
         result[f"gain_{tag}mhz_db"] = tones.db20(voltage_gain(conv, if_hz, transimpedance))
         result[f"zt_{tag}mhz_kohm"] = abs(transimpedance) / 1e3
         result[f"share_tia_{tag}mhz"] = tia / source
+        result[f"share_tail_{tag}mhz"] = tail
         for group, value in sorted(shares.items()):
             result[f"share_{group.lower()}_{tag}mhz"] = value
 

@@ -20,20 +20,38 @@ def phase(source, others, scale=1.0):
             for n in nf.HARMONICS}
 
 
+def test_tail_weight():
+    assert nf.tail_weight(7) == pytest.approx(math.pi ** 2 / 8 - (1 + 1 / 9 + 1 / 25 + 1 / 49))
+    assert nf.tail_weight(1) == pytest.approx(math.pi ** 2 / 8 - 1)
+    assert nf.tail_weight(999) == pytest.approx(0.0, abs=1e-3)
+    for last in (0, 8):
+        with pytest.raises(ValueError):
+            nf.tail_weight(last)
+
+
 def test_rf_side_shares_known_answer():
-    fold = 1 / 9 + 1 / 25 + 1 / 49
-    shares = nf.rf_side_shares([phase(2.0, {"R_S": 0.4, "pair": 1.4})])
-    assert shares["R_S"] == pytest.approx(0.2 * (1 + fold))
-    assert shares["pair"] == pytest.approx(0.7 * (1 + fold))
-    assert shares["source_folding"] == pytest.approx(fold)
+    # a flat density folds with the whole odd sum, pi^2/8
+    whole = math.pi ** 2 / 8
+    shares, tail = nf.rf_side_shares([phase(2.0, {"R_S": 0.4, "pair": 1.4})])
+    assert shares["R_S"] == pytest.approx(0.2 * whole)
+    assert shares["pair"] == pytest.approx(0.7 * whole)
+    assert shares["source_folding"] == pytest.approx(whole - 1)
+    assert tail == pytest.approx(nf.tail_weight(max(nf.HARMONICS)) * (1.0 + 0.2 + 0.7))
+
+
+def test_rf_side_shares_tail_takes_the_last_harmonic():
+    rising = [{1: {"source": 1.0, "R_deg": 1.0}, 3: {"source": 0.3, "R_deg": 2.0}}]
+    shares, tail = nf.rf_side_shares(rising, harmonics=(1, 3))
+    assert shares["R_deg"] == pytest.approx(1.0 + 2.0 / 9 + 2.0 * nf.tail_weight(3))
+    assert shares["source_folding"] == pytest.approx(0.3 / 9 + 0.3 * nf.tail_weight(3))
+    assert tail == pytest.approx(2.3 * nf.tail_weight(3))
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_rf_side_shares_average_unequal_phases(order):
     phases = [phase(1.0, {"R_deg": 0.2}), phase(1.0, {"R_deg": 0.6})][::order]
-    shares = nf.rf_side_shares(phases)
-    fold = 1 + 1 / 9 + 1 / 25 + 1 / 49
-    assert shares["R_deg"] == pytest.approx(0.4 * fold)
+    shares, _ = nf.rf_side_shares(phases)
+    assert shares["R_deg"] == pytest.approx(0.4 * math.pi ** 2 / 8)
 
 
 def test_rf_side_shares_refuse_bad_input():
@@ -45,6 +63,8 @@ def test_rf_side_shares_refuse_bad_input():
         nf.rf_side_shares([incomplete])
     with pytest.raises(ValueError):
         nf.rf_side_shares([phase(0.0, {"R_S": 0.1})])
+    with pytest.raises(ValueError):
+        nf.rf_side_shares([{3: {"source": 1.0}}], harmonics=(3,))
 
 
 def test_source_density_and_figure():
@@ -259,3 +279,50 @@ def test_mixer_resistance_drops_the_parallel_capacitor():
 def test_mixer_resistance_refuses_a_negative_conductance():
     with pytest.raises(nf.tones.ToneError):
         nf.mixer_resistance(switching_columns(-2500.0, 0.0), 4e6)
+
+
+PROBE_DECK = """probe read-out
+r1 a 0 1k
+vprobeip a 0 0
+r2 b 0 4k
+vprobein b 0 0
+r3 c d 10k
+vprobeqp c 0 0
+vprobeqn 0 d 0
+{readout}
+vin x 0 dc 0 ac 1
+rx x 0 1 noisy=0
+.control
+set filetype=ascii
+noise v(ifsense) vin lin 1 1meg 1meg 1
+write {raw} all
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("path, expected", [("i", {"r1": 1 / 1e3, "r2": 1 / 4e3}), ("q", {"r3": 4 / 1e4})])
+def test_probe_readout_known_answer(tmp_path, path, expected):
+    # r3's current enters vprobeqp and leaves by vprobeqn, so the difference doubles it
+    spice.prepare(tmp_path)
+    spice.run(tmp_path, "probe", PROBE_DECK.format(readout=nf.probe_readout(path), raw="probe.raw"))
+    totals = nf.device_totals(spice.read_raw(tmp_path / "probe.raw"))
+    four_kt = 4 * nf.BOLTZMANN * 300.15
+    for device, conductance in expected.items():
+        assert float(abs(totals[device][0])) ** 2 == pytest.approx(four_kt * conductance, rel=1e-3)
+    for device in {"r1", "r2", "r3"} - set(expected):
+        assert float(abs(totals[device][0])) ** 2 < 1e-6 * four_kt / 1e4
+
+
+def test_frozen_deck_reads_the_current_into_the_tias(tmp_path, monkeypatch):
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / key).write_text("")
+        monkeypatch.setenv(key, str(tmp_path / key))
+    levels = {gate: {"on": 1.6, "off": 0.5} for gate in nf.GATES}
+    deck = nf.frozen_deck("frozen_90", "90", levels, harmonics=(1, 3))
+    assert "vprobeip ifip tiaip 0" in deck and "xtiai tiaip tiain" in deck
+    assert "xtiaq tiaqp tiaqn" in deck
+    assert nf.probe_readout("q") in deck
+    assert not any(line.split()[-1:] == ["mixer_top"] for line in deck.splitlines())
+    assert deck.count("noise v(ifsense) vp") == 2 * len(nf.IF_HZ)
+    assert "vg90p ping90p 0 1.600000" in deck and "vg0p ping0p 0 0.500000" in deck

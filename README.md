@@ -297,12 +297,63 @@ The stacked complementary current-reuse input of the reference paper (Kim, Apari
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so every noise figure here is an estimate. The nf bench takes it from three kinds of run at the same corner:
 - one switching transient of gm_cccg, the LO path and the core with the IF nodes held at vcm, for the gate levels and the conversion transconductance at 2 MHz and at 8 MHz (RF tones at f_LO + 2 and f_LO + 8 MHz), and for the mixer's IF resistance R_mix (test voltages at 4 and 6 MHz on the I nodes, on bins that no RF tone reaches; R_mix at 2 and 8 MHz is the straight line through them)
-- `.noise` of the whole circuit in each of the four frozen LO phases at n f_LO + f_IF (n = 1, 3, 5, 7), which gives each RF-side source's density at the core output as a ratio to the RF source resistor's, weighted by the 25% mixer's harmonic conversion
+- `.noise` of the whole receiver in each of the four frozen LO phases at n f_LO + f_IF for odd n up to 15, read as the differential current that the core drives into the TIAs, which gives each RF-side source's density as a ratio to the RF source resistor's at the fundamental, weighted by the 25% mixer's harmonic conversion (1/n^2)
 - `.noise` and `.ac` of a TIA in place with the core held off at its inputs and R_mix as a noiseless stand-in across them, for the TIA's own output noise and its transimpedance
+
+The frozen decks place the blocks as mixer_top does, with a 0 V probe between the core and each TIA input. Two current-controlled voltage sources, which add no noise, give `.noise` the difference of the two probe currents of the path as its output. The IP's netlists are not touched. The voltage across the IF nodes cannot be used, because C_c sets the transfer there at the LO harmonics (about 22 ohm at f_LO and 3 ohm at 7 f_LO), which made every harmonic term n^2 too small (see the note on LO-harmonic terms of the frozen noise).
+
+Read as current, the densities of R_deg and of the switches rise with frequency, the switches' up to 15 f_LO and beyond. The odd weights above the 15th harmonic (pi^2/8 less those summed, 0.031) are therefore added at the density of the 15th, and the bench stops if this tail exceeds 5% of F - 1. At tt it is 0.20 against F - 1 of 7.9. Holding the density flat is a choice: the switches' density still rises there, while the 25 ps LO edges make the real harmonic conversion fall faster than 1/n^2.
+
+R_deg and the switches sit inside one switched branch. Such a source reaches the IF only while its own switch conducts, so it is converted by that switch's 25% window, which has a DC term and even harmonics besides the odd ones. The bench weights it like the RF source, by the differential mixer's odd harmonics alone. The window's power summed over all its harmonics is its duty cycle, 1/4, and relative to the differential fundamental (2/pi^2) that is pi^2/8, the same as the odd weights summed. For a source whose density is flat the two weightings therefore give the same total, and they differ only in how it is split among the harmonics. The transient check below shows that split.
 
 The extracted core renumbers its devices, so the bench tells R_deg, the switches and C_c from the nets that each device joins. C_c and its series resistance count on the IF side, as in the TIA run.
 
-The bench reports the worse of 2 MHz and 8 MHz as nf_dsb_db. It also prints nf_frozen_db, the same estimate with the TIA's noise gain taken from the frozen state (C_c alone at its inputs), which reads low.
+The bench reports the worse of 2 MHz and 8 MHz as nf_dsb_db. It also prints nf_frozen_db, the same estimate with the TIA's noise gain taken from the frozen state (C_c alone at its inputs), which reads low, and share_tail, the part of the RF-side shares that the tail adds.
+
+### Before and after the current read-out
+
+From `signoff sim signoff/megrim_quad.toml nf --corner CORNER --samples 0 --out build/nf_CORNER` on 2026-12-23 (extracted core, the other cells schematic), before and after the change. The before run at tt was made with the same command into build/nf_tt_before. The before figures at ss_hot and ss_cold are those of the Results table above, which predates the change. ff_cold was not run after the change (8.27 dB before).
+
+| Figure | tt before | tt after | ss_hot before | ss_hot after | ss_cold before | ss_cold after |
+|---|---|---|---|---|---|---|
+| nf_2mhz_db | 8.965 | 9.481 | 9.941 | 10.427 | 9.106 | 9.628 |
+| nf_8mhz_db | 8.119 | 8.739 | 9.114 | 9.707 | 8.381 | 9.000 |
+| share_source_folding_2mhz | 0.0030 | 0.031 | | 0.028 | | 0.028 |
+| share_r_deg_2mhz | 1.529 | 2.048 | | 2.356 | | 2.076 |
+| share_switches_2mhz | 0.499 | 0.906 | | 1.301 | | 1.100 |
+| share_pair_2mhz | 0.581 | 0.606 | | 0.607 | | 0.548 |
+| share_r_l_2mhz | 0.348 | 0.359 | | 0.348 | | 0.315 |
+| share_r_s_2mhz | 0.168 | 0.172 | | 0.156 | | 0.158 |
+| share_tail_2mhz (inside the shares above) | | 0.202 | | 0.246 | | 0.216 |
+| share_tia_2mhz | 3.749 | 3.749 | 5.237 | 5.236 | 3.951 | 3.952 |
+
+The estimate rises by 0.49 to 0.52 dB at the three corners run. nf_dsb (at most 11 dB at every corner) is still met, worst 10.43 dB at ss_hot. nf_dsb_stretch (at most 9 dB at tt, printed only) is now missed, at 9.48 dB.
+
+### Check by transient
+
+`make nf-check` (tools/nf_check.py with benches/nf_check.sp, outside CI) runs the nf bench at tt and then two transients of the whole receiver on the extracted core, two at once. One has a seeded pseudo-noise voltage in series with rsp, the other in series with the R_deg of switch 0p (its two rppd segments, whose RF-side end is moved to a new node in a copy of the extracted netlist in the run folder). The pseudo-noise is a PWL written into the run folder from numpy's default_rng with seed 1. It is a sum of 2 mV lines with random phases at k f_LO + f for every order k from -7 to 7 (the sign gives the sideband, k = 0 is the IF itself), band-limited just past 7 f_LO. Each order has its own IF bin f, a multiple of 2 MHz from 2 MHz up, so each output bin is reached by one line only, k = 1 and -1 come a second time on a bin further out, and two bins stay empty for the floor. The window is 500 ns after 60 ns of settling, a whole number of LO periods.
+
+Gaussian noise was not used. At the 500 ns that the budget allows, each 2 MHz bin of a Gaussian record scatters by 100%, so even the ten bins up to 20 MHz leave about 30% (1.2 dB), which is larger than the differences to be shown. With one line a bin there is no scatter from the record, and the figure is the same for any seed. What remains is the floor in the empty bins and the IF shape correction: each bin is referred to 2 MHz by the TIA's transimpedance over the bins (`.ac` with R_mix as the stand-in), and the second k = 1 and -1 lines show how well that holds. Each order's power transfer, times the source's own thermal density (4kT R, R_deg 308.3 ohm from an operating point at tt), gives the output density at 2 MHz from that order. The estimate's figure for the same source comes from the bench's own runs: its folding share from the frozen densities of that device in the I phases (0 and 180), times the source output density from the bench's conversion and transimpedance.
+
+`make nf-check` ran on 2026-12-23 on the extracted core at tt, in 48.7 CPU minutes (2904 s user, 18 s system) and 31 minutes of wall time. It writes build/nf-check/results.md. Below is the density at the I output at 2 MHz that each source gives at its own thermal density, by harmonic (both sidebands together). The estimate before the change is taken from the frozen runs of build/nf_tt_before in the same way.
+
+| Source | Harmonic | Transient (nV/rtHz) | Estimate before (nV/rtHz) | Estimate after (nV/rtHz) |
+|---|---|---|---|---|
+| rsp | 1 | 10.56 | 10.65 | 10.65 |
+| rsp | 3, 5, 7 | 2.09, 0.44, 0.36 | 0.57, 0.13, 0.05 | 1.69, 0.64, 0.33 |
+| rsp | 0, 2, 4, 6 | 0.06 together | not counted | not counted |
+| rsp | all | 10.78 | 10.67 | 10.81 to 7 f_LO, 10.82 whole |
+| R_deg of switch 0p | 1 | 5.76 | 9.25 | 9.25 |
+| R_deg of switch 0p | 3, 5, 7 | 2.48, 0.84, 1.13 | 1.30, 0.48, 0.25 | 3.87, 2.38, 1.70 |
+| R_deg of switch 0p | 0, 2, 4, 6 | 5.33, 5.33, 1.55, 1.41 | not counted | not counted |
+| R_deg of switch 0p | all | 10.13 | 9.37 | 10.45 to 7 f_LO, 10.83 whole |
+
+The floor in the empty bins is below 0.005% of the line power. The second k = 1 and -1 lines differ from the first by at most 1.9% (rsp run) and 0.95% (R_deg run) in power, about 0.08 dB, and we take that as the spread of these figures.
+
+What the check shows:
+- For the RF source the estimate is now 0.03 dB above the transient, and it was 0.09 dB below before. Both differences are within the spread. The fundamental alone agrees within 0.08 dB, which checks the conversion, the transimpedance and the DSB count. The harmonics are 3% of the source's noise, and the transient puts 1.5 times the estimate's power at 3 f_LO and half of it at 5 f_LO.
+- For R_deg the transient puts 60% of the power at DC and the even harmonics, as a source inside one switched branch should, and at the fundamental only 0.39 of the power that the estimate puts there. Summed up to 7 f_LO, the transient lies 0.27 dB below the estimate. Against the estimate's whole figure, which also counts the harmonics above 7 that the pseudo-noise does not reach, it lies 0.58 dB below. Before the change the estimate read 0.67 dB below the transient.
+- R_deg's share at tt is 2.05 of an F - 1 of 7.88. If it reads 0.27 to 0.58 dB high, the estimate at tt is 0.06 to 0.13 dB high.
 
 ## Sign-off
 
@@ -337,4 +388,6 @@ CPU time of the same run, user and system, 41.1 minutes of wall time with 8 runs
 The rx entry at ff_cold holds four runs (nominal and three draws) in 2022 CPU seconds, about 8.4 CPU minutes a run against the budget of 8, measured while about 20 runs shared the 8 cores.
 
 The iip3 and nf entries predate two changes made to shorten CI, whose clean-clone run took 33 minutes of wall time and 151 CPU minutes. In that run the iip3 bench's four runs, one after another, took 26 minutes and ended last. The iip3 bench now runs its four transients at once, each over 175 ns in place of 300 ns: 1317 CPU seconds and 5.7 minutes of wall time in the signoff sim run named above. The nf bench had two switching transients, one for the conversion and one for R_mix; it now takes both from one (see Noise figure).
+
+The nf bench's frozen decks now read the current into the TIAs at the odd harmonics up to 15 (64 `.noise` points in place of 32). Under `/usr/bin/time` the four frozen decks at tt take 8.3 CPU seconds against 6.3 before (user and system), and the whole bench (`signoff sim signoff/megrim_quad.toml nf --corner tt --samples 0`, 2026-12-23) took 838 CPU seconds against 740 before. Nearly all of it is the unchanged switching transient, whose time moves with the load on the shared machine.
 
