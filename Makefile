@@ -8,9 +8,9 @@ CORNER ?= tt
 CELLS := gm_cccg switch_core lo_driver tia bias_tree
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-BENCHES := rx iip3 nf core loop gm gm_two_tone startup
+BENCHES := rx iip3 nf core loop gm gm_two_tone startup model_if model_gain model_iip2
 
-.PHONY: netlist report iip2-check nf-check rx test pytest signoff $(filter-out rx,$(BENCHES)) sweep-rdeg crossings clean
+.PHONY: netlist report iip2-check nf-check datasheet-plots rx test pytest signoff $(filter-out rx,$(BENCHES)) sweep-rdeg crossings clean
 
 netlist: $(NETLISTS)
 
@@ -56,6 +56,11 @@ test: netlist layout pytest
 # outside CI: R_deg from 30 ohm to 1.2 kohm at tt and ss_hot (build/sweep-rdeg/results.md)
 sweep-rdeg: netlist $(DEPS) $(PLOTS)
 	$(PYTHON) tools/sweep_rdeg.py
+
+# the datasheet's curves from the tables in doc/data (tools/datasheet_plots.py collect rewrites
+# those from the recorded runs that the datasheet names)
+datasheet-plots: $(PLOTS)
+	$(PYTHON) tools/datasheet_plots.py plot
 
 # outside CI: IIP2 of the transistors beside the model's with switch 0p's gate-bias pin moved
 iip2-check: netlist layout $(DEPS)

@@ -212,7 +212,8 @@ below got the run named in the last column.
        0.38 at ss on the schematic core, and further on the drawn core.
      - high
      - The switches conducted for only 19% of the period at ss, since vgb sat a fixed 0.15 V above vcm while the switch threshold rises at ss, and on the drawn core the deg nodes carried 37 to 43 fF of wiring behind R_deg. The deg wiring was redrawn, vgb raised to 0.2 V above vcm and R_TIA to 5.6 kohm.
-     - gm bench k, conv_gain at every corner
+     - model_if k (the model's, from its block runs), conv_gain and
+       model_gain at every corner
      - yes
    * - C8
      - The frozen ``.noise`` read each RF-side source as a voltage across the
@@ -232,3 +233,18 @@ below got the run named in the last column.
      - nf bench (nf_dsb_db, share_tail_2mhz) at every corner; ``make
        nf-check`` at tt, outside CI
      - yes
+   * - C9
+     - The reference paper's expressions for R_mix (Section III, equation 3)
+       and the gain (Section IV.B, equation 5) read 0.4 to 0.55 of the R_mix
+       and 8 to 10 dB above the gain that the transistors give, so a model
+       built on them cannot meet the model_gain row.
+     - high
+     - megrim/model.py solves each RF side of the core as a periodically
+       switched linear network, exactly over 400 steps of the LO period, with
+       the stage as a two-port and the switch conductance following its own
+       gate waveform. It reads 0.13 to 0.42 dB above the transistors at 8 MHz
+       (model_gain runs at the four corners, 2026-12-23, extracted core).
+     - model_gain (gain_error_db) and model_if (passband_drop_db) at every
+       corner
+     - yes
+

@@ -5,12 +5,11 @@ levels, no tone) is one whole-receiver transient of about 5 CPU minutes; run one
 they were the longest job in CI, so each gets a folder and an ngspice process of its own.
 """
 
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from megrim import iip3_post, spice, tones
+from megrim import bench, iip3_post, spice
 
 DECK = Path("benches/iip3.sp")
 # amplitude of each tone source per side, volts: the 100 ohm differential source gives -50 dBm
@@ -40,16 +39,11 @@ def run_all(folder, text):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/iip3"))
-    try:
+    def compute(folder):
         run_all(folder, DECK.read_text())
-        result = iip3_post.load(folder)
-    except (OSError, spice.SpiceError, tones.ToneError) as error:
-        print(f"iip3: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return iip3_post.load(folder)
+
+    return bench.command("iip3", compute)
 
 
 if __name__ == "__main__":

@@ -1,13 +1,12 @@
 """Model against transistors: the model's conversion gain beside a single-tone receiver transient."""
 
 import math
-import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from megrim import iip3, model, model_runs, spice, tones
+from megrim import bench, iip3, model, model_runs, spice, tones
 
 IF_HZ = 8e6
 WINDOW = (50e-9, 175e-9)
@@ -77,16 +76,8 @@ def run(folder):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/model_gain"))
-    try:
-        result = run(folder)
-    except (OSError, ValueError, spice.SpiceError, tones.ToneError, model.ModelError) as error:
-        print(f"model_gain: {error}", file=sys.stderr)
-        return 1
-    print("note: the model's IIP3 is the transconductance stage's own; the TIA's third order is not modelled")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return bench.command("model_gain", run, notes=(
+        "the model's IIP3 is the transconductance stage's own; the TIA's third order is not modelled",))
 
 
 if __name__ == "__main__":

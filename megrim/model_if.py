@@ -2,9 +2,8 @@
 
 import os
 import sys
-from pathlib import Path
 
-from megrim import model, model_runs, spice, tones
+from megrim import bench, model_runs
 
 # RF above the LO; rx holds transistor points at 8, 12, 32 and 48 MHz
 RESPONSE_HZ = (1e6, 2e6, 4e6, 8e6, 10e6, 12e6, 16e6, 20e6, 24e6, 32e6, 40e6, 48e6)
@@ -25,15 +24,7 @@ def figures(folder, temperature_c):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/model_if"))
-    try:
-        result = figures(folder, float(os.environ["SIGNOFF_TEMP"]))
-    except (KeyError, OSError, ValueError, spice.SpiceError, tones.ToneError, model.ModelError) as error:
-        print(f"model_if: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return bench.command("model_if", lambda folder: figures(folder, float(os.environ["SIGNOFF_TEMP"])))
 
 
 if __name__ == "__main__":

@@ -1,11 +1,8 @@
 """Uncalibrated IIP2 of one mismatch draw: the draw's own block runs, then the model."""
 
-import math
-import os
 import sys
-from pathlib import Path
 
-from megrim import model, model_runs, spice
+from megrim import bench, model, model_runs
 
 STRETCH_DBM = 55.0
 # a term with no source in this draw (an exactly balanced part) is printed at this ceiling
@@ -23,18 +20,7 @@ def figures(folder, offsets=None):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/model_iip2"))
-    try:
-        result = figures(folder)
-    except (OSError, ValueError, spice.SpiceError, model.ModelError) as error:
-        print(f"model_iip2: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        if not math.isfinite(value):
-            print(f"model_iip2: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return bench.command("model_iip2", figures)
 
 
 if __name__ == "__main__":

@@ -149,11 +149,12 @@ def check_runs(gain, iip2, im2_hz=8e6, tone_emf=0.0894):
                          "v(outin)": wave(time, [(8e6, -gain * reference_emf / 2)]),
                          "v(outqp)": wave(time, [(8e6, gain * reference_emf / 2)]),
                          "v(outqn)": wave(time, [(8e6, -gain * reference_emf / 2)])}
-    tone_dbm = tones.available_power_dbm(tone_emf, 100.0)
-    equivalent = tones.emf_peak_for_dbm(2 * tone_dbm - iip2, 100.0)
-    for case in ("imbalanced", "balanced"):
-        tone_parts = [(f, tone_emf / 2) for f in model.IIP2_TONES_HZ]
-        output = gain * equivalent / 2 if case == "imbalanced" else gain * equivalent / 2e3
+    for case in iip2_check.TWO_TONE_CASES:
+        emf = tone_emf / math.sqrt(10) if case == "imbalanced_low" else tone_emf
+        tone_dbm = tones.available_power_dbm(emf, 100.0)
+        equivalent = tones.emf_peak_for_dbm(2 * tone_dbm - (iip2 + 60 * (case == "balanced")), 100.0)
+        tone_parts = [(f, emf / 2) for f in model.IIP2_TONES_HZ]
+        output = gain * equivalent / 2
         runs[case] = {"time": time,
                       "v(sp3)": wave(time, tone_parts),
                       "v(sn3)": wave(time, [(f, -a) for f, a in tone_parts]),
@@ -169,6 +170,15 @@ def test_iip2_check_known_answer(gain):
     result = iip2_check.intercepts(check_runs(gain, 45.0))
     assert result["imbalanced_i"] == pytest.approx(45.0, abs=0.05)
     assert result["balanced_q"] == pytest.approx(105.0, abs=0.05)
+    assert result["imbalanced_low_i"] == pytest.approx(45.0, abs=0.05)
+    assert iip2_check.slope(result, "i") == pytest.approx(2.0, abs=0.01)
+
+
+def test_iip2_check_slope_needs_two_levels():
+    result = iip2_check.intercepts(check_runs(15.0, 45.0))
+    result["imbalanced_low_i_tone_dbm"] = result["imbalanced_i_tone_dbm"]
+    with pytest.raises(ToneError):
+        iip2_check.slope(result, "i")
 
 
 def test_iip2_check_misplaced_product_is_not_read():
@@ -237,3 +247,18 @@ def test_tia_share_known_answer():
     assert model.tia_share(3 * source, 2.0, 2.0, 300.0 - 273.15) == pytest.approx(0.75)
     with pytest.raises(model.ModelError):
         model.tia_share(source, 0.0, 2.0, 27.0)
+
+
+def test_command_prints_figures_and_refuses_bad_ones(tmp_path, monkeypatch, capsys):
+    from megrim import bench
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench.command("demo", lambda folder: {"gain_db": 24.5}) == 0
+    assert "gain_db = 24.5" in capsys.readouterr().out
+    assert bench.command("demo", lambda folder: {"gain_db": math.inf}) == 1
+    assert bench.command("demo", lambda folder: {"gain_db": math.nan}) == 1
+
+    def broken(folder):
+        raise model.ModelError("no figures")
+
+    assert bench.command("demo", broken) == 1
+    assert "gain_db" not in capsys.readouterr().out

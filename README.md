@@ -2,6 +2,8 @@
 
 megrim-quad is a 2.4 GHz quadrature downconversion mixer IP for the low-IF receiver of a wearable health-patch radio, on IHP SG13G2 with 1.2 V sg13_lv devices only. A capacitor cross-coupled common-gate stage turns the differential RF voltage into current, a double-balanced I/Q switch core commutates it with a four-phase 25% LO, and two Miller TIAs turn the I and Q currents into voltage at a 2 MHz IF. Every switch has a matched rppd resistor R_deg in series, larger than its on-resistance at every corner, so that switch mismatch barely moves the second-order products. The main figure is uncalibrated IIP2.
 
+The datasheet (doc/datasheet.md) gives the pins, the operating conditions, every figure over corners and mismatch draws with the run that made it, and the main curves.
+
 ```
 rfp ─┐                  ┌─ ifip ─┐            ┌─ outip
      ├─ gm_cccg ─ C_ac ─┤        ├─ tia (I) ──┤
@@ -18,7 +20,7 @@ rfn ─┘    │             │ switch │            └─ outin
 
 ## Results
 
-Every figure below comes from one run of `make report` (tools/report.py, which writes these tables to build/report/results.md) on 2026-12-23, after the last circuit change, except the iip3 rows. The switch core is its extracted layout in every bench that holds it (From: extracted core), and the other cells are schematics. The noise figures are estimates (see below). Rows marked not built yet wait for the behavioural model.
+Every figure below comes from one run of `make report` (tools/report.py, which writes these tables to build/report/results.md) on 2026-12-23, after the last circuit change, except the iip3 rows and the rows marked R3 to R6. Those come from the runs that the datasheet lists under the same names: the model benches (R3, R4, R6) and the nf bench with the repaired noise estimate (R5), each run with `signoff sim` on 2026-12-23. The switch core is its extracted layout in every bench that holds it (From: extracted core), and the other cells are schematics. The noise figures are estimates (see below). The bench tables below are those of the report run; the nf bench table predates the repaired estimate, and the gm bench no longer runs the switching transient that gave k (the model_if bench prints the model's k).
 
 Two benches did not finish in that run: the iip3 bench, and the nf bench at tt. They hit signoff's 30 minutes of wall time, because signoff also ran the mismatch draws of every bench in parallel and the machine carried about 20 runs at once. The benches now have 90 minutes.
 - **nf at tt.** The clean-clone CI run that followed measured nf_dsb_stretch at 8.97 dB there. The ss_hot figure of 9.94 dB is the worst of the three corners that finished.
@@ -29,20 +31,21 @@ The rx, nf and core CPU times below include the mismatch draws that ran at each 
 | Row | Limit | Worst | Corner | Range over corners | From | Status |
 |---|---|---|---|---|---|---|
 | conv_gain | at least 20 dB | 22.445 | ss_hot | 22.445 to 25.642 | extracted core | met |
-| nf_dsb | at most 11 dB | 9.9409 | ss_hot | 8.2748 to 9.9409 | extracted core | met |
+| nf_dsb | at most 11 dB | 10.427 | ss_hot | NF_RANGE | extracted core | met (R5) |
 | s11 | at most -8 dB | -13.852 | ss_cold | -14.267 to -13.852 | extracted core | met |
 | iip3_oob | at least -8 dBm | 6.5964 | tt | 6.5964 to 6.5964 | extracted core | met |
-| iip2 | at least 40 dBm | | | | | not built yet |
+| iip2 | at least 40 dBm | 58.078 | tt sample 22 | 58.078 to 84.139 over 200 draws | model | met (R6) |
 | idd | at most 10 mA | 8.7458 | tt | 8.7458 to 8.7458 | extracted core | met |
 | rdeg_over_ron | at least 1  | 3.145 | ss_hot | 3.145 to 4.5759 | extracted core | met |
 | iq_phase | at least 87, at most 93 deg | 90.009 | tt | 90.009 to 90.009 | extracted core | met |
 | image_rejection | at least 30 dB | 52.901 | ss_hot | 52.901 to 74.063 | extracted core | met |
 | tia_dm_pm | at least 55 deg | 68.268 | ff_cold | 68.268 to 73.968 | extracted core | met |
 | tia_cm_pm | at least 45 deg | 52.423 | ff_cold | 52.423 to 65.186 | extracted core | met |
-| model_gain | at most 1 dB | | | | | not built yet |
+| model_gain | at most 1 dB | 0.415 | tt | 0.125 to 0.415 | model and extracted core | met (R3) |
+| passband | within 3 dB | 0.634 | ss_hot | 0.306 to 0.634 | model | met (R4) |
 | tia_startup | at most 20 mV | 2.0635 | ss_cold | 1.4757 to 2.0635 | schematic | met |
-| nf_dsb_stretch | at most 9 dB | | | | | not built yet |
-| iip2_median_stretch | at least 0.505  | | | | | not built yet |
+| nf_dsb_stretch | at most 9 dB | 9.481 | tt | | extracted core | missed, stretch (R5) |
+| iip2_median_stretch | at least 0.505  | 1 | tt | 200 of 200 draws at +55 dBm or more | model | met (R6) |
 | switch_voltage | at most 1.32 V | 1.114 | ff_cold | 0.98829 to 1.114 | extracted core | met |
 | rdeg_over_ron_mismatch | at least 1  | 3.0811 | ss_hot sample 6 | 3.0811 to 4.6277 over 80 draws | extracted core | met |
 | image_rejection_mismatch | at least 30 dB | 41.893 | ss_cold sample 1 | 41.893 to 57.058 over 12 draws | extracted core | met |
@@ -293,6 +296,34 @@ Each switch has its own gate-bias pin, so that a later IIP2 trim can move the sw
 
 The stacked complementary current-reuse input of the reference paper (Kim, Aparin and Larson, "A Resistively Degenerated Wide-Band Passive Mixer with Low Noise Figure and +60dBm IIP2 in 0.18 um CMOS") is not used. A PMOS stacked on the NMOS common-gate device needs about 2 V of supply, and the IP runs from 1.08 to 1.32 V.
 
+## Behavioural model
+
+megrim/model.py predicts the conversion gain, the IF response, R_mix, the TIA's share of the noise factor and uncalibrated IIP2 with its three terms. It takes every parameter from block decks run at the same corner and sample (benches/model_core.sp, benches/model_gm.sp, benches/model_tia.sp), through megrim/model_runs.py. The datasheet describes the model and what it leaves out. Three command benches use it:
+
+| Bench | What it runs | Rows | CPU per run |
+|---|---|---|---|
+| model_if | the block decks and the model | passband (project row: gain at 2 MHz less gain at 10 MHz, within 3 dB) | about 10 s |
+| model_gain | the same, and a single-tone receiver transient (the reference case of the iip3 deck) | model_gain | 260 to 320 s |
+| model_iip2 | the core and stage decks of one mismatch draw, and the model | iip2 (worst of 200 draws), iip2_median_stretch | about 6 s |
+
+The planted fault tests/faults/tia_feedback_cap_digits.patch types the side of both C_TIA as 62 um instead of 26 um. The model's passband then drops 6.5 dB from 2 to 10 MHz at tt (model_if run on a patched copy, 2026-12-23), and the passband row fails.
+
+### IIP2 of the model against the transistors
+
+`make iip2-check` moves switch 0p's gate-bias pin 200 mV above vgb in the bench alone, and sets the transistors' IIP2 with tones at 2.436 and 2.444 GHz (IM2 at 8 MHz) beside the model's for the same offset. Run on 2026-12-23 at tt on the extracted core:
+
+| Figure at tt (dBm) | I | Q |
+|---|---|---|
+| Transistors, switch 0p's pin +200 mV, tones at -30 dBm | +30.2 | +40.9 |
+| Transistors, the same at -40 dBm | +21.5 | +34.1 |
+| Slope of the 8 MHz product between the two levels (dB per dB) | 1.13 | 1.32 |
+| Model, switch 0p's pin +200 mV | +36.0 | +47.7 |
+| Transistors, no imbalance, tones at -30 dBm | +57.3 | +56.5 |
+| Transistors, no imbalance, tones at -20 dBm (first run) | +39.1 | +41.3 |
+| Model, no imbalance | +105.1 | +90.3 |
+
+The two do not agree, and the transistors' 8 MHz product does not rise at 2 dB per dB, so it is not a clean second-order product. The datasheet (Model against transistors at a known imbalance) and doc/notes/iip2-check-model-gap.md give what this shows and what it does not.
+
 ## Noise figure
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so every noise figure here is an estimate. The nf bench takes it from three kinds of run at the same corner:
@@ -368,7 +399,7 @@ make rx      # the whole receiver at typical: gain, S11, image rejection, I/Q ph
 make test    # pytest, then signoff run on every configuration in signoff/
 ```
 
-`make layout` draws the switch core (build/gds/switch_core.gds), and every bench target draws it first. `make sweep-rdeg`, `make crossings` and `make report` run outside CI. `make rx` runs at tt. `make BENCH CORNER=ss_cold` runs one bench at another corner (rx, iip3, nf, core, loop, gm, gm_two_tone, startup). CI runs `.ci/run`, which installs the Python packages, runs `make test` and prints `signoff/pending`.
+`make layout` draws the switch core (build/gds/switch_core.gds), and every bench target draws it first. `make sweep-rdeg`, `make crossings`, `make report`, `make iip2-check` and `make nf-check` run outside CI. `make datasheet-plots` redraws the datasheet's curves from doc/data. `make rx` runs at tt. `make BENCH CORNER=ss_cold` runs one bench at another corner (rx, iip3, nf, core, loop, gm, gm_two_tone, startup, model_if, model_gain, model_iip2). CI runs `.ci/run`, which installs the Python packages, runs `make test` and prints `signoff/pending`.
 
 ## CPU time
 
@@ -390,4 +421,6 @@ The rx entry at ff_cold holds four runs (nominal and three draws) in 2022 CPU se
 The iip3 and nf entries predate two changes made to shorten CI, whose clean-clone run took 33 minutes of wall time and 151 CPU minutes. In that run the iip3 bench's four runs, one after another, took 26 minutes and ended last. The iip3 bench now runs its four transients at once, each over 175 ns in place of 300 ns: 1317 CPU seconds and 5.7 minutes of wall time in the signoff sim run named above. The nf bench had two switching transients, one for the conversion and one for R_mix; it now takes both from one (see Noise figure).
 
 The nf bench's frozen decks now read the current into the TIAs at the odd harmonics up to 15 (64 `.noise` points in place of 32). Under `/usr/bin/time` the four frozen decks at tt take 8.3 CPU seconds against 6.3 before (user and system), and the whole bench (`signoff sim signoff/megrim_quad.toml nf --corner tt --samples 0`, 2026-12-23) took 838 CPU seconds against 740 before. Nearly all of it is the unchanged switching transient, whose time moves with the load on the shared machine.
+
+The model benches, each from `signoff sim` on 2026-12-23 (user and system CPU): model_gain took 322 s at tt and 258 s at ss_hot, nearly all of it the single-tone receiver transient. The 200 model_iip2 draws at tt took 1166 s in all, 5.8 s a draw. model_if takes about 10 s a corner. The gm bench no longer runs its 140 ns switching transient for k, which took about 280 s a corner, since the model now gives k.
 

@@ -1,0 +1,151 @@
+# megrim-quad datasheet
+
+megrim-quad is a 2.4 GHz quadrature downconversion mixer for the low-IF receiver of a wearable patch radio, on IHP SG13G2 with 1.2 V sg13_lv devices only. A capacitor cross-coupled common-gate stage turns the RF voltage into current. A double-balanced I/Q switch core commutates it with a four-phase 25% LO, and a matched rppd resistor R_deg (310 ohm) in series with every switch keeps switch mismatch from moving the second-order products. Two fully differential Miller TIAs give the I and Q outputs at a 2 MHz IF. The main figure is uncalibrated IIP2.
+
+```
+rfp ─┐                  ┌─ ifip ─┐            ┌─ outip
+     ├─ gm_cccg ─ C_ac ─┤        ├─ tia (I) ──┤
+rfn ─┘    │             │ switch │            └─ outin
+          │ vbn         │  core  ├─ ifin ─┘
+          │             │        ├─ ifqp ─┐            ┌─ outqp
+     bias_tree ── vcm ──┤        │        ├─ tia (Q) ──┤
+          │             │        ├─ ifqn ─┘            └─ outqn
+        ibias           └───┬────┘
+                   lob0 lob90 lob180 lob270
+                            │
+             lo_driver x4  ─┴─ lo0 lo90 lo180 lo270
+```
+
+## Pins
+
+| Pin | Direction | Level | Notes |
+|---|---|---|---|
+| rfp, rfn | in | DC near 0.21 V | 50 ohm per side through an external DC block |
+| lo0, lo90, lo180, lo270 | in | 0 to vddlo, 25% duty | lo90 is a quarter period after lo0 |
+| ibias | in | 50 uA into the pin | reference current, sunk by the IP |
+| vcm | out | near 0.65 V | common-mode reference, no DC load |
+| vgb | out | near vcm + 0.2 V | switch gate bias, no DC load |
+| vg0p to vg270n (eight) | in | DC | gate bias of each switch, tied to vgb in use; the IIP2 trim pins |
+| outip, outin, outqp, outqn | out | DC at vcm | each loaded by 2 pF |
+| vdd | supply | 1.08 to 1.32 V | transconductance stage, TIAs, bias |
+| vddlo | supply | 1.08 to 1.32 V | LO drivers and the last LO inverters |
+| vss | ground | 0 | |
+
+For RF above the LO, Q leads I by 90 degrees.
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply (vdd, vddlo) | 1.08 to 1.32 V |
+| Temperature | -20 to 85 C |
+| RF | 2.40 to 2.48 GHz, differential, 100 ohm source |
+| LO | four phases, 25% duty, 25 ps edges, through 100 ohm per pin |
+| IF | 2 MHz low IF, passband to at least 10 MHz |
+| Load | 2 pF on each output |
+| Bias | 50 uA into ibias |
+
+The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C) and ff_cold (1.32 V, -20 C), with resistors and capacitors at their slow extreme for ss and their fast extreme for ff.
+
+## Performance
+
+Minimum, typical (tt) and maximum over the four corners, and over the mismatch draws where a row has them. "Extracted core" means that the switch core is its extracted layout (capacitance only) and the other cells are schematics. Noise figures are estimates from frozen-phase `.noise`, because ngspice has no periodic noise analysis.
+
+| Figure | Min | Typ | Max | Specification | From | Run |
+|---|---|---|---|---|---|---|
+| Conversion gain at 8 MHz (dB) | 22.45 (ss_hot) | 24.64 | 25.64 (ff_cold) | at least 20 | extracted core | R1 |
+| Conversion gain at 2 MHz (dB) | 23.09 (ss_hot) | 25.36 | 26.16 (ff_cold) | | model | R4 |
+| Gain at 2 MHz less gain at 10 MHz (dB) | 0.31 (ff_cold) | 0.47 | 0.63 (ss_hot) | within 3 (project row) | model | R4 |
+| DSB NF estimate, worse of 2 and 8 MHz (dB) | NF_MIN | 9.48 | 10.43 (ss_hot) | at most 11; stretch 9 at tt | extracted core | R5 |
+| S11, 2.40 to 2.48 GHz (dB) | -14.27 (tt) | -14.27 | -13.85 (ss_cold) | at most -8 | extracted core | R1 |
+| Out-of-band IIP3, tones 2.52 and 2.60 GHz (dBm) | | 6.60 | | at least -8 at tt | extracted core | R2 |
+| Uncalibrated IIP2, 200 draws at tt (dBm) | 58.1 (worst draw) | 64.8 (median) | 84.1 | worst at least 40; median 55 (stretch) | model | R6 |
+| Supply current, vdd and vddlo (mA) | 7.84 (ss_cold) | 8.75 | 9.45 (ff_cold) | at most 10 at tt | extracted core | R1 |
+| Image rejection at 8 MHz (dB) | 41.9 (ss_cold draw) | 69.6 | 74.1 (ff_cold) | at least 30 (project row) | extracted core | R1 |
+| Q phase relative to I (deg) | 89.8 (tt draw) | 90.01 | 90.5 (ss_hot draw) | 87 to 93 (project row) | extracted core | R1 |
+| R_deg over R_on, least of eight | 3.08 (ss_hot draw) | 3.86 | 4.58 (ff_cold) | at least 1 (project row) | extracted core | R1 |
+| TIA differential phase margin (deg) | 68.3 (ff_cold) | 68.9 | 74.0 (ss_cold) | at least 55 | extracted core | R1 |
+| TIA common-mode phase margin (deg) | 52.4 (ff_cold) | 57.7 | 65.2 (ss_cold) | at least 45 | extracted core | R1 |
+| Output common mode after start-up (mV from vcm) | 1.48 (tt) | 1.48 | 2.06 (ss_cold) | at most 20 | schematic | R1 |
+| Largest switch gate voltage (V) | 0.99 (ss_hot) | 1.07 | 1.11 (ff_cold) | at most 1.32 (project row) | extracted core | R1 |
+| Model gain error at 8 MHz (dB) | 0.13 (ss_cold) | 0.42 | 0.42 (tt) | at most 1 | model and extracted core | R3 |
+
+Runs, all on 2026-12-23:
+- R1: `make report` (tools/report.py), every bench at its corners, with the draws of the mismatch rows (three rx draws and twenty core draws at each corner in that run). The circuit has not changed since. The schematics were redrawn by hand afterwards with netlists identical line for line.
+- R2: `signoff sim signoff/megrim_quad.toml iip3 --corner tt --samples 0`.
+- R3: `signoff sim signoff/megrim_quad.toml model_gain --corner CORNER --samples 0` at each corner.
+- R4: `signoff sim signoff/megrim_quad.toml model_if --corner CORNER --samples 0` at each corner (doc/data/if_response.csv).
+- R5: `signoff sim signoff/megrim_quad.toml nf --corner CORNER --samples 0` with the repaired estimate (README, Noise figure).
+- R6: `signoff sim signoff/megrim_quad.toml model_iip2 --corner tt --samples 200` (doc/data/iip2_draws.csv).
+
+## Main curves
+
+The IF response of the model at each corner (lines) beside the transistor gain of the rx bench at 8, 12, 32 and 48 MHz (points, R1), and the noise figure estimate against IF at tt. The model runs RF above the LO at every point, while the rx bench's 32 MHz point comes from a tone below the LO. The model reads 0.2 to 0.8 dB above the transistors over the whole range, the most at 48 MHz. In the noise panel the RF-side shares of F - 1 (4.12 at tt) come from the nf bench, which does not depend on the IF, and the TIA's share comes from the model's TIA run, which reads about 20% below the nf bench's own TIA share (2.99 against 3.75 at 2 MHz). The curve therefore sits below the bench's two points.
+
+![IF response and noise figure against IF](plots/if_response.png)
+
+Uncalibrated IIP2 of the model over the 200 mismatch draws at tt, with the duty-skew term alone for comparison.
+
+![IIP2 over 200 draws](plots/iip2_histogram.png)
+
+The R_deg sweep (schematic core, README, R_deg from its sweep): R_mix against R_deg, and gain against noise factor at tt and ss_hot.
+
+![R_deg sweep](plots/rdeg_sweep.png)
+
+The switch core as drawn (Magic, common-centroid switch array, R_deg row, last LO inverters on the axis).
+
+![Switch core layout](plots/switch_core_layout.png)
+
+The plots are made by `tools/datasheet_plots.py plot` from the tables in doc/data, which `tools/datasheet_plots.py collect` writes from the runs R4 and R6. The R_deg sweep plot comes from `make sweep-rdeg` and the layout picture from tools/layout_png.py.
+
+## Why R_deg is 310 ohm
+
+The R_deg sweep shows no noise optimum inside 30 ohm to 1.2 kohm: the gain falls and the noise factor rises over the whole range, because the conversion gain falls faster than the TIA's noise gain 1 + 2 R_TIA/R_mix (Kim, Aparin and Larson, Section II, equation 1). R_deg is therefore set by IIP2 against the gain margin. 310 ohm keeps R_deg 3.1 times R_on or more at every corner on the drawn core, and about 2 dB of gain margin at ss_hot (22.45 dB against 20). 500 ohm would leave about 20.4 dB there.
+
+## Which term limits IIP2
+
+The model (megrim/model.py) splits the IM2 current at 8 MHz into three terms and gives each an IIP2 of its own (R6):
+
+| Term | What it is | Worst draw (dBm) | Median (dBm) |
+|---|---|---|---|
+| switch | even-order part of each branch drop (R I + c I^2), unequal between the branches of a path; c is set by R_on and its overdrive, so the branch's R_deg dilutes it | 58.1 | 64.8 |
+| duty | common-mode low-frequency drain current of the stage, reaching the IF through unequal conduction windows | 78.5 | 92.7 |
+| gm | the stage's own differential low-frequency drain current, from mismatch between its two sides | 96.5 | 111.6 |
+
+The switch term limits IIP2 in every one of the 200 draws. C_ac keeps most of the stage's low-frequency current out of the core, so the two stage terms stay 20 dB and more above it.
+
+## Model against transistors at a known imbalance
+
+`make iip2-check` (megrim/iip2_check.py with checks/iip2_check.toml, outside CI) gives switch 0p a known imbalance from the bench alone: its gate-bias pin sits 200 mV above vgb. Two tones at 2.436 and 2.444 GHz put their IM2 at 8 MHz. A single tone at 2.440 GHz gives the gain to 8 MHz, and the IM2 is referred to the input as the available power of a tone there that gives the same output. The model takes the same offset in its core deck. Run on 2026-12-23 at tt, extracted core, four whole-receiver transients at once:
+
+| Figure at tt (dBm) | I | Q |
+|---|---|---|
+| Transistors, switch 0p's pin +200 mV, tones at -30 dBm | +30.2 | +40.9 |
+| Transistors, the same at -40 dBm | +21.5 | +34.1 |
+| Slope of the 8 MHz product between the two levels (dB per dB) | 1.13 | 1.32 |
+| Model, switch 0p's pin +200 mV | +36.0 | +47.7 |
+| Transistors, no imbalance, tones at -30 dBm | +57.3 | +56.5 |
+| Transistors, no imbalance, tones at -20 dBm (first run) | +39.1 | +41.3 |
+| Model, no imbalance | +105.1 | +90.3 |
+
+The model and the transistors do not agree. At this imbalance the transistors show 6 to 7 dB more IM2 at 8 MHz than the model at -30 dBm, and 14 dB more at -40 dBm. The product falls by only 11 to 13 dB for 10 dB less input where a second-order product falls by 20, so neither transistor figure is a clean intercept. Without imbalance the transistors give far more IM2 than the model (57 dBm against 90 to 105 dBm), and between -20 and -30 dBm that product fell by 38 dB, which points to higher-order products of the large in-band outputs (each tone gives 0.24 V at the TIA output at -30 dBm and 0.8 V at -20 dBm) rather than to IM2. The first run, at -20 dBm with a 100 mV offset, gave +31.2 dBm (I) from the transistors against +43.4 dBm from the model.
+
+We have not found the cause. The model takes each branch's even-order term from DC runs at the gate's on level and holds it over the whole window. Near the switching edges the overdrive is small and the branch far more nonlinear, and the RF voltage at the switch also moves its switching instants, which the model leaves out. Either would make the model read IIP2 high. If the model's switch term reads 6 to 14 dB high in the mismatch draws as well, the worst of the 200 draws would lie near +44 to +52 dBm rather than +58 dBm. That is an inference from one imbalance, not a run. The iip2 row is held on the model's figure, as the specification sets it, and this check is recorded beside it (doc/notes/iip2-check-model-gap.md).
+
+## Why not a stacked complementary current-reuse input
+
+The reference design stacks a PMOS common-gate device on the NMOS one, so that both share one bias current and their transconductances add (Kim, Aparin and Larson, Section IV.A, equation 4), from a 2 V supply. Worked through for 1.08 V with the figures of our own stage at ss_cold:
+- The NMOS source sits on R_S, which must carry the bias current and still be large beside 50 ohm for the match: about 0.21 V.
+- A PMOS device on top needs the same on its own source resistor to vdd: another 0.21 V.
+- That leaves 1.08 - 0.42 = 0.66 V for the two drain-source voltages in series. At gm/ID near 13 each device needs about 0.15 V of saturation voltage before any margin, and the shared drain also carries the RF voltage across the mixer input. The drain node of two stacked current sources has no DC level of its own, so it needs a common-mode loop, which takes part of the same 0.66 V. At ss_cold the thresholds are highest and both devices' gate-source voltages rise, while the budget does not.
+- Our NMOS stage alone has 0.22 V of margin above saturation at ss_cold and 0.18 V at ss_hot (gm bench, R1), with R_L taking the rest of the supply.
+
+So the stacked input does not fit at 1.08 V, and the IP uses the NMOS cross-coupled stage with a resistive load. These are hand estimates from the gm bench's operating point, not a simulation of a stacked stage.
+
+## The behavioural model
+
+megrim/model.py takes its parameters at each corner from two block decks of that corner and sample: benches/model_core.sp (LO path and switch core: each gate's waveform over one period, each branch's resistance, on-resistance and even-order term from DC runs at ±1 mA, a nominal unit's channel conductance against its gate level, and the core's capacitance with every switch off) and benches/model_gm.sp (the stage as a two-port seen from the core: short-circuit current, port voltage shorted and open, source impedance at 8 MHz, f_LO and 3 f_LO, and the even-order drain current from DC steps). The TIA's transimpedance and output noise come from benches/model_tia.sp with the model's R_mix across its inputs.
+
+Each RF side of the core is a linear network that the LO switches periodically: the stage's drain behind C_ac, the core node, and four branches of R_deg, deg-node capacitance and switch. The model solves its periodic steady state exactly over 400 steps of each LO period, and reads the current into each TIA input at the wanted harmonic. This gives the conversion (and with it k and the port voltage under load), R_mix, and the IM2 currents of the three terms above. The gain is that current times the TIA's transimpedance, over the port voltage. The reference paper's own expressions (Section III, equation 3 for R_mix, Section IV.B, equation 5 for the gain) read 0.4 to 0.55 of our R_mix and 8 to 10 dB above our gain (README, R_deg sweep), so the model does not use them.
+
+What the model leaves out: the TIA's own nonlinearity (its IIP3 is that of the stage alone), the gate's coupling to the RF node, and the noise of the RF-side sources, which the nf bench estimates.
