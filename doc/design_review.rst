@@ -225,7 +225,8 @@ below got the run named in the last column.
      - The frozen decks read the current into the TIAs through 0 V probes and
        noiseless current-controlled sources, run the odd harmonics to 15 and
        add the tail. The estimate at tt is now 9.48 dB, 10.43 dB at ss_hot and
-       9.63 dB at ss_cold (nf runs of 2026-12-23, extracted core), so the
+       9.63 dB at ss_cold and 8.80 dB at ff_cold (nf runs of 2026-12-23,
+       extracted core), so the
        stretch row at tt is missed. A transient with seeded
        pseudo-noise at tt puts the RF source within 0.03 dB of the
        estimate and R_deg 0.27 dB below it up to 7 f_LO (0.67 dB above
@@ -246,5 +247,17 @@ below got the run named in the last column.
        (model_gain runs at the four corners, 2026-12-23, extracted core).
      - model_gain (gain_error_db) and model_if (passband_drop_db) at every
        corner
+     - yes
+   * - C10
+     - The model's IIP2 is not confirmed by the transistors. With switch
+       0p's gate-bias pin 200 mV above vgb, the transistors give +30.2 dBm
+       (I) with tones at -30 dBm and +21.5 dBm at -40 dBm, against +36.0 dBm
+       from the model, and the 8 MHz product rises by only 1.1 dB per dB.
+     - high
+     - None yet. The cause is not found; the window's edges were ruled out
+       by a second version of the model. The figures stand in the README
+       and the datasheet, and the item stays on the pending list. The iip2
+       row is held on the model's figure, as the specification sets it.
+     - ``make iip2-check`` at tt, outside CI
      - yes
 

@@ -31,7 +31,7 @@ The rx, nf and core CPU times below include the mismatch draws that ran at each 
 | Row | Limit | Worst | Corner | Range over corners | From | Status |
 |---|---|---|---|---|---|---|
 | conv_gain | at least 20 dB | 22.445 | ss_hot | 22.445 to 25.642 | extracted core | met |
-| nf_dsb | at most 11 dB | 10.427 | ss_hot | NF_RANGE | extracted core | met (R5) |
+| nf_dsb | at most 11 dB | 10.427 | ss_hot | 8.801 to 10.427 | extracted core | met (R5) |
 | s11 | at most -8 dB | -13.852 | ss_cold | -14.267 to -13.852 | extracted core | met |
 | iip3_oob | at least -8 dBm | 6.5964 | tt | 6.5964 to 6.5964 | extracted core | met |
 | iip2 | at least 40 dBm | 58.078 | tt sample 22 | 58.078 to 84.139 over 200 draws | model | met (R6) |
@@ -343,7 +343,7 @@ The bench reports the worse of 2 MHz and 8 MHz as nf_dsb_db. It also prints nf_f
 
 ### Before and after the current read-out
 
-From `signoff sim signoff/megrim_quad.toml nf --corner CORNER --samples 0 --out build/nf_CORNER` on 2026-12-23 (extracted core, the other cells schematic), before and after the change. The before run at tt was made with the same command into build/nf_tt_before. The before figures at ss_hot and ss_cold are those of the Results table above, which predates the change. ff_cold was not run after the change (8.27 dB before).
+From `signoff sim signoff/megrim_quad.toml nf --corner CORNER --samples 0 --out build/nf_CORNER` on 2026-12-23 (extracted core, the other cells schematic), before and after the change. The before run at tt was made with the same command into build/nf_tt_before. The before figures at ss_hot and ss_cold are those of the Results table above, which predates the change. ff_cold was run after the change with the same command into build/nf_ff_cold: 8.80 dB at 2 MHz and 8.10 dB at 8 MHz (8.27 and 7.48 dB before).
 
 | Figure | tt before | tt after | ss_hot before | ss_hot after | ss_cold before | ss_cold after |
 |---|---|---|---|---|---|---|
@@ -358,7 +358,7 @@ From `signoff sim signoff/megrim_quad.toml nf --corner CORNER --samples 0 --out 
 | share_tail_2mhz (inside the shares above) | | 0.202 | | 0.246 | | 0.216 |
 | share_tia_2mhz | 3.749 | 3.749 | 5.237 | 5.236 | 3.951 | 3.952 |
 
-The estimate rises by 0.49 to 0.52 dB at the three corners run. nf_dsb (at most 11 dB at every corner) is still met, worst 10.43 dB at ss_hot. nf_dsb_stretch (at most 9 dB at tt, printed only) is now missed, at 9.48 dB.
+The estimate rises by 0.49 to 0.53 dB at the four corners. nf_dsb (at most 11 dB at every corner) is still met, worst 10.43 dB at ss_hot. nf_dsb_stretch (at most 9 dB at tt, printed only) is now missed, at 9.48 dB.
 
 ### Check by transient
 

@@ -56,7 +56,7 @@ Minimum, typical (tt) and maximum over the four corners, and over the mismatch d
 | Conversion gain at 8 MHz (dB) | 22.45 (ss_hot) | 24.64 | 25.64 (ff_cold) | at least 20 | extracted core | R1 |
 | Conversion gain at 2 MHz (dB) | 23.09 (ss_hot) | 25.36 | 26.16 (ff_cold) | | model | R4 |
 | Gain at 2 MHz less gain at 10 MHz (dB) | 0.31 (ff_cold) | 0.47 | 0.63 (ss_hot) | within 3 (project row) | model | R4 |
-| DSB NF estimate, worse of 2 and 8 MHz (dB) | NF_MIN | 9.48 | 10.43 (ss_hot) | at most 11; stretch 9 at tt | extracted core | R5 |
+| DSB NF estimate, worse of 2 and 8 MHz (dB) | 8.80 (ff_cold) | 9.48 | 10.43 (ss_hot) | at most 11; stretch 9 at tt | extracted core | R5 |
 | S11, 2.40 to 2.48 GHz (dB) | -14.27 (tt) | -14.27 | -13.85 (ss_cold) | at most -8 | extracted core | R1 |
 | Out-of-band IIP3, tones 2.52 and 2.60 GHz (dBm) | | 6.60 | | at least -8 at tt | extracted core | R2 |
 | Uncalibrated IIP2, 200 draws at tt (dBm) | 58.1 (worst draw) | 64.8 (median) | 84.1 | worst at least 40; median 55 (stretch) | model | R6 |
@@ -130,7 +130,7 @@ The switch term limits IIP2 in every one of the 200 draws. C_ac keeps most of th
 
 The model and the transistors do not agree. At this imbalance the transistors show 6 to 7 dB more IM2 at 8 MHz than the model at -30 dBm, and 14 dB more at -40 dBm. The product falls by only 11 to 13 dB for 10 dB less input where a second-order product falls by 20, so neither transistor figure is a clean intercept. Without imbalance the transistors give far more IM2 than the model (57 dBm against 90 to 105 dBm), and between -20 and -30 dBm that product fell by 38 dB, which points to higher-order products of the large in-band outputs (each tone gives 0.24 V at the TIA output at -30 dBm and 0.8 V at -20 dBm) rather than to IM2. The first run, at -20 dBm with a 100 mV offset, gave +31.2 dBm (I) from the transistors against +43.4 dBm from the model.
 
-We have not found the cause. The model takes each branch's even-order term from DC runs at the gate's on level and holds it over the whole window. Near the switching edges the overdrive is small and the branch far more nonlinear, and the RF voltage at the switch also moves its switching instants, which the model leaves out. Either would make the model read IIP2 high. If the model's switch term reads 6 to 14 dB high in the mismatch draws as well, the worst of the 200 draws would lie near +44 to +52 dBm rather than +58 dBm. That is an inference from one imbalance, not a run. The iip2 row is held on the model's figure, as the specification sets it, and this check is recorded beside it (doc/notes/iip2-check-model-gap.md).
+We have not found the cause. A version of the model whose second-order term follows each switch's gate over the whole window, edges included, gave nearly the same figure (+35.7 dBm on I), so the window's edges do not explain the gap. If the model's switch term reads 6 to 14 dB high in the mismatch draws as well, the worst of the 200 draws would lie near +44 to +52 dBm rather than +58 dBm. That is an inference from one imbalance, not a run. The iip2 row is held on the model's figure, as the specification sets it, and this check is recorded beside it (doc/notes/iip2-check-model-gap.md).
 
 ## Why not a stacked complementary current-reuse input
 

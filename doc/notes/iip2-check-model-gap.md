@@ -11,4 +11,6 @@ Cause. Not found. What was seen:
 - With the offset the product's slope stays near 1.1 to 1.3 between -30 and -40 dBm. At -40 dBm the 8 MHz bin is 13 to 16 dB above empty bins near it (28 and 36 MHz), so it is not the simulator's floor alone.
 - The model holds each branch's even-order term at its value for the gate's on level over the whole window, and its switch conductance follows the gate alone. Near the edges of the window the overdrive is small and the branch much more nonlinear, and the RF voltage at the switch moves the instants at which it turns on and off. Neither is in the model, and both would make it read IIP2 high.
 
-Fix. None yet. The figures are recorded in the README and the datasheet beside the model's. A third tone level, and a model whose even-order term follows the gate over the window, are the next steps.
+Second attempt. A version of the model whose second-order term follows the gate over the whole window was tried on the same block runs. Each switch then carries G V - G' V^2 / 2, with G' the slope of the nominal unit's channel curve at the gate's level at each step, so the edges count with their full weight. It gave +35.7 dBm on I (against +36.0 dBm) and +53.0 dBm on Q (against +47.7 dBm) at the 200 mV offset. The edges of the window do not explain the gap, so that version was not kept.
+
+Fix. None yet. The figures are recorded in the README and the datasheet beside the model's. A third tone level (to tell a second-order product from a mix of orders), and a look at the overlap that the raised gate gives switch 0p with its neighbours on mixp, are the next steps.
