@@ -59,6 +59,7 @@ Minimum, typical (tt) and maximum over the four corners, and over the mismatch d
 | DSB NF estimate, worse of 2 and 8 MHz (dB) | 8.80 (ff_cold) | 9.48 | 10.43 (ss_hot) | at most 11; stretch 9 at tt | extracted core | R5 |
 | S11, 2.40 to 2.48 GHz (dB) | -14.27 (tt) | -14.27 | -13.85 (ss_cold) | at most -8 | extracted core | R1 |
 | Out-of-band IIP3, tones 2.52 and 2.60 GHz (dBm) | | 6.60 | | at least -8 at tt | extracted core | R2 |
+| The same, transconductance stage alone (dBm) | 2.54 (ss_cold) | 7.12 | 9.33 (ff_cold) | | model (stage's own two-tone run) | R3 |
 | Uncalibrated IIP2, 200 draws at tt (dBm) | 58.1 (worst draw) | 64.8 (median) | 84.1 | worst at least 40; median 55 (stretch) | model | R6 |
 | Supply current, vdd and vddlo (mA) | 7.84 (ss_cold) | 8.75 | 9.45 (ff_cold) | at most 10 at tt | extracted core | R1 |
 | Image rejection at 8 MHz (dB) | 41.9 (ss_cold draw) | 69.6 | 74.1 (ff_cold) | at least 30 (project row) | extracted core | R1 |
