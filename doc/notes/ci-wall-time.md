@@ -24,3 +24,11 @@ Fix.
 First try. The first fix ran nf's two transients at once, alongside iip3's four. The next clean-clone run was no shorter: 31.7 minutes of wall time and 216 CPU minutes. With up to about 16 ngspice processes on 8 cores, every run slowed down, and each nf corner took 21 to 28 minutes. So the second transient was removed rather than run beside the first.
 
 The iip3 change shortens the longest chain of runs, which sets the wall time. The nf change saves one transient of about 12 CPU minutes at each corner.
+
+## With the behavioural model
+
+Failure. The clean-clone run of commit 6b34276 took 29.1 minutes of wall time, inside the aim, but 194 CPU minutes against the 180 that CI aims at.
+
+Cause. The model benches add about 41 CPU minutes: a single-tone receiver transient in model_gain at each corner (about 5 CPU minutes each) and 200 model_iip2 draws of 5.8 CPU seconds. The repaired noise estimate adds about 1.5 CPU minutes a corner. Removing the gm bench's switching run for k, which the model now gives, took back about 18.
+
+Fix. None yet. A larger maximum time step in the receiver transient saved nothing, since the simulator's error control already sets the step (300 CPU seconds at tt with 6 ps and with 8 ps). The item stays on the pending list (ci_cpu).
