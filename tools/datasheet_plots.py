@@ -87,6 +87,13 @@ def collect():
 
 # PLOT
 
+def finish(axis, xlabel, ylabel, title):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=10)
+    axis.legend(fontsize=7)
+
+
 def plot():
     import matplotlib
     matplotlib.use("Agg")
@@ -101,10 +108,7 @@ def plot():
               label="duty-skew term alone")
     axis.axvline(40, color="red", linestyle="--", label="limit, worst draw")
     axis.axvline(55, color="gray", linestyle=":", label="stretch, median")
-    axis.set_xlabel("IIP2 (dBm)")
-    axis.set_ylabel("draws of 200")
-    axis.set_title("Uncalibrated IIP2 at tt, model, 200 mismatch draws", fontsize=10)
-    axis.legend(fontsize=7)
+    finish(axis, "IIP2 (dBm)", "draws of 200", "Uncalibrated IIP2 at tt, model, 200 mismatch draws")
     figure.tight_layout()
     figure.savefig(PLOTS / "iip2_histogram.png")
 
@@ -122,16 +126,10 @@ def plot():
             noise_axis.semilogx(freqs, [10 * math.log10(f) for f in factor], color=colour,
                                 label="RF side from nf, TIA from model")
     gain_axis.axvline(10, color="gray", linestyle=":")
-    gain_axis.set_xlabel("IF (MHz)")
-    gain_axis.set_ylabel("conversion gain (dB)")
-    gain_axis.set_title("IF response: model lines, transistor points", fontsize=10)
-    gain_axis.legend(fontsize=7)
+    finish(gain_axis, "IF (MHz)", "conversion gain (dB)", "IF response: model lines, transistor points")
     noise_axis.semilogx(list(NF_POINTS_TT), list(NF_POINTS_TT.values()), "o", color="C0", markersize=4,
                         label="nf bench")
-    noise_axis.set_xlabel("IF (MHz)")
-    noise_axis.set_ylabel("DSB NF estimate (dB)")
-    noise_axis.set_title("Noise figure estimate against IF at tt", fontsize=10)
-    noise_axis.legend(fontsize=7)
+    finish(noise_axis, "IF (MHz)", "DSB NF estimate (dB)", "Noise figure estimate against IF at tt")
     figure.tight_layout()
     figure.savefig(PLOTS / "if_response.png")
 
