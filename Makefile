@@ -1,7 +1,13 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
-PYTHON ?= python3
+# Python packages go into a virtual environment, since a distribution's own Python is externally
+# managed (PEP 668). It comes first on PATH, so every python3 of the project, signoff's command
+# benches and posts included, is the environment's.
+BASE_PYTHON ?= python3
+VENV := $(CURDIR)/build/venv
+export PATH := $(VENV)/bin:$(PATH)
+PYTHON := $(VENV)/bin/python3
 CONFIG := signoff/megrim_quad.toml
 CORNER ?= tt
 
@@ -10,15 +16,20 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BENCHES := rx iip3 nf core loop gm gm_two_tone startup model_if model_gain model_iip2
 
-.PHONY: netlist report iip2-check nf-check datasheet-plots rx test pytest signoff $(filter-out rx,$(BENCHES)) sweep-rdeg crossings clean
+.PHONY: deps netlist report iip2-check nf-check datasheet-plots rx test pytest signoff $(filter-out rx,$(BENCHES)) sweep-rdeg crossings clean
 
 netlist: $(NETLISTS)
 
 # Python packages the benches and tests import
 DEPS := build/.deps
-$(DEPS):
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
-	@mkdir -p build && touch $@
+$(PYTHON):
+	$(BASE_PYTHON) -m venv $(VENV)
+
+$(DEPS): | $(PYTHON)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest klayout
+	@touch $@
+
+deps: $(DEPS)
 
 # xschem wants its user folder; CI runs with an empty HOME
 build/netlist/%.spice: circuit/%.sch
@@ -41,7 +52,7 @@ report: netlist layout $(DEPS)
 
 # plotting, for the sweeps and the datasheet only
 PLOTS := build/.plots
-$(PLOTS):
+$(PLOTS): | $(PYTHON)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	@mkdir -p build && touch $@
 
