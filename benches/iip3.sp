@@ -10,10 +10,13 @@ megrim-quad out-of-band IIP3, one run of four
 * - floor: no tone, for the floor at 8 MHz.
 * Tones, LO and IF are multiples of 8 MHz, so one IF period of 125 ns after 50 ns of settling is a
 * whole window for every product. make iip2-check runs the same deck with its own tones (ftwo,
-* fthree), a longer run (tstop) and one gate-bias pin moved from vgb (offset0p).
+* fthree), a longer run (tstop, tsave) and one known imbalance: switch 0p's gate-bias pin moved
+* from vgb (offset0p), the lo90 input late (skew90), or the RF drive unequal between its two
+* sides in amplitude (balance, p over n) and phase (tilt, degrees, p ahead of n).
 .param flo=2.432e9 tlo={1/flo} edge=25p
 .param aref=0 atwo=0
-.param ftwo=2.52e9 fthree=2.60e9 tstop=175e-9 offset0p=0
+.param ftwo=2.52e9 fthree=2.60e9 tstop=175e-9 tsave=49e-9 offset0p=0
+.param skew90=0 balance=1 tilt=0 tmax=4e-12
 
 * SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}
@@ -22,11 +25,11 @@ iref vdd ibias 50u
 
 * RF PORT, 50 OHM PER SIDE WITH DC BLOCK
 vp1 sp1 0 sin(0 {aref} 2.44g)
-vp2 sp2 sp1 sin(0 {atwo} {ftwo})
-vp3 sp3 sp2 sin(0 {atwo} {fthree})
+vp2 sp2 sp1 sin(0 {atwo*sqrt(balance)} {ftwo} 0 0 {tilt/2})
+vp3 sp3 sp2 sin(0 {atwo*sqrt(balance)} {fthree} 0 0 {tilt/2})
 vn1 sn1 0 sin(0 {-aref} 2.44g)
-vn2 sn2 sn1 sin(0 {-atwo} {ftwo})
-vn3 sn3 sn2 sin(0 {-atwo} {fthree})
+vn2 sn2 sn1 sin(0 {-atwo/sqrt(balance)} {ftwo} 0 0 {-tilt/2})
+vn3 sn3 sn2 sin(0 {-atwo/sqrt(balance)} {fthree} 0 0 {-tilt/2})
 rsp sp3 bp 50
 rsn sn3 bn 50
 cbp bp rfp 100p
@@ -34,7 +37,7 @@ cbn bn rfn 100p
 
 * LO PHASES THROUGH 100 OHM
 vlo0 l0 0 pulse(0 {vddlo} 0 {edge} {edge} {tlo/4-edge} {tlo})
-vlo90 l90 0 pulse(0 {vddlo} {tlo/4} {edge} {edge} {tlo/4-edge} {tlo})
+vlo90 l90 0 pulse(0 {vddlo} {tlo/4 + skew90} {edge} {edge} {tlo/4-edge} {tlo})
 vlo180 l180 0 pulse(0 {vddlo} {tlo/2} {edge} {edge} {tlo/4-edge} {tlo})
 vlo270 l270 0 pulse(0 {vddlo} {3*tlo/4} {edge} {edge} {tlo/4-edge} {tlo})
 rlo0 l0 lo0 100
@@ -65,7 +68,7 @@ voffset pin0p vgb {offset0p}
 .ic v(xdut.xcore.g180p)={vgbset - drop180p} v(xdut.xcore.g180n)={vgbset - drop180n}
 .ic v(xdut.xcore.g270p)={vgbset - drop270p} v(xdut.xcore.g270n)={vgbset - drop270n}
 
-.tran 4p {tstop} 49n 4p
+.tran 4p {tstop} {tsave} {tmax}
 
 .control
 let period = 1/2.432e9

@@ -1,5 +1,6 @@
-"""IIP2 of the transistors beside the model's at one known switch imbalance (make iip2-check)."""
+"""IIP2 of the transistors beside the model's at known imbalances (make iip2-check)."""
 
+import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -7,112 +8,251 @@ from pathlib import Path
 
 from megrim import iip3, model, model_runs, spice, tones
 
-OFFSET_V = 0.2               # on switch 0p's gate-bias pin
-TONES_HZ = model.IIP2_TONES_HZ
+# TONES
+# Both tones lie outside the IF passband, so their 40 and 48 MHz outputs stay small and the TIA
+# makes little IM2 of its own. All three frequencies divide 8 MHz, so each 125 ns half of the
+# window is coherent.
+LO_HZ = model.LO_HZ
+TONES_HZ = (LO_HZ + 40e6, LO_HZ + 48e6)
 IM2_HZ = TONES_HZ[1] - TONES_HZ[0]
-REFERENCE_HZ = model.LO_HZ + IM2_HZ
+REFERENCE_HZ = LO_HZ + IM2_HZ
 SOURCE_OHM = 100.0
-# The tones sit in the passband, so their 4 and 12 MHz outputs take the full gain. At -20 dBm
-# each the TIA outputs swing 0.8 V and make IM2 of their own, so the tones run at -30 dBm
-# (14.14 mV per side from the 100 ohm differential source), and at -40 dBm (4.472 mV) for the
-# slope.
-TWO = {"aref": 0.0, "ftwo": TONES_HZ[0], "fthree": TONES_HZ[1], "tstop": 300e-9}
-CASES = {
-    "reference": {"aref": 1.414e-3, "atwo": 0.0, "tstop": 175e-9},
-    "imbalanced": dict(TWO, atwo=14.14e-3, offset0p=OFFSET_V),
-    "imbalanced_low": dict(TWO, atwo=4.472e-3, offset0p=OFFSET_V),
-    "balanced": dict(TWO, atwo=14.14e-3, offset0p=0.0),
-}
-TWO_TONE_CASES = ("imbalanced", "imbalanced_low", "balanced")
-# the IF tones at 4 and 12 MHz need a 250 ns window; the reference at 8 MHz needs 125 ns
-WINDOWS = dict({case: (50e-9, 300e-9) for case in TWO_TONE_CASES}, reference=(50e-9, 175e-9))
-NAMES = ["v(sp3)", "v(sn3)", "v(outip)", "v(outin)", "v(outqp)", "v(outqn)"]
+LEVELS_DBM = (-26.0, -32.0, -38.0)  # highest first, 6 dB apart
 
+# RUNS
+TSTOP = 550e-9
+TSAVE = 299e-9
+WINDOW = (300e-9, 550e-9)
+HALVES = ((300e-9, 425e-9), (425e-9, 550e-9))
+REFERENCE_STOP = 175e-9
+REFERENCE_WINDOW = (50e-9, 175e-9)
+# The header's reltol=1e-4 makes a difference-frequency product of its own about 60 dB under
+# the tone outputs, so the two-tone runs use a tighter tolerance and repeat the lowest level one
+# step tighter still.
+RELTOL = 1e-5
+TIGHTER_RELTOL = 1e-6
+WORKERS = 8
+
+# IMBALANCES
+# Each is made by the bench alone: a gate-bias pin, the lo90 source's delay, or the RF drive
+# (balance is the p side's amplitude over the n side's, tilt the p side's lead in degrees).
+IMBALANCES = {
+    "none": {},
+    "pin_50mv": {"offset0p": 0.05},
+    "pin_200mv": {"offset0p": 0.2},
+    "lo90_late": {"skew90": 3e-12},
+    "rf_drive": {"balance": 10 ** (1 / 20), "tilt": 5.0},
+}
+MODEL_IMBALANCES = {
+    "none": {},
+    "pin_50mv": {"offsets": {"0p": 0.05}},
+    "pin_200mv": {"offsets": {"0p": 0.2}},
+    "lo90_late": {"skew90_s": 3e-12},
+    "rf_drive": {"balance_db": 1.0, "tilt_deg": 5.0},
+}
+
+# GATES
+SLOPE_RANGE = (1.8, 2.2)     # between the two lower levels
+FLOOR_MARGIN_DB = 15.0       # over the run with the same imbalance and no tones
+BALANCED_MARGIN_DB = 10.0    # over the no-imbalance run at the same level; closer gives a bound
+HALVES_DB = 0.5
+TOLERANCE_DB = 1.0
+
+NAMES = ["v(sp3)", "v(sn3)", "v(outip)", "v(outin)", "v(outqp)", "v(outqn)"]
+PATHS = ("i", "q")
+
+
+def amplitude(level_dbm):
+    """EMF per side of the 100 ohm differential source for an available power of level_dbm."""
+    return tones.emf_peak_for_dbm(level_dbm, SOURCE_OHM) / 2
+
+
+def cases():
+    """Every run of the check: {name: (deck parameters, reltol)}."""
+    two = {"aref": 0.0, "ftwo": TONES_HZ[0], "fthree": TONES_HZ[1], "tstop": TSTOP, "tsave": TSAVE}
+    runs = {"reference": ({"aref": amplitude(-50.0), "atwo": 0.0, "tstop": REFERENCE_STOP}, RELTOL)}
+    for imbalance, settings in IMBALANCES.items():
+        for level in LEVELS_DBM:
+            runs[f"{imbalance}_{level:g}"] = (dict(two, atwo=amplitude(level), **settings), RELTOL)
+        runs[f"{imbalance}_{LEVELS_DBM[-1]:g}_tight"] = (dict(two, atwo=amplitude(LEVELS_DBM[-1]), **settings),
+                                                         TIGHTER_RELTOL)
+        if imbalance != "none":
+            runs[f"{imbalance}_floor"] = (dict(two, atwo=0.0, **settings), RELTOL)
+    return runs
+
+
+# MEASUREMENT
 
 def _phasor(columns, name, freq, window):
     return tones.tone(columns["time"], columns[name], freq, *window)
 
 
 def _emf(columns, freq, window):
-    return abs(_phasor(columns, "v(sp3)", freq, window) - _phasor(columns, "v(sn3)", freq, window))
+    p = _phasor(columns, "v(sp3)", freq, window)
+    n = _phasor(columns, "v(sn3)", freq, window)
+    return abs(p - n)
 
 
 def _output(columns, path, freq, window):
-    return abs(_phasor(columns, f"v(out{path}p)", freq, window) - _phasor(columns, f"v(out{path}n)", freq, window))
+    return _phasor(columns, f"v(out{path}p)", freq, window) - _phasor(columns, f"v(out{path}n)", freq, window)
 
 
-def intercepts(runs):
-    """IIP2 of each path from the reference and two-tone runs: {case_path: dBm}.
-
-    runs: {case: columns}. The IM2 at 8 MHz is referred to the input as the available power of a
-    tone at the reference frequency that gives the same output.
-    """
-    reference = runs["reference"]
-    result = {}
-    for path in ("i", "q"):
-        gain = _output(reference, path, IM2_HZ, WINDOWS["reference"]) / _emf(reference, REFERENCE_HZ,
-                                                                                WINDOWS["reference"])
-        if not gain > 0:
-            raise tones.ToneError("the reference run gives no gain")
-        for case in TWO_TONE_CASES:
-            columns, window = runs[case], WINDOWS[case]
-            tone = min(tones.available_power_dbm(_emf(columns, f, window), SOURCE_OHM) for f in TONES_HZ)
-            equivalent = tones.available_power_dbm(_output(columns, path, IM2_HZ, window) / gain, SOURCE_OHM)
-            result[f"{case}_{path}"] = tones.iip2_dbm(tone, equivalent)
-            result[f"{case}_{path}_tone_dbm"] = tone
-            result[f"{case}_{path}_im2_dbm"] = equivalent
+def gain(reference):
+    """Output at 8 MHz per volt of differential EMF at f_LO + 8 MHz, per path."""
+    emf = _emf(reference, REFERENCE_HZ, REFERENCE_WINDOW)
+    if not emf > 0:
+        raise tones.ToneError("the reference run has no tone")
+    result = {path: abs(_output(reference, path, IM2_HZ, REFERENCE_WINDOW)) / emf for path in PATHS}
+    if not all(value > 0 for value in result.values()):
+        raise tones.ToneError("the reference run gives no gain")
     return result
 
 
-def slope(result, path):
-    """IM2 slope between the two tone levels of the imbalanced runs, dB per dB (2 for true IM2)."""
-    rise = result[f"imbalanced_{path}_tone_dbm"] - result[f"imbalanced_low_{path}_tone_dbm"]
-    if not rise > 1.0:
-        raise tones.ToneError("the two tone levels are too close for a slope")
-    return (result[f"imbalanced_{path}_im2_dbm"] - result[f"imbalanced_low_{path}_im2_dbm"]) / rise
+def tone_dbm(columns, window=WINDOW):
+    """Available power of each of the two tones; they must agree within 0.1 dB."""
+    powers = [tones.available_power_dbm(_emf(columns, f, window), SOURCE_OHM) for f in TONES_HZ]
+    if abs(powers[0] - powers[1]) > 0.1:
+        raise tones.ToneError(f"the two tones differ in power: {powers[0]:.2f} and {powers[1]:.2f} dBm")
+    return sum(powers) / 2
 
 
-def transistors(folder):
+def product_dbm(columns, gains, window=WINDOW):
+    """IM2 at 8 MHz referred to the input: the available power of a reference tone with the same output."""
+    return {path: tones.available_power_dbm(abs(_output(columns, path, IM2_HZ, window)) / gains[path], SOURCE_OHM)
+            for path in PATHS}
+
+
+def analyse(runs, imbalance):
+    """Figures of one imbalance on both paths from its runs and the no-imbalance runs.
+
+    runs: {case name: columns} as cases() names them. Each path gets iip2_dbm with a status:
+    "figure", "bound" (a least IIP2, where the product stands near the no-imbalance product) or
+    "refused" with its reason.
+    """
+    gains = gain(runs["reference"])
+    high, middle, low = LEVELS_DBM
+    measured = {level: runs[f"{imbalance}_{level:g}"] for level in LEVELS_DBM}
+    levels = {level: tone_dbm(columns) for level, columns in measured.items()}
+    products = {level: product_dbm(columns, gains) for level, columns in measured.items()}
+    halves = {level: [product_dbm(columns, gains, half) for half in HALVES] for level, columns in measured.items()}
+    tight = product_dbm(runs[f"{imbalance}_{low:g}_tight"], gains)
+    if imbalance == "none":
+        floor = None
+        balanced = None
+    else:
+        floor = product_dbm(runs[f"{imbalance}_floor"], gains)
+        balanced = {level: product_dbm(runs[f"none_{level:g}"], gains) for level in (middle, low)}
+        balanced_columns = {level: runs[f"none_{level:g}"] for level in (middle, low)}
+
+    result = {}
+    for path in PATHS:
+        figures = {f"iip2_{level:g}_dbm": tones.iip2_dbm(levels[level], products[level][path]) for level in LEVELS_DBM}
+        figures["slope"] = (products[middle][path] - products[low][path]) / (levels[middle] - levels[low])
+        figures["halves_db"] = max(abs(a[path] - b[path]) for a, b in halves.values())
+        figures["tolerance_db"] = tight[path] - products[low][path]
+        reasons = []
+        if not SLOPE_RANGE[0] <= figures["slope"] <= SLOPE_RANGE[1]:
+            reasons.append(f"slope {figures['slope']:.2f} dB/dB")
+        if figures["halves_db"] > HALVES_DB:
+            reasons.append(f"halves differ by {figures['halves_db']:.2f} dB")
+        if abs(figures["tolerance_db"]) > TOLERANCE_DB:
+            reasons.append(f"one step tighter moves it {figures['tolerance_db']:+.2f} dB")
+        if floor is not None:
+            figures["floor_margin_db"] = min(products[level][path] for level in LEVELS_DBM) - floor[path]
+            if figures["floor_margin_db"] < FLOOR_MARGIN_DB:
+                reasons.append(f"{figures['floor_margin_db']:.1f} dB over the floor")
+            figures["balanced_margin_db"] = min(products[level][path] - balanced[level][path] for level in (middle, low))
+        figures["iip2_dbm"] = figures[f"iip2_{middle:g}_dbm"]
+        if reasons:
+            figures["status"] = "refused: " + ", ".join(reasons)
+        elif floor is not None and figures["balanced_margin_db"] < BALANCED_MARGIN_DB:
+            # the two products add as phasors, so the imbalance's own product is at most their sum
+            own = abs(_output(measured[middle], path, IM2_HZ, WINDOW)) + abs(
+                _output(balanced_columns[middle], path, IM2_HZ, WINDOW))
+            equivalent = tones.available_power_dbm(own / gains[path], SOURCE_OHM)
+            figures["iip2_dbm"] = tones.iip2_dbm(levels[middle], equivalent)
+            figures["status"] = "bound"
+        else:
+            figures["status"] = "figure"
+        result[path] = figures
+    return result
+
+
+# RUNS
+
+def transistors(folder, names=None):
+    """Run the chosen cases, WORKERS at a time, and read them back: {case: columns}."""
     text = iip3.DECK.read_text()
+    chosen = cases()
+    if names is not None:
+        chosen = {name: chosen[name] for name in names}
 
-    def one(case):
-        sub = folder / case
+    def one(name):
+        parameters, reltol = chosen[name]
+        sub = folder / name
         spice.prepare(sub)
-        spice.run(sub, "iip3", iip3.case_deck(text, CASES[case]))
-        return case, tones.read_wrdata(sub / "iip3.txt", NAMES)
+        spice.run(sub, "iip3", with_reltol(iip3.case_deck(text, parameters), reltol))
+        return name, tones.read_wrdata(sub / "iip3.txt", NAMES)
 
-    with ThreadPoolExecutor(max_workers=len(CASES)) as pool:
-        return dict(pool.map(one, CASES))
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return dict(pool.map(one, chosen))
 
 
-def modelled(folder, offset):
-    blocks, _ = model_runs.blocks(folder, {"0p": offset} if offset else None)
-    network = model.Model(blocks)
-    wanted = network.norton(IM2_HZ)
-    terms = network.im2_terms()
-    total = [sum(terms[name][path] for name in ("switch", "duty", "gm")) for path in (0, 1)]
-    return {path: model.intercept_dbm(wanted[index], total[index]) for index, path in enumerate("iq")}
+def with_reltol(deck, reltol):
+    """The deck with reltol set after the header's options, which it overrides."""
+    lines = deck.splitlines()
+    index = max(number for number, line in enumerate(lines) if line.startswith(".include"))
+    lines.insert(index + 1, f".option reltol={reltol:g}")
+    return "\n".join(lines) + "\n"
+
+
+def modelled(folder):
+    """The model's IIP2 at every imbalance: {imbalance: {"i": dBm, "q": dBm, ...}}."""
+    return {name: model_runs.iip2_at(folder / f"model_{name}", settings)
+            for name, settings in MODEL_IMBALANCES.items()}
+
+
+def table(results, models):
+    """README rows: transistors beside the model at each imbalance and path."""
+    lines = ["| Imbalance | Path | Transistors (dBm) | Status | Model (dBm) | Difference (dB) | Slope | "
+             "Over floor (dB) | Over no imbalance (dB) | Halves (dB) | Tighter (dB) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for name, paths in results.items():
+        for path, figures in paths.items():
+            modelled_dbm = models.get(name, {}).get(path, math.nan)
+            measured = figures["iip2_dbm"]
+            mark = ">= " if figures["status"] == "bound" else ""
+            lines.append(
+                f"| {name} | {path.upper()} | {mark}{measured:+.1f} | {figures['status']} | {modelled_dbm:+.1f} | "
+                f"{modelled_dbm - measured:+.1f} | {figures['slope']:.2f} | "
+                f"{figures.get('floor_margin_db', math.nan):.1f} | {figures.get('balanced_margin_db', math.nan):.1f} | "
+                f"{figures['halves_db']:.2f} | {figures['tolerance_db']:+.2f} |")
+    return "\n".join(lines) + "\n"
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/iip2_check"))
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/iip2-check"))
     try:
-        with ThreadPoolExecutor(max_workers=1) as pool:
-            runs = pool.submit(transistors, folder)
-            imbalanced = modelled(folder / "model_imbalanced", OFFSET_V)
-            balanced = modelled(folder / "model_balanced", 0.0)
-            measured = intercepts(runs.result())
-    except (OSError, ValueError, spice.SpiceError, tones.ToneError, model.ModelError) as error:
+        runs = transistors(folder)
+        results = {name: analyse(runs, name) for name in IMBALANCES}
+        models = modelled(folder)
+    except (KeyError, OSError, ValueError, spice.SpiceError, tones.ToneError, model.ModelError) as error:
         print(f"iip2_check: {error}", file=sys.stderr)
         return 1
-    print(f"note: switch 0p's gate-bias pin {OFFSET_V * 1e3:.0f} mV above vgb, tones at -30 and -40 dBm")
-    for path in ("i", "q"):
-        print(f"transistor_iip2_{path}_dbm = {measured[f'imbalanced_{path}']:.6g}")
-        print(f"transistor_iip2_low_{path}_dbm = {measured[f'imbalanced_low_{path}']:.6g}")
-        print(f"im2_slope_{path} = {slope(measured, path):.6g}")
-        print(f"model_iip2_{path}_dbm = {imbalanced[path]:.6g}")
-        print(f"transistor_balanced_iip2_{path}_dbm = {measured[f'balanced_{path}']:.6g}")
-        print(f"model_balanced_iip2_{path}_dbm = {min(balanced[path], 200.0):.6g}")
+    (folder / "results.md").write_text(table(results, models))
+    levels = ", ".join(f"{level:g}" for level in LEVELS_DBM)
+    print(f"note: tones at f_LO + 40 and + 48 MHz, {levels} dBm; reltol {RELTOL:g}, lowest level "
+          f"repeated at {TIGHTER_RELTOL:g}; the figure is taken at {LEVELS_DBM[1]:g} dBm")
+    for name, paths in results.items():
+        for path, figures in paths.items():
+            if figures["status"] != "figure":
+                print(f"note: {name} {path.upper()}: {figures['status']}")
+            for key, value in figures.items():
+                # a refused product gives no intercept, only the figures that refused it
+                if key == "status" or (figures["status"].startswith("refused") and key.startswith("iip2")):
+                    continue
+                print(f"{name}_{path}_{key} = {value:.6g}")
+            print(f"{name}_{path}_model_iip2_dbm = {min(models[name][path], 200.0):.6g}")
     return 0
 
 

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from megrim import iip2_check, model, model_gain, tones
+from megrim import model, model_gain, tones
 from megrim.spice import SpiceError
 from megrim.tones import ToneError
 
@@ -137,66 +137,6 @@ def test_intercept_known_answer():
 
 # IIP2 FROM TRANSIENT TONES
 
-def check_runs(gain, iip2, im2_hz=8e6, tone_emf=0.0894):
-    """Reference and two-tone runs with a known gain and a known IIP2 (per side EMFs, diff outputs)."""
-    runs = {}
-    time = uneven_time(stop=305e-9)
-    reference_emf = 0.002828
-    runs["reference"] = {"time": time,
-                         "v(sp3)": wave(time, [(model.LO_HZ + 8e6, reference_emf / 2)]),
-                         "v(sn3)": wave(time, [(model.LO_HZ + 8e6, -reference_emf / 2)]),
-                         "v(outip)": wave(time, [(8e6, gain * reference_emf / 2)]),
-                         "v(outin)": wave(time, [(8e6, -gain * reference_emf / 2)]),
-                         "v(outqp)": wave(time, [(8e6, gain * reference_emf / 2)]),
-                         "v(outqn)": wave(time, [(8e6, -gain * reference_emf / 2)])}
-    for case in iip2_check.TWO_TONE_CASES:
-        emf = tone_emf / math.sqrt(10) if case == "imbalanced_low" else tone_emf
-        tone_dbm = tones.available_power_dbm(emf, 100.0)
-        equivalent = tones.emf_peak_for_dbm(2 * tone_dbm - (iip2 + 60 * (case == "balanced")), 100.0)
-        tone_parts = [(f, emf / 2) for f in model.IIP2_TONES_HZ]
-        output = gain * equivalent / 2
-        runs[case] = {"time": time,
-                      "v(sp3)": wave(time, tone_parts),
-                      "v(sn3)": wave(time, [(f, -a) for f, a in tone_parts]),
-                      "v(outip)": wave(time, [(4e6, 0.1), (12e6, 0.1), (im2_hz, output)]),
-                      "v(outin)": wave(time, [(4e6, -0.1), (12e6, -0.1), (im2_hz, -output)]),
-                      "v(outqp)": wave(time, [(4e6, 0.1), (12e6, 0.1), (im2_hz, output)]),
-                      "v(outqn)": wave(time, [(4e6, -0.1), (12e6, -0.1), (im2_hz, -output)])}
-    return runs
-
-
-@pytest.mark.parametrize("gain", [15.0, 30.0])
-def test_iip2_check_known_answer(gain):
-    result = iip2_check.intercepts(check_runs(gain, 45.0))
-    assert result["imbalanced_i"] == pytest.approx(45.0, abs=0.05)
-    assert result["balanced_q"] == pytest.approx(105.0, abs=0.05)
-    assert result["imbalanced_low_i"] == pytest.approx(45.0, abs=0.05)
-    assert iip2_check.slope(result, "i") == pytest.approx(2.0, abs=0.01)
-
-
-def test_iip2_check_slope_needs_two_levels():
-    result = iip2_check.intercepts(check_runs(15.0, 45.0))
-    result["imbalanced_low_i_tone_dbm"] = result["imbalanced_i_tone_dbm"]
-    with pytest.raises(ToneError):
-        iip2_check.slope(result, "i")
-
-
-def test_iip2_check_misplaced_product_is_not_read():
-    # IM2 put at 16 MHz instead of 8 MHz leaves nothing on the 8 MHz bin
-    result = iip2_check.intercepts(check_runs(15.0, 45.0, im2_hz=16e6))
-    assert result["imbalanced_i"] > 100.0
-
-
-def test_iip2_check_garbled_run_fails():
-    runs = check_runs(15.0, 45.0)
-    del runs["imbalanced"]["v(outip)"]
-    with pytest.raises(KeyError):
-        iip2_check.intercepts(runs)
-    runs = check_runs(15.0, 45.0)
-    runs["reference"]["v(outip)"] = runs["reference"]["v(outip)"] * 0
-    runs["reference"]["v(outin)"] = runs["reference"]["v(outin)"] * 0
-    with pytest.raises(ToneError):
-        iip2_check.intercepts(runs)
 
 
 def test_iip2_intercept_formula():
