@@ -1,5 +1,6 @@
 """IIP2 of the transistors beside the model's at known imbalances (make iip2-check)."""
 
+import json
 import math
 import os
 import sys
@@ -17,7 +18,7 @@ TONES_HZ = (LO_HZ + 40e6, LO_HZ + 48e6)
 IM2_HZ = TONES_HZ[1] - TONES_HZ[0]
 REFERENCE_HZ = LO_HZ + IM2_HZ
 SOURCE_OHM = 100.0
-LEVELS_DBM = (-26.0, -32.0, -38.0)  # highest first, 6 dB apart
+LEVELS_DBM = (-32.0, -38.0, -44.0)  # highest first, 6 dB apart
 
 # RUNS
 TSTOP = 550e-9
@@ -26,11 +27,14 @@ WINDOW = (300e-9, 550e-9)
 HALVES = ((300e-9, 425e-9), (425e-9, 550e-9))
 REFERENCE_STOP = 175e-9
 REFERENCE_WINDOW = (50e-9, 175e-9)
-# The header's reltol=1e-4 makes a difference-frequency product of its own about 60 dB under
-# the tone outputs, so the two-tone runs use a tighter tolerance and repeat the lowest level one
-# step tighter still.
-RELTOL = 1e-5
-TIGHTER_RELTOL = 1e-6
+# With the step left to the local error control, the step sequence follows the tones' 8 MHz
+# beat and makes a difference-frequency product of its own, 3.6 dB above the true one at
+# reltol=1e-5 and -38 dBm with switch 0p 200 mV up. A 1 ps step limit holds the step
+# nearly fixed, and then reltol=1e-4 and 1e-5 agree within 0.01 dB. The lowest level is repeated
+# at reltol=1e-5 to show it for every imbalance.
+TMAX = 1e-12
+RELTOL = 1e-4
+TIGHTER_RELTOL = 1e-5
 WORKERS = 8
 
 # IMBALANCES
@@ -69,7 +73,8 @@ def amplitude(level_dbm):
 
 def cases():
     """Every run of the check: {name: (deck parameters, reltol)}."""
-    two = {"aref": 0.0, "ftwo": TONES_HZ[0], "fthree": TONES_HZ[1], "tstop": TSTOP, "tsave": TSAVE}
+    two = {"aref": 0.0, "ftwo": TONES_HZ[0], "fthree": TONES_HZ[1], "tstop": TSTOP, "tsave": TSAVE,
+           "tmax": TMAX}
     runs = {"reference": ({"aref": amplitude(-50.0), "atwo": 0.0, "tstop": REFERENCE_STOP}, RELTOL)}
     for imbalance, settings in IMBALANCES.items():
         for level in LEVELS_DBM:
@@ -230,19 +235,22 @@ def table(results, models):
     return "\n".join(lines) + "\n"
 
 
-def main():
+def results_json(folder, results):
+    (folder / "results.json").write_text(json.dumps(results, indent=1))
+
+
+def main_transistors():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/iip2-check"))
     try:
         runs = transistors(folder)
         results = {name: analyse(runs, name) for name in IMBALANCES}
-        models = modelled(folder)
-    except (KeyError, OSError, ValueError, spice.SpiceError, tones.ToneError, model.ModelError) as error:
+    except (KeyError, OSError, ValueError, spice.SpiceError, tones.ToneError) as error:
         print(f"iip2_check: {error}", file=sys.stderr)
         return 1
-    (folder / "results.md").write_text(table(results, models))
+    results_json(folder, results)
     levels = ", ".join(f"{level:g}" for level in LEVELS_DBM)
-    print(f"note: tones at f_LO + 40 and + 48 MHz, {levels} dBm; reltol {RELTOL:g}, lowest level "
-          f"repeated at {TIGHTER_RELTOL:g}; the figure is taken at {LEVELS_DBM[1]:g} dBm")
+    print(f"note: tones at f_LO + 40 and + 48 MHz, {levels} dBm; reltol {RELTOL:g} with a {TMAX * 1e12:g} ps "
+          f"step limit, lowest level repeated at reltol {TIGHTER_RELTOL:g}; the figure is taken at {LEVELS_DBM[1]:g} dBm")
     for name, paths in results.items():
         for path, figures in paths.items():
             if figures["status"] != "figure":
@@ -252,9 +260,23 @@ def main():
                 if key == "status" or (figures["status"].startswith("refused") and key.startswith("iip2")):
                     continue
                 print(f"{name}_{path}_{key} = {value:.6g}")
-            print(f"{name}_{path}_model_iip2_dbm = {min(models[name][path], 200.0):.6g}")
+    return 0
+
+
+def main_model():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/iip2-check-model"))
+    try:
+        models = modelled(folder)
+    except (KeyError, OSError, ValueError, spice.SpiceError, tones.ToneError, model.ModelError) as error:
+        print(f"iip2_check_model: {error}", file=sys.stderr)
+        return 1
+    results_json(folder, models)
+    for name, paths in models.items():
+        for key, value in paths.items():
+            if isinstance(value, (int, float)):
+                print(f"{name}_{key}_dbm = {min(value, 200.0):.6g}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main_model() if sys.argv[1:] == ["model"] else main_transistors())

@@ -120,6 +120,7 @@ def figures(folder):
         result[f"model_ron_{switch}_ohm"] = model_ron[f"ron_{switch}"]
     for path in PATHS:
         result[f"model_iip2_{path}_dbm"] = min(modelled[path], 200.0)
+    result["iip2_dbm"] = tones.worst_low(result[f"iip2_{LEVELS_DBM[0]:g}_{path}_dbm"] for path in PATHS)
     return result
 
 

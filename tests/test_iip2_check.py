@@ -87,10 +87,10 @@ def test_known_answer(iip2):
 
 def test_known_margins():
     result = iip2_check.analyse(check_runs(), "pin_200mv")
-    # I at -38 dBm: IM2 at -76 - 35 = -111 dBm, 59 dB over a -170 dBm floor
-    assert result["i"]["floor_margin_db"] == pytest.approx(59.0, abs=0.1)
-    # no imbalance at -32 dBm: IIP2 70 against 35, so 35 dB; at -38 dBm the no-imbalance product
-    # falls 2.5 dB per dB faster, so the least margin is at -32 dBm
+    # I at -44 dBm: IM2 at -88 - 35 = -123 dBm, 47 dB over a -170 dBm floor
+    assert result["i"]["floor_margin_db"] == pytest.approx(47.0, abs=0.1)
+    # no imbalance at -38 dBm: IIP2 70 against 35, so 35 dB; at -44 dBm the no-imbalance product
+    # falls 2.5 dB per dB faster, so the least margin is at -38 dBm
     assert result["i"]["balanced_margin_db"] == pytest.approx(35.0, abs=0.1)
 
 
@@ -119,8 +119,8 @@ def test_slope_just_outside_the_range_is_refused(slope):
 
 
 def test_floor_too_close_is_refused():
-    # I's IM2 at -38 dBm is -111 dBm, 11 dB over this floor; Q's is -121 dBm, 1 dB over
-    result = iip2_check.analyse(check_runs(floor_dbm=-122.0), "pin_200mv")
+    # I's IM2 at -44 dBm is -123 dBm, 11 dB over this floor; Q's is -133 dBm, 1 dB over
+    result = iip2_check.analyse(check_runs(floor_dbm=-134.0), "pin_200mv")
     assert "floor" in result["i"]["status"]
     assert "floor" in result["q"]["status"]
     assert result["i"]["floor_margin_db"] == pytest.approx(11.0, abs=0.1)
@@ -142,7 +142,7 @@ def test_tolerance_not_converged_is_refused(shift):
 # BOUNDS
 
 def test_product_near_the_no_imbalance_product_gives_a_bound():
-    # Q at 45 dBm against no-imbalance 50 dBm: only 5 dB apart at -32 dBm
+    # Q at 45 dBm against no-imbalance 50 dBm: only 5 dB apart at -38 dBm
     result = iip2_check.analyse(check_runs(balanced=(70.0, 50.0)), "pin_200mv")
     assert result["i"]["status"] == "figure"
     assert result["q"]["status"] == "bound"
