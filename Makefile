@@ -16,7 +16,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BENCHES := rx iip3 nf core loop gm gm_two_tone startup model_if model_gain model_iip2
 
-.PHONY: deps netlist report iip2-check nf-check datasheet-plots rx test pytest signoff $(filter-out rx,$(BENCHES)) sweep-rdeg crossings clean
+.PHONY: deps netlist report iip2-check iip2-draws nf-check datasheet-plots rx test pytest signoff $(filter-out rx,$(BENCHES)) sweep-rdeg crossings clean
 
 netlist: $(NETLISTS)
 
@@ -73,9 +73,18 @@ sweep-rdeg: netlist $(DEPS) $(PLOTS)
 datasheet-plots: $(PLOTS)
 	$(PYTHON) tools/datasheet_plots.py plot
 
-# outside CI: IIP2 of the transistors beside the model's with switch 0p's gate-bias pin moved
+# outside CI: IIP2 of the transistors at four known imbalances beside the model's
+# (build/iip2-check.md), about 11 CPU hours
 iip2-check: netlist layout $(DEPS)
 	signoff sim checks/iip2_check.toml iip2_check --corner tt --samples 0 --out build/iip2-check
+	signoff sim checks/iip2_check.toml iip2_check_model --corner tt --samples 0 --out build/iip2-check-model
+	$(PYTHON) -m megrim.iip2_check table build/iip2-check build/iip2-check-model > build/iip2-check.md
+
+# outside CI: six mismatch draws through the transistors beside the model's (build/iip2-draws.md),
+# two draws at a time, about 8 CPU hours
+iip2-draws: netlist layout $(DEPS)
+	signoff sim checks/iip2_check.toml iip2_draws --corner tt --samples 6 -j 2 --out build/iip2-draws
+	$(PYTHON) -m megrim.iip2_draws table build/iip2-draws build/iip2-check > build/iip2-draws.md
 
 # outside CI: each block's shortest bench at the crossings of the ranges (build/crossings/results.md)
 crossings: netlist $(DEPS)

@@ -278,5 +278,26 @@ def main_model():
     return 0
 
 
+def load_results(out):
+    """results.json of the one run under a signoff output folder."""
+    found = sorted(Path(out).glob("spec/**/results.json"))
+    if len(found) != 1:
+        raise OSError(f"{out}: {len(found)} results.json files, one expected")
+    return json.loads(found[0].read_text())
+
+
+def main_table(transistor_out, model_out):
+    try:
+        print(table(load_results(transistor_out), load_results(model_out)), end="")
+    except (OSError, ValueError, KeyError) as error:
+        print(f"iip2_check table: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 if __name__ == "__main__":
-    sys.exit(main_model() if sys.argv[1:] == ["model"] else main_transistors())
+    if sys.argv[1:2] == ["model"]:
+        sys.exit(main_model())
+    if sys.argv[1:2] == ["table"] and len(sys.argv) == 4:
+        sys.exit(main_table(*sys.argv[2:]))
+    sys.exit(main_transistors())

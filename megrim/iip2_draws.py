@@ -1,7 +1,11 @@
 """IIP2 of one mismatch draw through the transistors, beside the model's for the same draw (make iip2-draws)."""
 
+import json
+import math
 import re
+import statistics
 import sys
+from pathlib import Path
 from concurrent.futures import ThreadPoolExecutor
 
 from megrim import bench, iip2_check, iip3, model, model_runs, spice, tones
@@ -121,7 +125,94 @@ def figures(folder):
     for path in PATHS:
         result[f"model_iip2_{path}_dbm"] = min(modelled[path], 200.0)
     result["iip2_dbm"] = tones.worst_low(result[f"iip2_{LEVELS_DBM[0]:g}_{path}_dbm"] for path in PATHS)
+    (folder / "results.json").write_text(json.dumps(result, indent=1))
     return result
+
+
+# TABLE
+
+def spread(values):
+    """Each value's deviation from the mean of all, in percent."""
+    mean = sum(values) / len(values)
+    return [100 * (value / mean - 1) for value in values]
+
+
+def correlation(first, second):
+    if len(first) != len(second) or len(first) < 3:
+        raise ValueError("correlation needs two equal sets of three or more")
+    return statistics.correlation(first, second)
+
+
+def draw_rows(draws, balanced):
+    """One row a draw, each path a figure or, near the no-imbalance product, a bound.
+
+    draws: {name: results of one draw}; balanced: the check's no-imbalance figures {path: {...}}.
+    """
+    level = LEVELS_DBM[0]
+    rows = []
+    for name, result in draws.items():
+        row = {"draw": name}
+        for path in PATHS:
+            product = result[f"product_{level:g}_{path}_dbm"]
+            none = 2 * level - balanced[path][f"iip2_{level:g}_dbm"]
+            intercept = result[f"iip2_{level:g}_{path}_dbm"]
+            margin = product - none
+            reasons = []
+            if not iip2_check.SLOPE_RANGE[0] <= result[f"slope_{path}"] <= iip2_check.SLOPE_RANGE[1]:
+                reasons.append(f"slope {result[f'slope_{path}']:.2f}")
+            if result[f"floor_margin_{path}_db"] < iip2_check.FLOOR_MARGIN_DB:
+                reasons.append(f"{result[f'floor_margin_{path}_db']:.1f} dB over the floor")
+            if result[f"halves_{path}_db"] > iip2_check.HALVES_DB:
+                reasons.append(f"halves {result[f'halves_{path}_db']:.2f} dB")
+            if margin < iip2_check.BALANCED_MARGIN_DB:
+                # the draw's own product is at most the sum of the two magnitudes
+                own = 10 ** (product / 20) + 10 ** (none / 20)
+                intercept = 2 * level - 20 * math.log10(own)
+                reasons.append(f"bound, {margin:.1f} dB over no imbalance")
+            row[path] = (intercept, "; ".join(reasons) or "figure")
+            row[f"model_{path}"] = result[f"model_iip2_{path}_dbm"]
+        transistor = spread([result[f"ron_{s}_ohm"] for s in model.SWITCHES])
+        modelled = spread([result[f"model_ron_{s}_ohm"] for s in model.SWITCHES])
+        row["ron"] = (max(map(abs, transistor)), max(map(abs, modelled)), correlation(transistor, modelled))
+        rows.append(row)
+    return rows
+
+
+def table(rows):
+    lines = ["| Draw | I transistors (dBm) | Q transistors (dBm) | I model (dBm) | Q model (dBm) | "
+             "R_on spread, transistor deck (%) | R_on spread, model deck (%) | R_on correlation |",
+             "|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        cells = []
+        for path in PATHS:
+            value, status = row[path]
+            mark = ">= " if "bound" in status else ""
+            cells.append(f"{mark}{value:+.1f}" + ("" if status == "figure" else f" ({status})"))
+        spread_t, spread_m, corr = row["ron"]
+        lines.append(f"| {row['draw']} | {cells[0]} | {cells[1]} | {row['model_i']:+.1f} | {row['model_q']:+.1f} | "
+                     f"{spread_t:.2f} | {spread_m:.2f} | {corr:+.2f} |")
+    worst = {key: min(min(row[p][0] for p in PATHS) if key == "t" else min(row[f"model_{p}"] for p in PATHS)
+                      for row in rows) for key in ("t", "m")}
+    median = {key: statistics.median(min(row[p][0] for p in PATHS) if key == "t" else
+                                     min(row[f"model_{p}"] for p in PATHS) for row in rows) for key in ("t", "m")}
+    lines.append("")
+    lines.append(f"Worst of I and Q over the draws: transistors {worst['t']:+.1f} dBm (median {median['t']:+.1f}), "
+                 f"model {worst['m']:+.1f} dBm (median {median['m']:+.1f}).")
+    return "\n".join(lines) + "\n"
+
+
+def main_table(draws_out, check_out):
+    try:
+        draws = {path.parent.name: json.loads(path.read_text())
+                 for path in sorted(Path(draws_out).glob("spec/**/results.json"))}
+        if not draws:
+            raise OSError(f"{draws_out}: no draw results")
+        balanced = iip2_check.load_results(check_out)["none"]
+        print(table(draw_rows(draws, balanced)), end="")
+    except (OSError, ValueError, KeyError) as error:
+        print(f"iip2_draws table: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 def main():
@@ -131,4 +222,6 @@ def main():
 
 
 if __name__ == "__main__":
+    if sys.argv[1:2] == ["table"] and len(sys.argv) == 4:
+        sys.exit(main_table(*sys.argv[2:]))
     sys.exit(main())
