@@ -1,10 +1,11 @@
 megrim-quad switch core and LO path for the behavioural model
 
-* Each gate-bias pin can be moved from vgb by its own offset (make iip2-check imbalances one
-* switch this way).
-.param tlo={1/2.432e9} edge=25p
+* Each gate-bias pin can be moved from vgb by its own offset, and the lo90 input can be made
+* late by skew90, for the known imbalances of make iip2-check.
+.param tlo={1/2.432e9} edge=25p skew90=0
 .param vgb=0.80 drop={0.21*vddlo}
 .param offset0p=0 offset0n=0 offset90p=0 offset90n=0 offset180p=0 offset180n=0 offset270p=0 offset270n=0
+.param channelstep=20m
 .csparam testcurrent=1m
 
 * SUPPLIES AND BIAS
@@ -18,7 +19,7 @@ ecm cm 0 vcm 0 1
 
 * LO PATH
 vlo0 src0 0 pulse(0 {vddlo} 0 {edge} {edge} {tlo/4 - edge} {tlo})
-vlo90 src90 0 pulse(0 {vddlo} {tlo/4} {edge} {edge} {tlo/4 - edge} {tlo})
+vlo90 src90 0 pulse(0 {vddlo} {tlo/4 + skew90} {edge} {edge} {tlo/4 - edge} {tlo})
 vlo180 src180 0 pulse(0 {vddlo} {tlo/2} {edge} {edge} {tlo/4 - edge} {tlo})
 vlo270 src270 0 pulse(0 {vddlo} {3*tlo/4} {edge} {edge} {tlo/4 - edge} {tlo})
 rlo0 src0 lo0 100
@@ -60,6 +61,13 @@ itestn 0 mixn 0
 * A nominal unit (mm_ok=0) at the on-state bias with source and drain at vcm, as in the core bench.
 xvth cm vthg cm 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1 mm_ok=0
 vthg vthg 0 {vgb + 0.75*0.9*vddlo}
+
+* Two more nominal units on the same gate, with source and drain channelstep above and below vcm,
+* give the conductance's slope against the channel's own level (body effect included).
+xchup chup vthg chup 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1 mm_ok=0
+vchup chup cm {channelstep}
+xchdown chdown vthg chdown 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1 mm_ok=0
+vchdown cm chdown {channelstep}
 
 * Each gate starts at its pin less its drop from mean to mid-low, so that R_g C_g (4 to 7 ns)
 * needs no settling run.
@@ -144,10 +152,12 @@ wrdata model_gates.txt v(xcore.g0p) v(xcore.g0n) v(xcore.g90p) v(xcore.g90n)
 * CHANNEL CONDUCTANCE AGAINST GATE LEVEL
 * The nominal unit, source and drain at vcm, gives the shape of a switch's conductance over its
 * gate swing; the model scales it to each switch's own R_on at its on level.
-save @n.xvth.nsg13_lv_nmos[gds]
+save @n.xvth.nsg13_lv_nmos[gds] @n.xchup.nsg13_lv_nmos[gds] @n.xchdown.nsg13_lv_nmos[gds]
++ v(chup) v(chdown)
 dc vthg 0.9 2.0 0.02
 let channel = @n.xvth.nsg13_lv_nmos[gds]
-wrdata model_channel.txt channel
+let slope = (@n.xchup.nsg13_lv_nmos[gds] - @n.xchdown.nsg13_lv_nmos[gds])/(v(chup) - v(chdown))
+wrdata model_channel.txt channel slope
 
 * BRANCH RESISTANCE AND ITS EVEN-ORDER TERM
 * Each phase in turn is held on at its own gate levels, and the test current goes into mixp and

@@ -48,36 +48,66 @@ let idnd = missing
 let dvpd = missing
 let dvnd = missing
 let step = 0
+let value = 0
+echo "stage_hz = 2.44e9" > model_gm.txt
 
 * PORT AND CORE SIDE, SHORTED AND OPEN
-* The stage is a two-port between the source EMF (1 V per side) and the core node. Shorted, it
-* gives the short-circuit current and the port voltage; open, the port voltage again and the
-* open-circuit voltage, so the port voltage under any core load follows by superposition.
-ac lin 1 2.44e9 2.44e9
-let short = i(vmixp)
-let shortr = real(short)
-let shorti = imag(short)
-let portr = real(v(rfp))
-let porti = imag(v(rfp))
-let gsratio = abs(v(xgm.gp) - v(rfp))/abs(v(rfp))
-echo "short_re = $&shortr" > model_gm.txt
-echo "short_im = $&shorti" >> model_gm.txt
-echo "port_short_re = $&portr" >> model_gm.txt
-echo "port_short_im = $&porti" >> model_gm.txt
-echo "gate_ratio = $&gsratio" >> model_gm.txt
-alter rholdp = 1e9
-alter rholdn = 1e9
-ac lin 1 2.44e9 2.44e9
-let portr = real(v(rfp))
-let porti = imag(v(rfp))
-let openr = real(v(mixp))
-let openi = imag(v(mixp))
-echo "port_open_re = $&portr" >> model_gm.txt
-echo "port_open_im = $&porti" >> model_gm.txt
-echo "open_re = $&openr" >> model_gm.txt
-echo "open_im = $&openi" >> model_gm.txt
-alter rholdp = 1
-alter rholdn = 1
+* The stage is a two-port between the source EMFs and the core nodes, driven first
+* differentially (1 V per side in antiphase) and then in common mode (1 V per side in phase).
+* Shorted, each drive gives the short-circuit currents, the port voltages and the gate voltages;
+* open, the port voltages again and the open-circuit voltages, so the port voltages under any
+* core load follow by superposition.
+let phase = 180
+foreach mode dm cm
+  alter @vrn[acphase] = $&phase
+  ac lin 1 2.44e9 2.44e9
+  let value = real(i(vmixp))
+  echo "short_re_p_$mode = $&value" >> model_gm.txt
+  let value = imag(i(vmixp))
+  echo "short_im_p_$mode = $&value" >> model_gm.txt
+  let value = real(i(vmixn))
+  echo "short_re_n_$mode = $&value" >> model_gm.txt
+  let value = imag(i(vmixn))
+  echo "short_im_n_$mode = $&value" >> model_gm.txt
+  let value = real(v(rfp))
+  echo "port_re_p_$mode = $&value" >> model_gm.txt
+  let value = imag(v(rfp))
+  echo "port_im_p_$mode = $&value" >> model_gm.txt
+  let value = real(v(rfn))
+  echo "port_re_n_$mode = $&value" >> model_gm.txt
+  let value = imag(v(rfn))
+  echo "port_im_n_$mode = $&value" >> model_gm.txt
+  let value = real(v(xgm.gp))
+  echo "gate_re_p_$mode = $&value" >> model_gm.txt
+  let value = imag(v(xgm.gp))
+  echo "gate_im_p_$mode = $&value" >> model_gm.txt
+  let value = real(v(xgm.gn))
+  echo "gate_re_n_$mode = $&value" >> model_gm.txt
+  let value = imag(v(xgm.gn))
+  echo "gate_im_n_$mode = $&value" >> model_gm.txt
+  alter rholdp = 1e9
+  alter rholdn = 1e9
+  ac lin 1 2.44e9 2.44e9
+  let value = real(v(rfp))
+  echo "portopen_re_p_$mode = $&value" >> model_gm.txt
+  let value = imag(v(rfp))
+  echo "portopen_im_p_$mode = $&value" >> model_gm.txt
+  let value = real(v(rfn))
+  echo "portopen_re_n_$mode = $&value" >> model_gm.txt
+  let value = imag(v(rfn))
+  echo "portopen_im_n_$mode = $&value" >> model_gm.txt
+  let value = real(v(mixp))
+  echo "open_re_p_$mode = $&value" >> model_gm.txt
+  let value = imag(v(mixp))
+  echo "open_im_p_$mode = $&value" >> model_gm.txt
+  let value = real(v(mixn))
+  echo "open_re_n_$mode = $&value" >> model_gm.txt
+  let value = imag(v(mixn))
+  echo "open_im_n_$mode = $&value" >> model_gm.txt
+  alter rholdp = 1
+  alter rholdn = 1
+  let phase = 0
+end
 
 * SOURCE IMPEDANCE SEEN FROM THE CORE
 alter vrp ac = 0

@@ -2,8 +2,14 @@
 
 import cmath
 import math
+import os
 from dataclasses import dataclass
 from pathlib import Path
+
+# One BLAS thread, because the model's matrices are small and further threads only spin and
+# add CPU time. The setting counts only before numpy loads, and the model benches import this
+# module first.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np
 from scipy import linalg, optimize
@@ -14,8 +20,12 @@ IF_NODES = ("ifip", "ifin", "ifqp", "ifqn")
 # IF node of each switch; mixp feeds the p switches and mixn the n switches
 ROUTE = {"0p": "ifip", "90p": "ifqp", "180p": "ifin", "270p": "ifqn",
          "0n": "ifin", "90n": "ifqn", "180n": "ifip", "270n": "ifqp"}
-IIP2_TONES_HZ = (2.436e9, 2.444e9)  # IM2 at 8 MHz, wanted IFs at 4 and 12 MHz
+IIP2_TONES_HZ = (2.472e9, 2.480e9)  # IM2 at 8 MHz, the tones' IFs at 40 and 48 MHz
 STEPS = 400                  # per LO period, about 1 ps
+HARMONICS = 3                # IF-node voltages at f + m f_LO for |m| up to this
+BALANCED = (1.0, -1.0)       # source EMF of the p and n sides
+MODES = ("dm", "cm")         # stage drive in antiphase and in phase
+TERMS = ("switch", "duty", "gm", "if_swing")
 
 
 class ModelError(ValueError):
@@ -62,8 +72,20 @@ class Branch:
 
     def conductance(self, channel):
         """Switch conductance over the period: 1/R_on scaled by a nominal unit's channel curve."""
-        levels, values = channel
+        levels, values = channel[0], channel[1]
         return np.interp(self.gate, levels, values) / np.interp(self.on_level, levels, values) / self.r_on
+
+    def resistance_slope(self, channel):
+        """dR_on/dV against the channel's own level over the period, ohm/V.
+
+        The nominal unit's conductance slope is scaled as the conductance is. A switch with no
+        conductance at all has no R_on to move, so it gets none.
+        """
+        levels, values, slopes = channel
+        scale = np.interp(self.on_level, levels, values) * self.r_on
+        conductance = self.conductance(channel)
+        slope = -np.interp(self.gate, levels, slopes) / scale
+        return np.divide(slope, conductance**2, out=np.zeros_like(conductance), where=conductance > 0)
 
 
 @dataclass
@@ -85,24 +107,97 @@ class Source:
 
 
 @dataclass
+class Stage:
+    """Transconductance stage as a two-port, per volt of source EMF per side; keys (mode, side)."""
+    short: dict              # short-circuit current into the core node, A
+    port: dict               # port voltage, core nodes shorted
+    slope: dict              # port voltage per volt at the core nodes, moved in that mode
+    gate: dict               # side: gate voltage per volt at (own port, other port)
+    second: dict             # side: even-order drain current coefficient, A/V^2
+
+    @staticmethod
+    def modes(drive):
+        p, n = drive
+        return {"dm": (p - n) / 2, "cm": (p + n) / 2}
+
+    def short_current(self, side, drive):
+        modes = self.modes(drive)
+        return sum(self.short[mode, side] * modes[mode] for mode in MODES)
+
+    def ports(self, drive, nodes):
+        """Port voltage of each side with the core nodes at {side: phasor}."""
+        modes = self.modes(drive)
+        result = {}
+        for side, other in (("p", "n"), ("n", "p")):
+            own = (self.slope["dm", side] + self.slope["cm", side]) / 2
+            cross = (self.slope["cm", side] - self.slope["dm", side]) / 2
+            result[side] = (sum(self.port[mode, side] * modes[mode] for mode in MODES)
+                            + own * nodes[side] + cross * nodes[other])
+        return result
+
+    def gate_source(self, ports):
+        """Gate-source voltage of each side's device from the port voltages."""
+        return {side: self.gate[side][0] * ports[side] + self.gate[side][1] * ports[other] - ports[side]
+                for side, other in (("p", "n"), ("n", "p"))}
+
+
+@dataclass
+class Load:
+    """What the core meets at the IF nodes of one path: a TIA with its loads, C_c and the switches off.
+
+    Positive frequencies from hz[0] to hz[-1] only. A negative frequency takes the conjugate.
+    """
+    hz: np.ndarray
+    differential: np.ndarray     # v_p - v_n per unit current into p and out of n, ohm
+    common: np.ndarray           # v per unit current into each input, ohm
+    transimpedance: np.ndarray   # differential output per unit current into p and out of n, ohm
+
+    def __post_init__(self):
+        self.hz = np.asarray(self.hz, dtype=float)
+        arrays = [np.asarray(values, dtype=complex) for values in
+                  (self.differential, self.common, self.transimpedance)]
+        if self.hz.ndim != 1 or len(self.hz) < 2 or not self.hz[0] > 0 or np.any(np.diff(self.hz) <= 0):
+            raise ModelError("the load is not a rising sweep of positive frequencies")
+        if any(values.shape != self.hz.shape or not np.all(np.isfinite(values)) for values in arrays):
+            raise ModelError("the load's values do not match its sweep")
+        self.differential, self.common, self.transimpedance = arrays
+
+    def _at(self, values, freq):
+        size = abs(freq)
+        if not self.hz[0] <= size <= self.hz[-1]:
+            raise ModelError(f"{freq:.6g} Hz lies outside the load's sweep")
+        position = math.log(size)
+        logs = np.log(self.hz)
+        value = complex(np.interp(position, logs, values.real), np.interp(position, logs, values.imag))
+        return value if freq > 0 else value.conjugate()
+
+    def matrix(self, freq):
+        """Impedance matrix of the p and n inputs at freq."""
+        differential = self._at(self.differential, freq)
+        common = self._at(self.common, freq)
+        own = (common + differential / 2) / 2
+        cross = (common - differential / 2) / 2
+        return np.array([[own, cross], [cross, own]])
+
+    def transimpedance_at(self, freq):
+        return self._at(self.transimpedance, freq)
+
+
+@dataclass
 class Blocks:
     period: float
     branches: dict           # switch name: Branch
     c_node: float            # core RF node, F
     c_deg: float             # each deg node, F
     source: Source
-    channel: tuple           # (gate level, channel conductance) of a nominal unit at the IF level
-    short: complex           # short-circuit current at the core node per volt of source EMF per side, S
-    port_short: complex      # port voltage per volt of EMF, core node shorted
-    port_slope: complex      # port voltage per volt at the core node, EMF fixed
-    gate_ratio: float        # |v_gs| over port voltage per side
-    second: dict             # side: even-order drain current coefficient, A/V^2
+    channel: tuple           # (gate level, conductance, its slope against the channel level) of a nominal unit
+    stage: Stage
 
 
 CORE_NAMES = ["period_s", "ycore_re", "ycore_im", "start_s"] + [
     f"{kind}_{switch}" for switch in SWITCHES for kind in ("rbranch", "ron", "even", "von")]
-GM_NAMES = ["short_re", "short_im", "port_short_re", "port_short_im", "port_open_re", "port_open_im",
-            "open_re", "open_im", "gate_ratio", "second_p", "second_n"] + [
+GM_NAMES = [f"{quantity}_{part}_{side}_{mode}" for quantity in ("short", "port", "gate", "portopen", "open")
+            for part in ("re", "im") for side in ("p", "n") for mode in MODES] + ["second_p", "second_n"] + [
     f"zsource_{part}_{freq}" for freq in ("8e6", "2.432e9", "7.296e9") for part in ("re", "im")]
 
 
@@ -155,16 +250,47 @@ def gate_grid(columns, start, period, steps=STEPS):
     return {switch: np.interp(middles, time, columns[f"v(xcore.g{switch})"]) for switch in SWITCHES}
 
 
+def stage_from(gm):
+    """The stage's two-port from the figures of its block deck."""
+    def phasor(quantity, side, mode):
+        return complex(gm[f"{quantity}_re_{side}_{mode}"], gm[f"{quantity}_im_{side}_{mode}"])
+
+    short, port, slope = {}, {}, {}
+    for mode in MODES:
+        for side in ("p", "n"):
+            short[mode, side] = phasor("short", side, mode)
+            port[mode, side] = phasor("port", side, mode)
+            opened = phasor("open", side, mode)
+            if opened == 0:
+                raise ModelError(f"the stage gives no open-circuit voltage in {mode} on side {side}")
+            slope[mode, side] = (phasor("portopen", side, mode) - port[mode, side]) / opened
+
+    # each gate follows its own port through C_gs and the other port through C_cp
+    gate = {}
+    for side, other in (("p", "n"), ("n", "p")):
+        matrix = np.array([[port["dm", side], port["dm", other]], [port["cm", side], port["cm", other]]])
+        if abs(np.linalg.det(matrix)) < 1e-9 * np.max(np.abs(matrix)) ** 2:
+            raise ModelError("the two drive modes do not separate the ports")
+        values = [phasor("gate", side, "dm"), phasor("gate", side, "cm")]
+        gate[side] = tuple(complex(value) for value in np.linalg.solve(matrix, values))
+    return Stage(short, port, slope, gate, {"p": gm["second_p"], "n": gm["second_n"]})
+
+
 def blocks_from(core, gm, gates, channel):
     """Model parameters from the figures of the core and transconductance block decks.
 
     gates: the core deck's gate waveforms, {"time": ..., "v(xcore.gSWITCH)": ...}.
-    channel: (gate levels, conductance) of a nominal switch unit, rising with the gate.
+    channel: (gate levels, conductance, its slope against the channel level) of a nominal switch
+    unit, rising with the gate.
     """
     period = core["period_s"]
-    levels, values = (np.asarray(part, dtype=float) for part in channel)
+    if len(channel) != 3:
+        raise ModelError("the channel curve needs levels, conductance and slope")
+    levels, values, slopes = (np.asarray(part, dtype=float) for part in channel)
     if len(levels) < 10 or np.any(np.diff(levels) <= 0) or not values[-1] > 0:
         raise ModelError("the channel curve is not a rising sweep of the gate")
+    if slopes.shape != levels.shape or not np.all(np.isfinite(slopes)):
+        raise ModelError("the channel slope does not match its curve")
     grid = gate_grid(gates, core["start_s"], period)
     branches = {}
     for switch in SWITCHES:
@@ -181,23 +307,41 @@ def blocks_from(core, gm, gates, channel):
     c_node, c_deg = core_capacitance(complex(core["ycore_re"], core["ycore_im"]), 2 * math.pi / period, r_deg)
     impedances = {float(freq): complex(gm[f"zsource_re_{freq}"], gm[f"zsource_im_{freq}"])
                   for freq in ("8e6", "2.432e9", "7.296e9")}
-    port_short = complex(gm["port_short_re"], gm["port_short_im"])
-    port_open = complex(gm["port_open_re"], gm["port_open_im"])
-    open_voltage = complex(gm["open_re"], gm["open_im"])
-    if open_voltage == 0:
-        raise ModelError("the stage gives no open-circuit voltage")
-    return Blocks(period, branches, c_node, c_deg, fit_source(impedances), (levels, values),
-                  complex(gm["short_re"], gm["short_im"]), port_short, (port_open - port_short) / open_voltage,
-                  gm["gate_ratio"], {"p": gm["second_p"], "n": gm["second_n"]})
+    return Blocks(period, branches, c_node, c_deg, fit_source(impedances), (levels, values, slopes),
+                  stage_from(gm))
+
+
+def drive(balance_db=0.0, tilt_deg=0.0):
+    """Source EMFs (p, n) of an RF drive unequal between its sides, 1 V per side differentially.
+
+    The p side carries the square root of the amplitude ratio and half the tilt ahead, the n side
+    the rest, both against the ideal antiphase drive.
+    """
+    if not (math.isfinite(balance_db) and math.isfinite(tilt_deg)):
+        raise ModelError("the drive's imbalance is not finite")
+    ratio = math.sqrt(10 ** (balance_db / 20))
+    half = math.radians(tilt_deg) / 2
+    p = ratio * cmath.exp(1j * half)
+    n = -cmath.exp(-1j * half) / ratio
+    scale = abs(p - n) / 2
+    return p / scale, n / scale
+
+
+def beat_product(x_low, y_low, x_high, y_high):
+    """Envelope at the difference frequency of x y, for x and y each the sum of two tones' parts.
+
+    Each argument is a complex envelope of the real signal Re(X e^(jwt)) at its tone.
+    """
+    return (np.conj(x_low) * y_high + x_high * np.conj(y_low)) / 2
 
 
 # SWITCHED NETWORK OF ONE RF SIDE
 # The core node x takes the stage through C_ac and reaches each IF node through R_deg, the deg
 # node with its capacitance, and the switch, which conducts only within its window. With the IF
-# nodes held (the TIA inputs), the network is linear and periodic in the LO. An input at angular
-# frequency w gives a state V(t) e^(jwt) with V periodic, and the IF current at w + m w_LO is the
-# m-th Fourier coefficient of the switch currents (harmonic transfer of a periodically
-# switched linear network, solved exactly between switch events).
+# nodes as sources in series with the switches, the network is linear and periodic in the LO. An
+# input at angular frequency w gives a state V(t) e^(jwt) with V periodic, and the IF current at
+# w + m w_LO is the m-th Fourier coefficient of the switch currents (harmonic transfer of a
+# periodically switched linear network, solved exactly between switch events).
 
 class Side:
     """Nodes: 0 drain, 1 core node, 2..5 deg nodes of the four switches on this side."""
@@ -205,6 +349,7 @@ class Side:
     def __init__(self, blocks, side):
         self.period = blocks.period
         self.branches = [blocks.branches[f"{phase}{side}"] for phase in ("0", "90", "180", "270")]
+        self.nodes = [IF_NODES.index(branch.node) for branch in self.branches]
         source = blocks.source
         size = 2 + len(self.branches)
         self.capacitance = np.zeros((size, size))
@@ -220,8 +365,10 @@ class Side:
             self.conductance[[1, node], [1, node]] += g
             self.conductance[1, node] -= g
             self.conductance[node, 1] -= g
-        # switch conductance at the middle of each time step
+        # switch conductance and its resistance slope at the middle of each time step
         self.switch = np.array([b.conductance(blocks.channel) for b in self.branches]).T
+        self.resistance_slope = np.array([b.resistance_slope(blocks.channel) for b in self.branches]).T
+        self.middles = (np.arange(len(self.switch)) + 0.5) / len(self.switch)
         self.step = self.period / len(self.switch)
         self._steps = {}
 
@@ -229,7 +376,8 @@ class Side:
         """Exact one-step propagation of V' = A V + C^-1 b for every time step, cached per frequency.
 
         With A = W diag(l) W^-1 a step of length h propagates by W diag(e^(l h)) W^-1 and
-        integrates a constant forcing by W diag((e^(l h) - 1) / l) W^-1.
+        integrates a constant forcing by W diag((e^(l h) - 1) / l) W^-1. The last item factors
+        I - Phi, Phi being the propagation over one period.
         """
         if omega not in self._steps:
             size = self.capacitance.shape[0]
@@ -244,156 +392,259 @@ class Side:
             grow = np.exp(values * self.step)
             propagate = np.einsum("sij,sj,sjk->sik", vectors, grow, inverses)
             integrate = np.einsum("sij,sj,sjk->sik", vectors, (grow - 1) / values, inverses) @ inverse
-            self._steps[omega] = list(zip(propagate, integrate))
+            monodromy = np.eye(size, dtype=complex)
+            for matrix in propagate:
+                monodromy = matrix @ monodromy
+            self._steps[omega] = (propagate, integrate, linalg.lu_factor(np.eye(size) - monodromy))
         return self._steps[omega]
 
-    def solve(self, omega, drain=0.0, emf=None, harmonics=(0,)):
-        """Periodic steady state for one input.
+    def solve(self, omega, drain=0.0, emf=None, orders=(0,)):
+        """Periodic steady state for one input or a batch of them.
 
-        drain: current phasor into the drain node. emf: array (time step, branch) of EMFs in
-        series with the switches, or None. Returns the IF currents {node: {m: phasor}}, the
-        branch currents (time step, branch) and the core node's voltage at the input frequency.
+        drain: current phasor into the drain node, one for each input or one for all. emf: array
+        ([input,] time step, branch) of EMFs in series with the switches, or None. Returns the IF
+        currents (input, IF node, order), the branch currents (input, time step, branch) and the
+        core node's voltage (input,) at the input frequency.
         """
-        size = self.capacitance.shape[0]
-        count = len(self.switch)
-        emfs = np.zeros((count, len(self.branches)), dtype=complex) if emf is None else np.asarray(emf)
-        forcing = np.zeros((count, size), dtype=complex)
-        forcing[:, 0] = drain
-        forcing[:, 2:] = emfs * self.switch
-        steps = self._transitions(omega)
+        count, size = len(self.switch), self.capacitance.shape[0]
+        emfs = np.zeros((1, count, len(self.branches)), dtype=complex) if emf is None else np.asarray(emf, complex)
+        if emfs.ndim == 2:
+            emfs = emfs[None]
+        drains = np.atleast_1d(np.asarray(drain, dtype=complex))
+        inputs = max(len(emfs), len(drains))
+        emfs = np.broadcast_to(emfs, (inputs, count, len(self.branches)))
+        drains = np.broadcast_to(drains, (inputs,))
+        forcing = np.zeros((count, size, inputs), dtype=complex)
+        forcing[:, 0, :] = drains
+        forcing[:, 2:, :] = (emfs * self.switch).transpose(1, 2, 0)
+        propagate, integrate, periodic = self._transitions(omega)
+        kicks = np.einsum("sij,sjk->sik", integrate, forcing)
 
         # periodic start: X0 = (I - Phi)^-1 X(T) from a zero start
-        state = np.zeros(size, dtype=complex)
-        monodromy = np.eye(size, dtype=complex)
-        for (propagate, integrate), kick in zip(steps, forcing):
-            state = propagate @ state + integrate @ kick
-            monodromy = propagate @ monodromy
-        state = np.linalg.solve(np.eye(size) - monodromy, state)
+        state = np.zeros((size, inputs), dtype=complex)
+        for matrix, kick in zip(propagate, kicks):
+            state = matrix @ state + kick
+        state = linalg.lu_solve(periodic, state)
 
-        branch = np.zeros((count, len(self.branches)), dtype=complex)
-        node = 0j
-        for index, ((propagate, integrate), kick) in enumerate(zip(steps, forcing)):
-            after = propagate @ state + integrate @ kick
-            branch[index] = self.switch[index] * ((state[2:] + after[2:]) / 2 - emfs[index])
-            node += (state[1] + after[1]) / 2 / count
+        deg = np.empty((count, len(self.branches), inputs), dtype=complex)
+        node = np.zeros(inputs, dtype=complex)
+        for index, (matrix, kick) in enumerate(zip(propagate, kicks)):
+            after = matrix @ state + kick
+            middle = (state + after) / 2
+            deg[index] = middle[2:]
+            node += middle[1]
             state = after
-        middles = (np.arange(count) + 0.5) / count
-        currents = {node: {m: 0j for m in harmonics} for node in IF_NODES}
-        for column, b in enumerate(self.branches):
-            for m in harmonics:
-                currents[b.node][m] += np.mean(branch[:, column] * np.exp(-2j * math.pi * m * middles))
-        return currents, branch, node
+        branch = self.switch * (deg.transpose(2, 0, 1) - emfs)
+        phases = np.exp(-2j * math.pi * np.outer(self.middles, orders)) / count
+        each = np.einsum("itb,to->ibo", branch, phases)
+        currents = np.zeros((inputs, len(IF_NODES), len(orders)), dtype=complex)
+        for column, index in enumerate(self.nodes):
+            currents[:, index] += each[:, column]
+        return currents, branch, node / count
+
+    def waves(self, voltages, orders):
+        """Each branch's IF-node voltage over the period, from phasors (IF node, order)."""
+        phases = np.exp(2j * math.pi * np.outer(self.middles, orders))
+        return (phases @ voltages.T)[:, self.nodes]
 
 
-def _add(total, part):
-    for node, harmonics in part.items():
-        for m, value in harmonics.items():
-            total[node][m] = total[node].get(m, 0j) + value
-
-
-def _paths(currents, m):
-    """Differential half currents (I, Q) into the TIA inputs at harmonic m."""
-    return ((currents["ifip"][m] - currents["ifin"][m]) / 2,
-            (currents["ifqp"][m] - currents["ifqn"][m]) / 2)
+@dataclass
+class Solution:
+    currents: np.ndarray     # (IF node, order) into the load
+    voltages: np.ndarray     # (IF node, order) at the IF nodes
+    branches: dict           # side: (time step, branch) currents
+    nodes: dict              # side: core node voltage at the input frequency
 
 
 class Model:
-    def __init__(self, blocks):
+    def __init__(self, blocks, load=None, harmonics=HARMONICS):
+        """load: the IF load of each path (Load), or None for ideal virtual grounds."""
         self.blocks = blocks
+        self.load = load
+        self.orders = np.arange(-harmonics, harmonics + 1)
         self.sides = {"p": Side(blocks, "p"), "n": Side(blocks, "n")}
+        self._responses = {}
+
+    def _index(self, node, order):
+        if abs(order) > self.orders[-1]:
+            raise ModelError(f"order {order} lies beyond the model's {self.orders[-1]} harmonics")
+        return node * len(self.orders) + order + self.orders[-1]
+
+    def paths(self, currents, order):
+        """Differential half currents (I, Q) at one order, from currents (IF node, order)."""
+        flat = currents.reshape(-1)
+        i = [flat[self._index(node, order)] for node in range(len(IF_NODES))]
+        return (i[0] - i[1]) / 2, (i[2] - i[3]) / 2
+
+    # IF CLOSURE
+
+    def response(self, freq):
+        """The core's own admittance at the IF nodes for an input at freq, cached.
+
+        Column (node, order) holds the currents into every IF node and order, and each side's
+        branch currents and core node voltage, for 1 V on that node at freq + order f_LO.
+        """
+        if freq not in self._responses:
+            omega = 2 * math.pi * freq
+            columns = [(node, order) for node in range(len(IF_NODES)) for order in self.orders]
+            admittance = np.zeros((len(columns), len(columns)), dtype=complex)
+            sides = {}
+            for side, network in self.sides.items():
+                emf = np.zeros((len(columns), len(network.switch), len(network.branches)), dtype=complex)
+                for column, (node, order) in enumerate(columns):
+                    emf[column, :, network.nodes.index(node)] = np.exp(2j * math.pi * order * network.middles)
+                currents, branch, core = network.solve(omega, emf=emf, orders=self.orders)
+                admittance += currents.reshape(len(columns), -1).T
+                sides[side] = (branch, core)
+            self._responses[freq] = admittance, sides
+        return self._responses[freq]
+
+    def impedance(self, freq):
+        """The load at every IF node and order for an input at freq, block-diagonal in the orders."""
+        count = len(self.orders)
+        matrix = np.zeros((len(IF_NODES) * count,) * 2, dtype=complex)
+        for position, order in enumerate(self.orders):
+            block = self.load.matrix(freq + order * LO_HZ)
+            for path in (0, 1):
+                for row in (0, 1):
+                    for column in (0, 1):
+                        matrix[(2 * path + row) * count + position,
+                               (2 * path + column) * count + position] = block[row, column]
+        return matrix
+
+    def closed(self, freq, drains=None, emfs=None):
+        """Periodic steady state of both sides with the IF nodes closed through the load.
+
+        The currents I0 that the core drives into ideal grounds, its admittance A and the load Z
+        give the IF-node voltages from (1 - Z A) V = Z I0, and the load takes I0 + A V.
+        """
+        omega = 2 * math.pi * freq
+        drains, emfs = drains or {}, emfs or {}
+        count = len(IF_NODES) * len(self.orders)
+        currents = np.zeros(count, dtype=complex)
+        branches, nodes = {}, {}
+        for side, network in self.sides.items():
+            part, branch, core = network.solve(omega, drain=drains.get(side, 0.0), emf=emfs.get(side),
+                                               orders=self.orders)
+            currents += part[0].reshape(-1)
+            branches[side], nodes[side] = branch[0], core[0]
+        voltages = np.zeros(count, dtype=complex)
+        if self.load is not None:
+            impedance = self.impedance(freq)
+            admittance, responses = self.response(freq)
+            voltages = np.linalg.solve(np.eye(count) - impedance @ admittance, impedance @ currents)
+            currents = currents + admittance @ voltages
+            for side, (branch, core) in responses.items():
+                branches[side] = branches[side] + np.einsum("c,ctb->tb", voltages, branch)
+                nodes[side] = nodes[side] + core @ voltages
+        shape = (len(IF_NODES), len(self.orders))
+        return Solution(currents.reshape(shape), voltages.reshape(shape), branches, nodes)
 
     # CONVERSION
 
-    def rf_solve(self, rf_hz):
-        """IF currents, branch currents and the port voltage for 1 V of source EMF per side at rf_hz."""
+    def rf_solve(self, rf_hz, drive=BALANCED):
+        """Solution and port voltages {side: phasor} for source EMFs drive (p, n) at rf_hz."""
         omega = 2 * math.pi * rf_hz
-        drain = self.blocks.source.drain_current(self.blocks.short, omega)
-        total = {node: {} for node in IF_NODES}
-        branches = {}
-        port = 0j
-        for side, sign in (("p", 1), ("n", -1)):
-            currents, branches[side], node = self.sides[side].solve(omega, drain=sign * drain, harmonics=(-1,))
-            _add(total, currents)
-            # the stage is a linear two-port, so its port voltage follows the core node's voltage
-            side_voltage = sign * self.blocks.port_short + self.blocks.port_slope * node
-            port += sign * side_voltage / 2
-        return total, branches, port
+        stage = self.blocks.stage
+        drains = {side: self.blocks.source.drain_current(stage.short_current(side, drive), omega)
+                  for side in ("p", "n")}
+        solution = self.closed(rf_hz, drains=drains)
+        # the stage is a linear two-port, so its port voltages follow the core nodes' voltages
+        return solution, stage.ports(drive, solution.nodes)
 
     def norton(self, if_hz):
-        """Differential half currents (I, Q) at the IF per volt of EMF per side, RF above the LO."""
-        currents, _, _ = self.rf_solve(LO_HZ + if_hz)
-        return _paths(currents, -1)
+        """Differential half currents (I, Q) into the load at the IF per volt of EMF per side, RF above the LO."""
+        solution, _ = self.rf_solve(LO_HZ + if_hz)
+        return self.paths(solution.currents, -1)
 
     def share(self, if_hz):
         """k: the IF current over what an ideal 25% mixer makes of the short-circuit current."""
         current, _ = self.norton(if_hz)
-        return abs(current) / (math.sqrt(2) / math.pi * abs(self.blocks.short))
+        return abs(current) / (math.sqrt(2) / math.pi * abs(self.blocks.stage.short["dm", "p"]))
 
     def gains(self, if_hz, transimpedance):
         """RF port to TIA output voltage gain (I, Q), both differential; transimpedance is v_out,diff over I."""
-        currents, _, port = self.rf_solve(LO_HZ + if_hz)
-        return tuple(abs(current * transimpedance) / abs(2 * port) for current in _paths(currents, -1))
+        solution, ports = self.rf_solve(LO_HZ + if_hz)
+        port = (ports["p"] - ports["n"]) / 2
+        return tuple(abs(current * transimpedance) / abs(2 * port) for current in self.paths(solution.currents, -1))
 
     def mixer_resistance(self, if_hz):
-        """Differential resistance that the switched core presents at the I inputs."""
-        omega = 2 * math.pi * if_hz
-        total = {node: {} for node in IF_NODES}
-        for side in ("p", "n"):
-            nodes = [b.node for b in self.sides[side].branches]
-            level = {"ifip": 0.5, "ifin": -0.5}
-            volts = np.array([level.get(node, 0.0) for node in nodes], dtype=complex)
-            currents, _, _ = self.sides[side].solve(omega, emf=np.tile(volts, (len(self.sides[side].switch), 1)))
-            _add(total, currents)
-        admittance = -(total["ifip"][0] - total["ifin"][0]) / 2
-        if not admittance.real > 0:
+        """Differential resistance that the switched core presents at the I inputs.
+
+        Every other IF node and order is closed through the load, or held, without one.
+        """
+        admittance, _ = self.response(if_hz)
+        inputs = [self._index(0, 0), self._index(1, 0)]
+        rest = [index for index in range(len(admittance)) if index not in inputs]
+        volts = np.array([0.5, -0.5], dtype=complex)
+        currents = admittance[np.ix_(inputs, inputs)] @ volts
+        if self.load is not None:
+            impedance = self.impedance(if_hz)[np.ix_(rest, rest)]
+            others = np.linalg.solve(np.eye(len(rest)) - impedance @ admittance[np.ix_(rest, rest)],
+                                     impedance @ admittance[np.ix_(rest, inputs)] @ volts)
+            currents = currents + admittance[np.ix_(inputs, rest)] @ others
+        conductance = -(currents[0] - currents[1]) / 2
+        if not conductance.real > 0:
             raise ModelError("the core presents no positive conductance at the IF")
-        return 1 / admittance.real
+        return 1 / conductance.real
 
     # SECOND ORDER
 
-    def im2_terms(self, tones_hz=IIP2_TONES_HZ):
-        """IM2 half currents (I, Q) per square volt of source EMF per side, for each term.
+    def im2_terms(self, tones_hz=IIP2_TONES_HZ, drive=BALANCED):
+        """IM2 half currents (I, Q) into the load per square volt of source EMF per side, for each term.
 
         switch: the even-order drop c I^2 of each branch (R_on against R_deg), an EMF in series
         with the branch at the difference frequency. duty: the common-mode low-frequency drain
         current of the stage, which reaches the IF only through unequal windows. gm: the
-        stage's own differential low-frequency drain current, from its two sides' mismatch.
+        stage's own differential low-frequency drain current, from its two sides' mismatch or an
+        unequal drive. if_swing: each switch's R_on moved by its IF node's voltage at one tone,
+        times its current at the other.
         """
         low, high = tones_hz
-        beat = 2 * math.pi * (high - low)
-        _, first, _ = self.rf_solve(low)
-        _, second, _ = self.rf_solve(high)
+        beat = high - low
+        first, first_ports = self.rf_solve(low, drive)
+        second, second_ports = self.rf_solve(high, drive)
         terms = {}
 
-        total = {node: {} for node in IF_NODES}
-        for side in ("p", "n"):
-            network = self.sides[side]
+        # c comes from DC runs with the IF nodes held at vcm, so it holds the channel's response
+        # to its own drop alone, and the IF swing below is not counted twice.
+        emfs = {}
+        for side, network in self.sides.items():
             even = np.array([b.even for b in network.branches])
-            currents, _, _ = network.solve(beat, emf=even * np.conj(first[side]) * second[side])
-            _add(total, currents)
-        terms["switch"] = _paths(total, 0)
+            emfs[side] = even * beat_product(first.branches[side], first.branches[side],
+                                             second.branches[side], second.branches[side])
+        terms["switch"] = self.paths(self.closed(beat, emfs=emfs).currents, 0)
 
-        # gate-source swing per volt of EMF, from the port voltage of the wanted solve
-        _, _, port = self.rf_solve(high)
-        swing = self.blocks.gate_ratio * abs(port)
-        coefficient = {side: self.blocks.second[side] * swing**2 for side in ("p", "n")}
+        emfs = {}
+        for side, network in self.sides.items():
+            emfs[side] = network.resistance_slope * beat_product(
+                network.waves(first.voltages, self.orders), first.branches[side],
+                network.waves(second.voltages, self.orders), second.branches[side])
+        terms["if_swing"] = self.paths(self.closed(beat, emfs=emfs).currents, 0)
+
+        # the drain current that the stage's even order adds leaves the drain node
+        low_gates = self.blocks.stage.gate_source(first_ports)
+        high_gates = self.blocks.stage.gate_source(second_ports)
+        coefficient = {side: -self.blocks.stage.second[side] * beat_product(
+            low_gates[side], low_gates[side], high_gates[side], high_gates[side]) for side in ("p", "n")}
         common = (coefficient["p"] + coefficient["n"]) / 2
         difference = (coefficient["p"] - coefficient["n"]) / 2
         for term, drains in (("duty", {"p": common, "n": common}), ("gm", {"p": difference, "n": -difference})):
-            total = {node: {} for node in IF_NODES}
-            for side in ("p", "n"):
-                currents, _, _ = self.sides[side].solve(beat, drain=drains[side])
-                _add(total, currents)
-            terms[term] = _paths(total, 0)
-        return terms
+            terms[term] = self.paths(self.closed(beat, drains=drains).currents, 0)
+        return {name: terms[name] for name in TERMS}
 
-    def iip2(self, tones_hz=IIP2_TONES_HZ):
-        """IIP2 in dBm of available power per tone, worst of I and Q, with each term's own figure."""
+    def intercepts(self, tones_hz=IIP2_TONES_HZ, drive=BALANCED):
+        """IIP2 in dBm of available power per tone, (I, Q), for the total and for each term."""
         low, high = tones_hz
         wanted = self.norton(high - low)
-        terms = self.im2_terms(tones_hz)
-        terms["total"] = tuple(sum(terms[name][path] for name in ("switch", "duty", "gm")) for path in (0, 1))
-        return {name: min(intercept_dbm(wanted[path], terms[name][path]) for path in (0, 1)) for name in terms}
+        terms = self.im2_terms(tones_hz, drive)
+        terms["total"] = tuple(sum(terms[name][path] for name in TERMS) for path in (0, 1))
+        return {name: tuple(intercept_dbm(wanted[path], values[path]) for path in (0, 1))
+                for name, values in terms.items()}
+
+    def iip2(self, tones_hz=IIP2_TONES_HZ, drive=BALANCED):
+        """IIP2 in dBm of available power per tone, worst of I and Q, with each term's own figure."""
+        return {name: min(values) for name, values in self.intercepts(tones_hz, drive).items()}
 
 
 def intercept_dbm(wanted, im2):

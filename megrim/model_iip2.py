@@ -9,13 +9,13 @@ STRETCH_DBM = 55.0
 CEILING_DBM = 200.0
 
 
-def figures(folder, offsets=None):
-    blocks, _ = model_runs.blocks(folder, offsets)
-    intercepts = model.Model(blocks).iip2()
-    result = {"iip2_dbm": min(intercepts["total"], CEILING_DBM)}
-    result["iip2_55_pass"] = 1.0 if intercepts["total"] >= STRETCH_DBM else 0.0
-    for term in ("switch", "duty", "gm"):
-        result[f"iip2_{term}_dbm"] = min(intercepts[term], CEILING_DBM)
+def figures(folder, imbalance=None):
+    intercepts = model_runs.iip2_at(folder, imbalance or {})
+    total = min(intercepts["i"], intercepts["q"])
+    result = {"iip2_dbm": min(total, CEILING_DBM)}
+    result["iip2_55_pass"] = 1.0 if total >= STRETCH_DBM else 0.0
+    for term in model.TERMS:
+        result[f"iip2_{term}_dbm"] = min(*intercepts["terms"][term].values(), CEILING_DBM)
     return result
 
 

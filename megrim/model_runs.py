@@ -1,5 +1,6 @@
 """Block runs that feed the behavioural model, at the corner and sample that signoff sets."""
 
+import math
 from pathlib import Path
 
 import numpy as np
@@ -9,26 +10,60 @@ from megrim import model, spice, tones
 CORE_DECK = Path("benches/model_core.sp")
 GM_DECK = Path("benches/model_gm.sp")
 TIA_DECK = Path("benches/model_tia.sp")
+LOAD_DECK = Path("benches/model_load.sp")
+IMBALANCES = ("offsets", "skew90_s", "balance_db", "tilt_deg")
 
 
-def blocks(folder, offsets=None):
+def blocks(folder, offsets=None, skew90_s=0.0):
     """Run the core and transconductance block decks in folder and return the model's parameters.
 
-    offsets: {switch: volts} moved onto single gate-bias pins, for a known imbalance.
+    offsets: {switch: volts} moved onto single gate-bias pins, and skew90_s: the lo90 input made
+    late, for a known imbalance.
     """
+    unknown = set(offsets or {}) - set(model.SWITCHES)
+    if unknown:
+        raise model.ModelError(f"no switch named {', '.join(sorted(unknown))}")
+    params = {f"offset{switch}": value for switch, value in (offsets or {}).items()}
+    if skew90_s:
+        params["skew90"] = skew90_s
+    if not all(math.isfinite(value) for value in params.values()):
+        raise model.ModelError("an imbalance is not finite")
     folder = Path(folder)
     spice.prepare(folder)
     core = CORE_DECK.read_text()
-    if offsets:
-        core = spice.with_params(core, {f"offset{switch}": value for switch, value in offsets.items()})
+    if params:
+        core = spice.with_params(core, params)
     spice.run(folder, "model_core", spice.signoff_deck(core))
     spice.run(folder, "model_gm", spice.signoff_deck(GM_DECK.read_text()))
     core_figures = model.read_figures(folder / "model_core.txt", model.CORE_NAMES + ["voff_v"])
     gm_figures = model.read_figures(folder / "model_gm.txt", model.GM_NAMES)
     gates = tones.read_wrdata(folder / "model_gates.txt", [f"v(xcore.g{s})" for s in model.SWITCHES])
-    channel = sweep(folder / "model_channel.txt", 2)
-    blocks = model.blocks_from(core_figures, gm_figures, gates, (channel[:, 0], channel[:, 1]))
+    channel = sweep(folder / "model_channel.txt", 3)
+    blocks = model.blocks_from(core_figures, gm_figures, gates, (channel[:, 0], channel[:, 1], channel[:, 2]))
     return blocks, core_figures["voff_v"]
+
+
+def load(folder, voff_v):
+    """The IF load of one path from its block deck, the switches held off at voff_v."""
+    folder = Path(folder)
+    spice.prepare(folder)
+    deck = spice.with_params(LOAD_DECK.read_text(), {"voff": voff_v})
+    spice.run(folder, "model_load", spice.signoff_deck(deck))
+    differential = sweep(folder / "model_load_dm.txt", 7)
+    common = sweep(folder / "model_load_cm.txt", 7)
+    if differential.shape != common.shape or not np.allclose(differential[:, 0], common[:, 0], rtol=1e-9):
+        raise spice.SpiceError("the load's two runs have different points")
+    return load_from(differential, common)
+
+
+def load_from(differential, common):
+    """Load from the rows (frequency, v_p, v_n, v_out,diff as real and imaginary pairs) of the runs
+    with currents into the inputs in antiphase and in phase."""
+    def phasors(rows, first):
+        return rows[:, first] + 1j * rows[:, first + 1]
+
+    return model.Load(differential[:, 0], phasors(differential, 1) - phasors(differential, 3),
+                      (phasors(common, 1) + phasors(common, 3)) / 2, phasors(differential, 5))
 
 
 def sweep(path, columns):
@@ -56,28 +91,43 @@ def transimpedance(folder, rmix_ohm, voff_v):
     return data[:, 0], data[:, 1] + 1j * data[:, 2], noise[:, 1]
 
 
-def at(hz, values, freq):
-    """Complex value of a logarithmic sweep at freq, interpolated in magnitude and phase."""
-    if not hz[0] <= freq <= hz[-1]:
-        raise spice.SpiceError(f"{freq:g} Hz lies outside the sweep")
-    log = np.log(hz)
-    magnitude = np.interp(np.log(freq), log, np.log(np.abs(values)))
-    phase = np.interp(np.log(freq), log, np.unwrap(np.angle(values)))
-    return complex(np.exp(magnitude) * np.exp(1j * phase))
-
-
 def response(folder, freqs, temperature_c=27.0, if_hz=8e6):
     """The model at this corner: network, R_mix at if_hz, {freq: [gain I, gain Q] in dB} and
-    {freq: the TIA's share of F - 1}."""
+    {freq: the TIA's share of F - 1}.
+
+    The gain is the current into the load times the load's own transimpedance. The TIA's noise
+    comes from its deck with R_mix across its inputs.
+    """
     folder = Path(folder)
     blocks_, voff = blocks(folder / "blocks")
-    network = model.Model(blocks_)
+    network = model.Model(blocks_, load(folder / "load", voff))
     rmix = network.mixer_resistance(if_hz)
-    hz, zt, noise = transimpedance(folder / "tia", rmix, voff)
+    hz, _, noise = transimpedance(folder / "tia", rmix, voff)
     gains, shares = {}, {}
     for freq in freqs:
-        transfer = at(hz, zt, freq)
+        transfer = network.load.transimpedance_at(freq)
         gains[freq] = [tones.db20(g) for g in network.gains(freq, transfer)]
+        if not hz[0] <= freq <= hz[-1]:
+            raise spice.SpiceError(f"{freq:g} Hz lies outside the TIA's noise sweep")
         density = float(np.interp(np.log(freq), np.log(hz), noise)) ** 2
         shares[freq] = model.tia_share(density, network.norton(freq)[0], transfer, temperature_c)
     return network, rmix, gains, shares
+
+
+def iip2_at(folder, imbalance):
+    """The model's IIP2 at one known imbalance, from block runs in folder.
+
+    imbalance: {} for none, or any of {"offsets": {switch: volts}}, {"skew90_s": seconds} and
+    {"balance_db": dB, "tilt_deg": degrees} (the RF drive unequal between its sides). Returns
+    {"i": dBm, "q": dBm, "terms": {term: {"i": dBm, "q": dBm}}}.
+    """
+    unknown = set(imbalance) - set(IMBALANCES)
+    if unknown:
+        raise model.ModelError(f"unknown imbalance {', '.join(sorted(unknown))}")
+    folder = Path(folder)
+    blocks_, voff = blocks(folder / "blocks", imbalance.get("offsets"), imbalance.get("skew90_s", 0.0))
+    network = model.Model(blocks_, load(folder / "load", voff))
+    drive = model.drive(imbalance.get("balance_db", 0.0), imbalance.get("tilt_deg", 0.0))
+    figures = network.intercepts(drive=drive)
+    return {"i": figures["total"][0], "q": figures["total"][1],
+            "terms": {name: dict(zip("iq", figures[name])) for name in model.TERMS}}
