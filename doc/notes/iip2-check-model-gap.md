@@ -14,3 +14,21 @@ Cause. Not found. What was seen:
 Second attempt. A version of the model whose second-order term follows the gate over the whole window was tried on the same block runs. Each switch then carries G V - G' V^2 / 2, with G' the slope of the nominal unit's channel curve at the gate's level at each step, so the edges count with their full weight. It gave +35.7 dBm on I (against +36.0 dBm) and +53.0 dBm on Q (against +47.7 dBm) at the 200 mV offset. The edges of the window do not explain the gap, so that version was not kept.
 
 Fix. None yet. The figures are recorded in the README and the datasheet beside the model's. A third tone level (to tell a second-order product from a mix of orders), and a look at the overlap that the raised gate gives switch 0p with its neighbours on mixp, are the next steps.
+
+Model with the IF load. The check's tones now sit outside the passband, at f_LO + 40 and f_LO + 48 MHz (2.472 and 2.480 GHz, IM2 at 8 MHz), and the model uses the same tones. At 40 to 48 MHz the TIA's loop gain is small, so the IF nodes are no longer virtual grounds. The model now closes them through the load that a new block deck (benches/model_load.sp) gives: the TIA with its 2 pF loads, C_c and the switches held off, as differential and common-mode impedance from 1 MHz to 12 GHz. The IF-node voltages at f + m f_LO for |m| up to 3 are solved with the switched core, and a frequency outside the sweep stops the model. With a sweep to 26 GHz, 7 harmonics moved every figure by at most 0.3 dB against 3. The model also has a fourth IM2 term, if_swing: each switch's R_on is moved by its IF node's voltage at one tone and carries the other tone's current. The slope comes from a nominal unit whose source and drain are stepped, which reads 10 to 15% above the slope against the gate because of the body effect. The term c I^2 comes from DC runs with the IF nodes held at vcm, so it does not hold this effect. Each known imbalance of the check is now a block deck setting, and the unequal RF drive uses the stage's response to both drive modes. The stage's even-order drain current now leaves the drain node, which it entered before, and that sign moves no total below by more than 0.8 dB.
+
+The figures below come from the model at tt (`model_runs.iip2_at` for each case, 2026-12-24), with the header and cells of `signoff sim signoff/megrim_quad.toml model_if --corner tt --samples 0`, so the switch core is its extracted layout. Each pair is I / Q in dBm. The first column is the same block runs with ideal virtual grounds at the new tones.
+
+| Imbalance | Ideal grounds | With the IF load | switch | duty | gm | if_swing |
+|---|---|---|---|---|---|---|
+| none | +104.5 / +90.7 | +99.1 / +90.0 | +108.2 / +92.8 | +121.1 / +110.9 | +230.5 / +218.4 | +96.8 / +99.1 |
+| switch 0p's pin +50 mV | +49.2 / +60.7 | +44.8 / +58.0 | +52.3 / +65.2 | +76.4 / +89.5 | +178.2 / +185.2 | +49.4 / +62.7 |
+| switch 0p's pin +200 mV | +36.3 / +47.3 | +33.7 / +47.3 | +39.6 / +52.0 | +66.8 / +79.0 | +156.1 / +165.7 | +39.8 / +54.7 |
+| lo90 3 ps late | +107.7 / +90.5 | +95.0 / +89.9 | +112.5 / +92.5 | +118.8 / +109.4 | +211.0 / +209.7 | +94.2 / +99.0 |
+| RF 1 dB and 5 degrees unequal | +101.4 / +95.7 | +91.9 / +97.7 | +105.3 / +97.4 | +121.1 / +110.9 | +153.3 / +141.3 | +94.2 / +102.7 |
+
+What moved:
+- The load lowers the switch term by 3 to 4 dB of IM2, and if_swing, which is about as large or larger, adds nearly in phase with it. With 200 mV on switch 0p the model now reads +33.7 dBm on I, 2.6 dB below the ideal grounds, and Q does not move.
+- Without an imbalance the model reads +99.1 / +90.0 dBm, still far above the transistors' figures of this note.
+- A late lo90 or an unequal drive alone gives no differential IM2 in a core whose two sides and whose 0 and 180 phases match, so those two cases read near the balanced one. What is left comes from the drawn core's own spread between phases.
+- Over three mismatch draws (`signoff sim signoff/megrim_quad.toml model_iip2 --corner tt --samples 3`, 2026-12-24) the worst draw moved from +60.7 to +59.8 dBm and the best from +67.5 to +61.9 dBm, and if_swing (+65.4 to +67.6 dBm) now stands beside the switch term. The gain at 8 MHz rose by 0.11 dB at tt and 0.10 dB at ss_hot (model_gain and model_if benches, same date), and the model against the transistors reads 0.53 dB at tt, against 0.42 dB before.
