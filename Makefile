@@ -64,9 +64,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: netlist layout pytest
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# outside CI: R_deg from 30 ohm to 1.2 kohm at tt and ss_hot (build/sweep-rdeg/results.md)
+# outside CI: R_deg from 30 ohm to 1.2 kohm at tt and ss_hot and on to 10 kohm at tt
+# (build/sweep-rdeg/results.md); SWEEP="--values 2000,3500 --corners tt" runs chosen points only
 sweep-rdeg: netlist $(DEPS) $(PLOTS)
-	$(PYTHON) tools/sweep_rdeg.py
+	$(PYTHON) tools/sweep_rdeg.py $(SWEEP)
 
 # the datasheet's curves from the tables in doc/data (tools/datasheet_plots.py collect rewrites
 # those from the recorded runs that the datasheet names)

@@ -139,40 +139,54 @@ iip3 bench:
 
 ## R_deg from its sweep
 
-`make sweep-rdeg` (tools/sweep_rdeg.py, outside CI) copies the schematic netlists with R_deg set to seven values from 30 ohm to 1.2 kohm, and runs the nf, core and rdeg_caps benches at tt and ss_hot, with the gm bench once per corner. R_mix (at 2 MHz) and the gain (RF port to TIA output at 8 MHz) come from the nf bench's switching runs, F is the nf estimate, and R_on is the largest of the eight from the core bench. The reference paper's equation (3) (Section III) is set beside R_mix, with C_p1 (the common-gate drain at its operating point, plus any wire loads that the schematics still carry on dp and mixp) and C_p2 (the seven units of one switch at its deg node) from the rdeg_caps bench, alpha = 4 and beta = 2. The paper prints that equation's exponent as a sum, and we take it as the product that its equation (2) has. Equation (5) (Section IV.B) is set beside the gain, with g_m and A from the gm bench, Z_out as R_L beside C_p1 at the LO, and R_TIA as drawn.
+`make sweep-rdeg` (tools/sweep_rdeg.py, outside CI) copies the schematic netlists with R_deg set to eleven values, seven from 30 ohm to 1.2 kohm at tt and ss_hot and four more up to 10 kohm at tt alone, and runs the nf, core and rdeg_caps benches at each, with the gm bench once per corner. R_mix (at 2 MHz) and the gain (RF port to TIA output at 8 MHz) come from the nf bench's switching run, F is the nf estimate, and R_on is the largest of the eight from the core bench. The reference paper's equation (3) (Section III) is set beside R_mix, with C_p1 (the common-gate drain at its operating point, plus any wire loads that the schematics still carry on dp and mixp) and C_p2 (the seven units of one switch at its deg node) from the rdeg_caps bench, alpha = 4 and beta = 2. The paper prints that equation's exponent as a sum, and we take it as the product that its equation (2) has. Equation (5) (Section IV.B) is set beside the gain, with g_m and A from the gm bench, Z_out as R_L beside C_p1 at the LO, and R_TIA as drawn.
 
-The sweep ran again on 2026-12-23 after the last circuit change: one LO inverter ahead of the core's last inverter, R_TIA 5.6 kohm, and vgb 0.2 V above vcm. It ran on the schematic of the switch core, since each value of R_deg is set in a copy of the schematic netlist, so the drawn core's wiring is not in these figures. It took 226 CPU minutes for 44 runs. Runs that miss a row are kept and listed, as the ends of a sweep are expected to:
+Every row is kept in doc/data/rdeg_sweep.csv, dated by its nf run, and the table and plot below are drawn from it. A whole sweep rewrites that table. `make sweep-rdeg SWEEP="--values 2000,3500 --corners tt"` runs chosen points only and puts their rows in beside the others, replacing only rows of the same value, corner and date. The tool also checks that R_deg from the core bench at tt is within 2% of the drawn value, which guards the rppd length formula for long resistors (the four new values read 0.13 to 0.15% low).
+
+The sweep ran on the schematic of the switch core, since each value of R_deg is set in a copy of the schematic netlist, so the drawn core's wiring is not in these figures. The points up to 1.2 kohm ran on 2026-12-23 after the last circuit change (one LO inverter ahead of the core's last inverter, R_TIA 5.6 kohm, and vgb 0.2 V above vcm), in 226 CPU minutes for 44 runs. Their rows were entered into the table from that run's output, rounded as printed. Runs that miss a row are kept and listed, as the ends of a sweep are expected to:
 - 30 ohm at tt and ss_hot, and 80 ohm at ss_hot, miss rdeg_over_ron.
 - 1200 ohm at ss_hot misses nf_dsb (11.39 dB).
 - One run gave no figures: the nf bench at 80 ohm and ss_hot. Its frozen-phase operating point for phase 0 warned of a singular matrix at node xtiaq.mn, and the bench refuses a run with that warning. It stays a failed point of the sweep. The earlier sweep failed at the same point on a convergence warning.
 
 An earlier sweep, before these repairs and before the core was drawn, gave the same ordering, with 1.0 to 1.2 dB less gain at tt and 2.1 to 2.5 dB less at ss_hot.
 
-| R_deg drawn (ohm, tt) | Corner | R_deg (ohm) | R_on (ohm) | R_deg/R_on | R_mix (ohm) | R_mix eq. (3) (ohm) | Gain (dB) | Gain eq. (5) (dB) | F | NF (dB) | C_p1 (fF) | C_p2 (fF) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 30 | tt | 30 | 73 | 0.41 | 1677 | 919 | 30.35 | 38.06 | 3.81 | 5.81 | 99 | 13.2 |
-| 30 | ss_hot | 30 | 97 | 0.32 | 1894 | 914 | 29.37 | 38.23 | 4.15 | 6.18 | 101 | 13.4 |
-| 80 | tt | 80 | 73 | 1.09 | 1844 | 942 | 29.55 | 37.46 | 3.99 | 6.01 | 99 | 13.2 |
-| 80 | ss_hot | no figure 'rmix_2mhz_ohm' | | | | | | | | | | |
-| 160 | tt | 160 | 73 | 2.18 | 2115 | 1011 | 28.36 | 36.54 | 4.33 | 6.36 | 99 | 13.2 |
-| 160 | ss_hot | 175 | 97 | 1.81 | 2414 | 1041 | 27.30 | 36.66 | 4.83 | 6.84 | 101 | 13.4 |
-| 310 | tt | 310 | 73 | 4.21 | 2625 | 1184 | 26.39 | 34.96 | 5.05 | 7.03 | 99 | 13.2 |
-| 310 | ss_hot | 341 | 97 | 3.52 | 3025 | 1243 | 25.27 | 35.03 | 5.77 | 7.61 | 101 | 13.4 |
-| 500 | tt | 499 | 73 | 6.79 | 3266 | 1422 | 24.35 | 33.24 | 6.12 | 7.87 | 99 | 13.2 |
-| 500 | ss_hot | 552 | 97 | 5.67 | 3781 | 1507 | 23.20 | 33.24 | 7.14 | 8.54 | 101 | 13.4 |
-| 800 | tt | 799 | 74 | 10.87 | 4253 | 1783 | 21.83 | 31.00 | 8.11 | 9.09 | 99 | 13.2 |
-| 800 | ss_hot | 886 | 98 | 9.07 | 4909 | 1897 | 20.68 | 30.94 | 9.70 | 9.87 | 101 | 13.4 |
-| 1200 | tt | 1198 | 74 | 16.30 | 5496 | 2214 | 19.30 | 28.66 | 11.31 | 10.54 | 99 | 13.2 |
-| 1200 | ss_hot | 1330 | 98 | 13.61 | 6279 | 2354 | 18.19 | 28.55 | 13.77 | 11.39 | 101 | 13.4 |
+The points from 2 to 10 kohm ran on 2026-12-24 with `make sweep-rdeg SWEEP="--values 1200,2000,3500,6000,10000 --corners tt"`: 16 runs in 35.7 CPU minutes (2143 s user and system, about 7 minutes for each nf run and seconds for the others) and 21 minutes of wall time with two runs at once. The schematic netlists are the same as on 2026-12-23, but the nf bench has changed since then: it now takes R_mix from test voltages at 4 and 6 MHz in its single switching run, and its noise estimate was repaired (see Noise figure). So 1200 ohm at tt ran again with the new points. R_mix (5511 against 5496 ohm) and the gain (19.31 against 19.30 dB) agree with the 2026-12-23 row, so these two columns join. F reads 12.98 against 11.31 (0.59 dB more), about the 0.49 to 0.53 dB that the repair added at 310 ohm on the drawn core, so F of the two runs does not join. The misses:
+- 1200 ohm at tt misses nf_dsb (11.13 dB).
+- From 2 kohm up the nf bench refuses its noise estimate and prints no figures, because the odd harmonics above 15 carry 5.5%, 7.9%, 8.2% and 5.4% of F - 1 at 2 MHz (at 2, 3.5, 6 and 10 kohm), above the 5% that the bench accepts. At 1.2 kohm they carry 3.7%. The tool then reads R_mix and the gain from that run's switching transient and first TIA run, with the bench's own functions. The 8 MHz transimpedance in that TIA run has R_mix at 2 MHz as its stand-in, not R_mix at 8 MHz. On the 1.2 kohm run this read gives the bench's R_mix and a gain 0.002 dB from the bench's. These four rows have no F.
 
-![R_mix against R_deg, and gain against noise factor](doc/plots/rdeg_sweep.png)
+| R_deg drawn (ohm, tt) | Corner | Run | R_deg (ohm) | R_on (ohm) | R_deg/R_on | R_mix (ohm) | R_mix eq. (3) (ohm) | Gain (dB) | Gain eq. (5) (dB) | F | NF (dB) | C_p1 (fF) | C_p2 (fF) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 30 | tt | 2026-12-23 | 30 | 73 | 0.41 | 1677 | 919 | 30.35 | 38.06 | 3.81 | 5.81 | 99 | 13.2 |
+| 30 | ss_hot | 2026-12-23 | 30 | 97 | 0.32 | 1894 | 914 | 29.37 | 38.23 | 4.15 | 6.18 | 101 | 13.4 |
+| 80 | tt | 2026-12-23 | 80 | 73 | 1.09 | 1844 | 942 | 29.55 | 37.46 | 3.99 | 6.01 | 99 | 13.2 |
+| 80 | ss_hot | 2026-12-23 | no figure rmix_2mhz_ohm |  |  |  |  |  |  |  |  |  |  |
+| 160 | tt | 2026-12-23 | 160 | 73 | 2.18 | 2115 | 1011 | 28.36 | 36.54 | 4.33 | 6.36 | 99 | 13.2 |
+| 160 | ss_hot | 2026-12-23 | 175 | 97 | 1.81 | 2414 | 1041 | 27.30 | 36.66 | 4.83 | 6.84 | 101 | 13.4 |
+| 310 | tt | 2026-12-23 | 310 | 73 | 4.21 | 2625 | 1184 | 26.39 | 34.96 | 5.05 | 7.03 | 99 | 13.2 |
+| 310 | ss_hot | 2026-12-23 | 341 | 97 | 3.52 | 3025 | 1243 | 25.27 | 35.03 | 5.77 | 7.61 | 101 | 13.4 |
+| 500 | tt | 2026-12-23 | 499 | 73 | 6.79 | 3266 | 1422 | 24.35 | 33.24 | 6.12 | 7.87 | 99 | 13.2 |
+| 500 | ss_hot | 2026-12-23 | 552 | 97 | 5.67 | 3781 | 1507 | 23.20 | 33.24 | 7.14 | 8.54 | 101 | 13.4 |
+| 800 | tt | 2026-12-23 | 799 | 74 | 10.87 | 4253 | 1783 | 21.83 | 31.00 | 8.11 | 9.09 | 99 | 13.2 |
+| 800 | ss_hot | 2026-12-23 | 886 | 98 | 9.07 | 4909 | 1897 | 20.68 | 30.94 | 9.70 | 9.87 | 101 | 13.4 |
+| 1200 | tt | 2026-12-23 | 1198 | 74 | 16.30 | 5496 | 2214 | 19.30 | 28.66 | 11.31 | 10.54 | 99 | 13.2 |
+| 1200 | tt | 2026-12-24 | 1198 | 74 | 16.30 | 5511 | 2214 | 19.31 | 28.66 | 12.98 | 11.13 | 99 | 13.2 |
+| 1200 | ss_hot | 2026-12-23 | 1330 | 98 | 13.61 | 6279 | 2354 | 18.19 | 28.55 | 13.77 | 11.39 | 101 | 13.4 |
+| 2000 | tt | 2026-12-24 | 1997 | 74 | 27.17 | 7647 | 2921 | 15.68 | 25.25 | no figure nf_dsb_db |  | 99 | 13.2 |
+| 3500 | tt | 2026-12-24 | 3495 | 73 | 47.71 | 10184 | 3860 | 10.71 | 21.10 | no figure nf_dsb_db |  | 99 | 13.2 |
+| 6000 | tt | 2026-12-24 | 5991 | 73 | 82.04 | 12281 | 4815 | 3.69 | 16.82 | no figure nf_dsb_db |  | 99 | 13.2 |
+| 10000 | tt | 2026-12-24 | 9985 | 73 | 136.68 | 15202 | 5646 | -5.96 | 12.61 | no figure nf_dsb_db |  | 99 | 13.2 |
+
+![R_mix and gain against R_deg, and gain against noise factor](doc/plots/rdeg_sweep.png)
 
 What the sweep shows:
-- R_mix rises almost linearly at tt, from 1.7 kohm at 30 ohm to 5.5 kohm at 1.2 kohm, and has not levelled off by 1.2 kohm. Equation (3) has the same trend at 0.4 to 0.55 of the value. Its limit for a large R_deg is 1/(f_LO alpha C_p2), near 7.8 kohm. So the levelling that the paper shows lies above our range, because our C_p2 is small beside C_p1.
-- The gain falls and the noise factor rises over the whole range. The TIA's share of F - 1 rises with R_deg, because the conversion gain falls faster than the TIA's noise gain 1 + 2 R_TIA/R_mix. So there is no noise optimum inside the range. The lowest noise factor lies at 30 to 80 ohm, where R_deg is at most about R_on and does little for IIP2.
-- Equation (5) reads 8 to 10 dB above the transient gain. It counts the cross-coupled gain as g_m (2A + 1), loses nothing to the LO-harmonic shunt or to C_p2, and has 2/pi where the 25% mixer has sqrt(2)/pi.
+- R_mix at tt rises almost linearly up to 1.2 kohm, about 3.3 ohm for each ohm of R_deg, from 1.7 to 5.5 kohm. Above that it bends over: 2.7 ohm per ohm up to 2 kohm, 1.7 up to 3.5 kohm, 0.84 up to 6 kohm and 0.73 up to 10 kohm, where it reads 15.2 kohm. The knee lies between 2 and 6 kohm, and R_mix has not quite levelled off by 10 kohm.
+- Equation (3) turns over in the same place. From 1.2 kohm up the transient stays 2.5 to 2.7 times equation (3), and 1.8 to 2.4 times below that. Equation (3)'s own limit for a large R_deg, 1/(f_LO alpha C_p2), is 7.8 kohm. Equation (3) reaches 73% of it at 10 kohm, while the transient passes it near 2 kohm and reaches about twice it at 10 kohm. So the levelling that the paper shows is there, but at 2.5 to 2.7 times the level that equation (3) gives for our C_p1 and C_p2.
+- The kit's rppd model places the resistor's own capacitance at each of its ends (0.09 fF/um² on half its area and 0.025 fF/um on half its perimeter), about 32 fF an end at 10 kohm against 1 fF at 310 ohm. The rdeg_caps bench counts devices only, so C_p1 and C_p2 in the equation columns leave it out. Above about 4 kohm it is larger than C_p2 at the deg node, and at 10 kohm the four branches on each RF node add about 127 fF beside C_p1. The sweep does not separate its effect on R_mix.
+- The gain falls over the whole range, by another 25 dB from 1.2 to 10 kohm at tt, where equation (5) falls 16 dB. Equation (5) reads 7.7 to 10.4 dB above the transient gain up to 1.2 kohm (both corners) and 9.6 to 18.6 dB above from 2 to 10 kohm. It counts the cross-coupled gain as g_m (2A + 1), loses nothing to the LO-harmonic shunt, to C_p2 or to the resistor's own capacitance, and has 2/pi where the 25% mixer has sqrt(2)/pi. We take the resistor's capacitance at the RF end, which draws drain current away from the core, as the likely reason for the wider gap at large R_deg.
+- Up to 1.2 kohm, where F is estimated, the noise factor rises with R_deg at both corners. The TIA's share of F - 1 rises with R_deg, because the conversion gain falls faster than the TIA's noise gain 1 + 2 R_TIA/R_mix. So there is no noise optimum inside that range. The lowest noise factor lies at 30 to 80 ohm, where R_deg is at most about R_on and does little for IIP2.
+- Above 1.2 kohm there is no noise estimate. No optimum can lie there either: from 1.2 to 10 kohm the TIA's noise gain 1 + 2 R_TIA/R_mix falls by 4.8 dB (from 3.0 to 1.7) while the gain falls by 25 dB, so the TIA's share of F - 1 alone grows by 20 dB or more.
 
-We keep R_deg at 310 ohm (4 um by 4.5 um rppd, 308 ohm extracted at tt). Switch mismatch enters IM2 as about dR_on/(R_deg + R_on), so R_deg against R_on is what buys IIP2. At 310 ohm the branch (R_deg + R_on) is 5.2 times R_on at tt on the schematic, about 14 dB less IM2 than the bare switches.
+We keep R_deg at 310 ohm (4 um by 4.5 um rppd, 308 ohm extracted at tt). Switch mismatch enters IM2 as about dR_on/(R_deg + R_on), so R_deg against R_on is what buys IIP2. At 310 ohm the branch (R_deg + R_on) is 5.2 times R_on at tt on the schematic, about 14 dB less IM2 than the bare switches. The new points give no reason to change it, since from 1.2 kohm up the gain at tt is below the specification's 20 dB even on the schematic.
 
 The other values:
 - **500 ohm** would add another 3.5 dB of IIP2. But its gain at ss_hot is 23.2 dB on the schematic, and the drawn core costs about 2.8 dB more there (25.3 dB on the schematic against 22.45 dB on the drawn core at 310 ohm). That would leave about 20.4 dB against the specification's 20.

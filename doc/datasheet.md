@@ -89,7 +89,7 @@ Uncalibrated IIP2 of the model over the 200 mismatch draws at tt, with the duty-
 
 ![IIP2 over 200 draws](plots/iip2_histogram.png)
 
-The R_deg sweep (schematic core, README, R_deg from its sweep): R_mix against R_deg, and gain against noise factor at tt and ss_hot.
+The R_deg sweep (schematic core, README, R_deg from its sweep): R_mix and gain against R_deg, and gain against noise factor, from 30 ohm to 1.2 kohm at tt and ss_hot and on to 10 kohm at tt.
 
 ![R_deg sweep](plots/rdeg_sweep.png)
 
@@ -97,11 +97,11 @@ The switch core as drawn (Magic, common-centroid switch array, R_deg row, last L
 
 ![Switch core layout](plots/switch_core_layout.png)
 
-The plots are made by `tools/datasheet_plots.py plot` from the tables in doc/data, which `tools/datasheet_plots.py collect` writes from the runs R4 and R6. The R_deg sweep plot comes from `make sweep-rdeg` and the layout picture from tools/layout_png.py.
+The plots are made by `tools/datasheet_plots.py plot` from the tables in doc/data, which `tools/datasheet_plots.py collect` writes from the runs R4 and R6. The R_deg sweep plot comes from `make sweep-rdeg` (doc/data/rdeg_sweep.csv) and the layout picture from tools/layout_png.py.
 
 ## Why R_deg is 310 ohm
 
-The R_deg sweep shows no noise optimum inside 30 ohm to 1.2 kohm: the gain falls and the noise factor rises over the whole range, because the conversion gain falls faster than the TIA's noise gain 1 + 2 R_TIA/R_mix (Kim, Aparin and Larson, Section II, equation 1). R_deg is therefore set by IIP2 against the gain margin. 310 ohm keeps R_deg 3.1 times R_on or more at every corner on the drawn core, and about 2 dB of gain margin at ss_hot (22.45 dB against 20). 500 ohm would leave about 20.4 dB there.
+The R_deg sweep shows no noise optimum between 30 ohm and 1.2 kohm: the gain falls and the noise factor rises over the whole range, because the conversion gain falls faster than the TIA's noise gain 1 + 2 R_TIA/R_mix (Kim, Aparin and Larson, Section II, equation 1). From 2 to 10 kohm (tt only, schematic core, `make sweep-rdeg` on 2026-12-24) the noise estimate is refused, and the gain falls from 15.7 dB to -6.0 dB, below the specification's 20 dB throughout. R_deg is therefore set by IIP2 against the gain margin. 310 ohm keeps R_deg 3.1 times R_on or more at every corner on the drawn core, and about 2 dB of gain margin at ss_hot (22.45 dB against 20). 500 ohm would leave about 20.4 dB there.
 
 ## Which term limits IIP2
 
@@ -147,6 +147,6 @@ So the stacked input does not fit at 1.08 V, and the IP uses the NMOS cross-coup
 
 megrim/model.py takes its parameters at each corner from two block decks of that corner and sample: benches/model_core.sp (LO path and switch core: each gate's waveform over one period, each branch's resistance, on-resistance and even-order term from DC runs at ±1 mA, a nominal unit's channel conductance against its gate level, and the core's capacitance with every switch off) and benches/model_gm.sp (the stage as a two-port seen from the core: short-circuit current, port voltage shorted and open, source impedance at 8 MHz, f_LO and 3 f_LO, and the even-order drain current from DC steps). The TIA's transimpedance and output noise come from benches/model_tia.sp with the model's R_mix across its inputs.
 
-Each RF side of the core is a linear network that the LO switches periodically: the stage's drain behind C_ac, the core node, and four branches of R_deg, deg-node capacitance and switch. The model solves its periodic steady state exactly over 400 steps of each LO period, and reads the current into each TIA input at the wanted harmonic. This gives the conversion (and with it k and the port voltage under load), R_mix, and the IM2 currents of the three terms above. The gain is that current times the TIA's transimpedance, over the port voltage. The reference paper's own expressions (Section III, equation 3 for R_mix, Section IV.B, equation 5 for the gain) read 0.4 to 0.55 of our R_mix and 8 to 10 dB above our gain (README, R_deg sweep), so the model does not use them.
+Each RF side of the core is a linear network that the LO switches periodically: the stage's drain behind C_ac, the core node, and four branches of R_deg, deg-node capacitance and switch. The model solves its periodic steady state exactly over 400 steps of each LO period, and reads the current into each TIA input at the wanted harmonic. This gives the conversion (and with it k and the port voltage under load), R_mix, and the IM2 currents of the three terms above. The gain is that current times the TIA's transimpedance, over the port voltage. The reference paper's own expressions (Section III, equation 3 for R_mix, Section IV.B, equation 5 for the gain) read 0.37 to 0.55 of our R_mix and 8 to 19 dB above our gain over 30 ohm to 10 kohm (README, R_deg sweep), so the model does not use them.
 
 What the model leaves out: the TIA's own nonlinearity (its IIP3 is that of the stage alone), the gate's coupling to the RF node, and the noise of the RF-side sources, which the nf bench estimates.
