@@ -271,10 +271,11 @@ def main_model():
         print(f"iip2_check_model: {error}", file=sys.stderr)
         return 1
     results_json(folder, models)
-    for name, paths in models.items():
-        for key, value in paths.items():
-            if isinstance(value, (int, float)):
-                print(f"{name}_{key}_dbm = {min(value, 200.0):.6g}")
+    for name, figures in models.items():
+        for path in PATHS:
+            print(f"{name}_{path}_dbm = {min(figures[path], 200.0):.6g}")
+            for term, paths in figures["terms"].items():
+                print(f"{name}_{path}_{term}_dbm = {min(paths[path], 200.0):.6g}")
     return 0
 
 

@@ -116,7 +116,7 @@ def figures(folder):
         pending = pool.submit(transistors, folder)
         ron = measured_ron(folder)
         modelled = model_runs.iip2_at(folder / "model", {})
-        model_ron = model.read_figures(folder / "model" / "model_core.txt",
+        model_ron = model.read_figures(folder / "model" / "blocks" / "model_core.txt",
                                        [f"ron_{switch}" for switch in model.SWITCHES])
         result = analyse(pending.result())
     for switch in model.SWITCHES:
