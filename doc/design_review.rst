@@ -261,3 +261,91 @@ below got the run named in the last column.
      - ``make iip2-check`` at tt, outside CI
      - yes
 
+
+Review of the model landing
+---------------------------
+
+The design with its behavioural model was read again with review runs of
+IIP2 on the transistors. Each case below names the run that covers it, or
+says that none does yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 22 7
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+     - Exists
+   * - V1
+     - The IIP2 check put its tones 4 and 12 MHz from the LO, in the
+       passband, so each tone swung the TIA outputs by 0.24 to 0.8 V, and
+       its 8 MHz product rose only 1.1 to 1.3 dB per dB. At reltol=1e-4 an
+       unbalanced two-tone run also makes a difference-frequency product of
+       its own, about 60 dB under the tone outputs.
+     - high
+     - V1_FIX
+     - ``make iip2-check`` and ``make iip2-draws`` at tt, outside CI;
+       tests/test_iip2_check.py and tests/test_iip2_draws.py
+     - yes
+   * - V2
+     - In-band blockers reach the TIA. A -20 dBm tone 40 MHz from the LO
+       gives 0.33 V at the TIA outputs, and the 8 MHz product of two such
+       tones gives +37 dBm of IIP2 on the balanced circuit.
+     - high
+     - None yet. The circuit is not changed by this work. The planned fix
+       filters the blockers where the core's IF current enters the TIA,
+       held by blocker rows at ff_cold and ss_cold.
+     - none yet
+     - no
+   * - V3
+     - ``.ci/run`` and the Makefile installed Python packages into the first
+       python3 on PATH. A distribution's own Python is externally managed
+       (PEP 668), so pip refuses and CI stops before any test.
+     - high
+     - The packages go into build/venv (``make deps``), which comes first
+       on PATH for every python3 of the project, signoff's command benches
+       and posts included. ``.ci/run`` installs the venv module from the
+       distribution where it is missing.
+     - V3_RUN
+     - yes
+   * - V4
+     - The model's noise factor takes its RF-side shares from the nf bench,
+       and its TIA share reads about 20% below the nf bench's (2.99 against
+       3.75 at 2 MHz, tt).
+     - medium
+     - None yet. The model's own noise from its switched network is
+       planned with the blocker work.
+     - none yet
+     - no
+   * - V5
+     - The stretch noise figure is missed: the estimate reads 9.48 dB at tt
+       against 9 dB.
+     - low
+     - None yet. It is a stretch row, printed and gating nothing; the
+       attempts are planned with the blocker work, since the IF
+       capacitance moves the worse IF.
+     - nf bench (nf_dsb_stretch, printed)
+     - yes
+   * - V6
+     - The R_deg sweep stopped at 1.2 kohm, before R_mix levels off.
+     - medium
+     - The sweep runs on at tt to 10 kohm. R_mix bends between 2 and
+       6 kohm and reads 15.2 kohm at 10 kohm, still rising by 0.73 ohm per
+       ohm. The nf estimate is refused above 1.2 kohm (its harmonic tail
+       exceeds 5% of F - 1), so those points have R_mix and gain only.
+     - ``make sweep-rdeg SWEEP="--values 1200,2000,3500,6000,10000
+       --corners tt"`` on 2026-12-24, schematic (doc/data/rdeg_sweep.csv)
+     - yes
+   * - V7
+     - The IIP3 figure (IM3 at -61 dBc) came from reltol=1e-4 with no
+       tighter run beside it.
+     - medium
+     - The iip3 bench ran once at reltol=1e-5 at tt on the extracted core:
+       +6.57 dBm with IM3 at -61.15 dBc and slopes of 2.99 (I) and 2.98 (Q),
+       against +6.60 dBm at reltol=1e-4. The figure moves by 0.02 dB, so
+       the bench keeps reltol=1e-4.
+     - ``signoff sim`` of the iip3 bench with reltol=1e-5 on 2026-12-24
+     - yes

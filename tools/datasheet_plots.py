@@ -15,7 +15,7 @@ DATA = ROOT / "doc/data"
 PLOTS = ROOT / "doc/plots"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 # run folders that `collect` reads (see the datasheet for the commands that made them)
-DRAWS = ROOT / "build/draws200/spec/model_iip2"
+DRAWS = ROOT / "build/model_iip2/spec/model_iip2"
 MODEL_IF = {corner: ROOT / f"build/model_if_{corner}/spec/model_if/{corner}" for corner in CORNERS}
 # rx bench on the extracted core, from `make report` on 2026-12-23 (README, rx bench table)
 RX_POINTS = {
@@ -68,9 +68,9 @@ def collect():
     for folder in folders:
         figures = printed(folder / "command.log")
         rows.append([folder.name.rsplit("_", 1)[1]] + [f"{figures[name]:.4f}" for name in
-                     ("iip2_dbm", "iip2_switch_dbm", "iip2_duty_dbm", "iip2_gm_dbm")])
+                     ("iip2_dbm", "iip2_switch_dbm", "iip2_duty_dbm", "iip2_gm_dbm", "iip2_if_swing_dbm")])
     write_table(DATA / "iip2_draws.csv", "the model_iip2 bench, 200 draws at tt",
-                ["sample", "iip2_dbm", "switch_dbm", "duty_dbm", "gm_dbm"], rows)
+                ["sample", "iip2_dbm", "switch_dbm", "duty_dbm", "gm_dbm", "if_swing_dbm"], rows)
 
     rows = []
     for corner, folder in MODEL_IF.items():
@@ -104,8 +104,9 @@ def plot():
     totals = sorted(float(row["iip2_dbm"]) for row in draws)
     bins = [40 + 2 * k for k in range(41)]
     axis.hist(totals, bins=bins, color="tab:blue", label="IIP2 (all terms)")
-    axis.hist([float(row["duty_dbm"]) for row in draws], bins=bins, histtype="step", color="tab:orange",
-              label="duty-skew term alone")
+    for term, colour in (("switch", "tab:orange"), ("if_swing", "tab:green")):
+        axis.hist([float(row[f"{term}_dbm"]) for row in draws], bins=bins, histtype="step", color=colour,
+                  label=f"{term.replace('_', '-')} term alone")
     axis.axvline(40, color="red", linestyle="--", label="limit, worst draw")
     axis.axvline(55, color="gray", linestyle=":", label="stretch, median")
     finish(axis, "IIP2 (dBm)", "draws of 200", "Uncalibrated IIP2 at tt, model, 200 mismatch draws")

@@ -413,7 +413,7 @@ make rx      # the whole receiver at typical: gain, S11, image rejection, I/Q ph
 make test    # pytest, then signoff run on every configuration in signoff/
 ```
 
-`make layout` draws the switch core (build/gds/switch_core.gds), and every bench target draws it first. `make sweep-rdeg`, `make crossings`, `make report`, `make iip2-check` and `make nf-check` run outside CI. `make datasheet-plots` redraws the datasheet's curves from doc/data. `make rx` runs at tt. `make BENCH CORNER=ss_cold` runs one bench at another corner (rx, iip3, nf, core, loop, gm, gm_two_tone, startup, model_if, model_gain, model_iip2). CI runs `.ci/run`, which installs the Python packages, runs `make test` and prints `signoff/pending`.
+`make layout` draws the switch core (build/gds/switch_core.gds), and every bench target draws it first. `make sweep-rdeg`, `make crossings`, `make report`, `make iip2-check`, `make iip2-draws` and `make nf-check` run outside CI. `make datasheet-plots` redraws the datasheet's curves from doc/data. `make rx` runs at tt. `make BENCH CORNER=ss_cold` runs one bench at another corner (rx, iip3, nf, core, loop, gm, gm_two_tone, startup, model_if, model_gain, model_iip2). The Python packages (numpy, scipy, pytest and klayout) go into a virtual environment, build/venv, which `make deps` makes and every target puts first on PATH, so that signoff's command benches run its python3 too. A distribution's own Python is externally managed (PEP 668) and refuses pip. CI runs `.ci/run`, which installs the distribution's venv module where it is missing, runs `make deps` and `make test`, and prints `signoff/pending`.
 
 ## CPU time
 
