@@ -9,9 +9,10 @@ Runs. Scratch runs on 2026-12-24, tt, extracted core, switch 0p's pin 200 mV abo
 | reltol | Step limit | 8 MHz on I (dBV) | 8 MHz on Q (dBV) | CPU s |
 |---|---|---|---|---|
 | 1e-5 | 4 ps | -87.33 | -98.01 | 1460 |
+| 1e-6 | 4 ps | -88.21 | -98.34 | 2200 |
 | 1e-4 | 1 ps | -90.90 | -101.16 | 1225 |
 | 1e-5 | 1 ps | -90.91 | -101.16 | 1487 |
 
-With a 1 ps step limit the step stays at the limit nearly everywhere outside the LO edges, whose breakpoints repeat every period, so the step sequence no longer follows the tones. reltol=1e-4 and 1e-5 then agree within 0.01 dB, while at the 4 ps limit reltol=1e-5 still reads 3.6 dB high on I. With no imbalance at -38 dBm (reltol=1e-5, 4 ps) the product was -118.3 dBV on I, 31 dB under the unbalanced one.
+With a 1 ps step limit the step stays at the limit nearly everywhere outside the LO edges, whose breakpoints repeat every period, so the step sequence no longer follows the tones. reltol=1e-4 and 1e-5 then agree within 0.01 dB, while at the 4 ps limit reltol=1e-5 still reads 3.6 dB high on I, and reltol=1e-6 2.7 dB high at half again the cost. With no imbalance at -38 dBm (reltol=1e-5, 4 ps) the product was -118.3 dBV on I, 31 dB under the unbalanced one.
 
 Fix. The two-tone runs of `make iip2-check` and `make iip2-draws` use a 1 ps step limit at reltol=1e-4, and the check repeats the lowest tone level of every imbalance at reltol=1e-5 and refuses a figure that moves by more than 1 dB. A 1 ps run of 550 ns costs about 26 CPU minutes, against about 31 at reltol=1e-5 with the 4 ps limit.
