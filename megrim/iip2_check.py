@@ -155,9 +155,8 @@ def analyse(runs, imbalance):
         figures["slope"] = (products[middle][path] - products[low][path]) / (levels[middle] - levels[low])
         figures["halves_db"] = max(abs(a[path] - b[path]) for a, b in halves.values())
         figures["tolerance_db"] = tight[path] - products[low][path]
+        # a run that is not settled, not converged or on the floor gives nothing
         reasons = []
-        if not SLOPE_RANGE[0] <= figures["slope"] <= SLOPE_RANGE[1]:
-            reasons.append(f"slope {figures['slope']:.2f} dB/dB")
         if figures["halves_db"] > HALVES_DB:
             reasons.append(f"halves differ by {figures['halves_db']:.2f} dB")
         if abs(figures["tolerance_db"]) > TOLERANCE_DB:
@@ -167,10 +166,14 @@ def analyse(runs, imbalance):
             if figures["floor_margin_db"] < FLOOR_MARGIN_DB:
                 reasons.append(f"{figures['floor_margin_db']:.1f} dB over the floor")
             figures["balanced_margin_db"] = min(products[level][path] - balanced[level][path] for level in (middle, low))
+        near_balanced = floor is not None and figures["balanced_margin_db"] < BALANCED_MARGIN_DB
+        # near the no-imbalance product the slope is that product's, so a bound stands in its place
+        if not near_balanced and not SLOPE_RANGE[0] <= figures["slope"] <= SLOPE_RANGE[1]:
+            reasons.append(f"slope {figures['slope']:.2f} dB/dB")
         figures["iip2_dbm"] = figures[f"iip2_{middle:g}_dbm"]
         if reasons:
             figures["status"] = "refused: " + ", ".join(reasons)
-        elif floor is not None and figures["balanced_margin_db"] < BALANCED_MARGIN_DB:
+        elif near_balanced:
             # the two products add as phasors, so the imbalance's own product is at most their sum
             own = abs(_output(measured[middle], path, IM2_HZ, WINDOW)) + abs(
                 _output(balanced_columns[middle], path, IM2_HZ, WINDOW))

@@ -152,6 +152,14 @@ def test_product_near_the_no_imbalance_product_gives_a_bound():
     assert result["q"]["iip2_dbm"] == pytest.approx(45.0 - 20 * math.log10(own), abs=0.05)
 
 
+def test_near_the_no_imbalance_product_the_bound_stands_whatever_the_slope():
+    # the imbalance adds little: its product follows the no-imbalance one at 4.5 dB per dB
+    result = iip2_check.analyse(check_runs(iip2=(35.0, 70.0), balanced=(70.0, 72.0), slope=4.5, floor_dbm=-220.0),
+                                "pin_200mv")
+    assert "slope" in result["i"]["status"]
+    assert result["q"]["status"] == "bound"
+
+
 def test_no_imbalance_case_has_no_floor_or_bound():
     result = iip2_check.analyse(check_runs(balanced_slope=2.0), "none")
     assert result["i"]["status"] == "figure"
