@@ -242,10 +242,17 @@ def results_json(folder, results):
     (folder / "results.json").write_text(json.dumps(results, indent=1))
 
 
-def main_transistors():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/iip2-check"))
+def recorded(folder):
+    """The runs of an earlier check, read back from its run folders."""
+    return {name: tones.read_wrdata(Path(folder) / name / "iip3.txt", NAMES) for name in cases()}
+
+
+def main_transistors(folder=None):
+    """Run the check, or with folder, read an earlier check's runs again and print its figures."""
+    again = folder is not None
+    folder = Path(folder or os.environ.get("SIGNOFF_DIR", "build/iip2-check"))
     try:
-        runs = transistors(folder)
+        runs = recorded(folder) if again else transistors(folder)
         results = {name: analyse(runs, name) for name in IMBALANCES}
     except (KeyError, OSError, ValueError, spice.SpiceError, tones.ToneError) as error:
         print(f"iip2_check: {error}", file=sys.stderr)
@@ -304,4 +311,6 @@ if __name__ == "__main__":
         sys.exit(main_model())
     if sys.argv[1:2] == ["table"] and len(sys.argv) == 4:
         sys.exit(main_table(*sys.argv[2:]))
+    if sys.argv[1:2] == ["again"] and len(sys.argv) == 3:
+        sys.exit(main_transistors(sys.argv[2]))
     sys.exit(main_transistors())
