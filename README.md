@@ -312,13 +312,13 @@ The stacked complementary current-reuse input of the reference paper (Kim, Apari
 
 ## Behavioural model
 
-megrim/model.py predicts the conversion gain, the IF response, R_mix, the TIA's share of the noise factor and uncalibrated IIP2 with its three terms. It takes every parameter from block decks run at the same corner and sample (benches/model_core.sp, benches/model_gm.sp, benches/model_tia.sp), through megrim/model_runs.py. The datasheet describes the model and what it leaves out. Three command benches use it:
+megrim/model.py predicts the conversion gain, the IF response, R_mix, the TIA's share of the noise factor and uncalibrated IIP2 with its four terms (switch, IF swing, duty and gm). It takes every parameter from block decks run at the same corner and sample (benches/model_core.sp, benches/model_gm.sp, benches/model_load.sp, benches/model_tia.sp), through megrim/model_runs.py. The IF nodes are closed through the load that the TIA presents there, differential and common-mode, from 1 MHz to 12 GHz (benches/model_load.sp), for the input and its LO harmonics up to the third, so they swing with the IF currents where the TIA's loop gain is small. The IIP2 tones sit at f_LO + 40 and + 48 MHz (IM2 at 8 MHz), outside the passband, as in `make iip2-check`. The datasheet describes the model and what it leaves out. Three command benches use it:
 
 | Bench | What it runs | Rows | CPU per run |
 |---|---|---|---|
 | model_if | the block decks and the model | passband (project row: gain at 2 MHz less gain at 10 MHz, within 3 dB) | about 10 s |
 | model_gain | the same, and a single-tone receiver transient (the reference case of the iip3 deck) | model_gain | 260 to 320 s |
-| model_iip2 | the core and stage decks of one mismatch draw, and the model | iip2 (worst of 200 draws), iip2_median_stretch | about 6 s |
+| model_iip2 | the core, stage and load decks of one mismatch draw, and the model | iip2 (worst of 200 draws), iip2_median_stretch | about 6 s |
 
 The planted fault tests/faults/tia_feedback_cap_digits.patch types the side of both C_TIA as 62 um instead of 26 um. The model's passband then drops 6.5 dB from 2 to 10 MHz at tt (model_if run on a patched copy, 2026-12-23), and the passband row fails.
 

@@ -60,7 +60,7 @@ Minimum, typical (tt) and maximum over the four corners, and over the mismatch d
 | S11, 2.40 to 2.48 GHz (dB) | -14.27 (tt) | -14.27 | -13.85 (ss_cold) | at most -8 | extracted core | R1 |
 | Out-of-band IIP3, tones 2.52 and 2.60 GHz (dBm) | | 6.60 | | at least -8 at tt | extracted core | R2 |
 | The same, transconductance stage alone (dBm) | 2.54 (ss_cold) | 7.12 | 9.33 (ff_cold) | | model (stage's own two-tone run) | R3 |
-| Uncalibrated IIP2, 200 draws at tt (dBm) | 58.1 (worst draw) | 64.8 (median) | 84.1 | worst at least 40; median 55 (stretch) | model | R6 |
+| Uncalibrated IIP2, 200 draws at tt, tones 40 and 48 MHz from the LO (dBm) | 57.3 (worst draw) | 64.4 (median) | 80.3 | worst at least 40; median 55 (stretch) | model | R6 |
 | Supply current, vdd and vddlo (mA) | 7.84 (ss_cold) | 8.75 | 9.45 (ff_cold) | at most 10 at tt | extracted core | R1 |
 | Image rejection at 8 MHz (dB) | 41.9 (ss_cold draw) | 69.6 | 74.1 (ff_cold) | at least 30 (project row) | extracted core | R1 |
 | Q phase relative to I (deg) | 89.8 (tt draw) | 90.01 | 90.5 (ss_hot draw) | 87 to 93 (project row) | extracted core | R1 |
@@ -71,13 +71,13 @@ Minimum, typical (tt) and maximum over the four corners, and over the mismatch d
 | Largest switch gate voltage (V) | 0.99 (ss_hot) | 1.07 | 1.11 (ff_cold) | at most 1.32 (project row) | extracted core | R1 |
 | Model gain error at 8 MHz (dB) | 0.13 (ss_cold) | 0.42 | 0.42 (tt) | at most 1 | model and extracted core | R3 |
 
-Runs, all on 2026-12-23:
+Runs, on 2026-12-23 unless a date is given:
 - R1: `make report` (tools/report.py), every bench at its corners, with the draws of the mismatch rows (three rx draws and twenty core draws at each corner in that run). The circuit has not changed since. The schematics were redrawn by hand afterwards with netlists identical line for line.
 - R2: `signoff sim signoff/megrim_quad.toml iip3 --corner tt --samples 0`.
 - R3: `signoff sim signoff/megrim_quad.toml model_gain --corner CORNER --samples 0` at each corner.
 - R4: `signoff sim signoff/megrim_quad.toml model_if --corner CORNER --samples 0` at each corner (doc/data/if_response.csv).
 - R5: `signoff sim signoff/megrim_quad.toml nf --corner CORNER --samples 0` with the repaired estimate (README, Noise figure).
-- R6: `signoff sim signoff/megrim_quad.toml model_iip2 --corner tt --samples 200` (doc/data/iip2_draws.csv).
+- R6: `signoff sim signoff/megrim_quad.toml model_iip2 --corner tt --samples 200 -j 2` on 2026-12-24, with the IF nodes closed through the TIA's input impedance (doc/data/iip2_draws.csv). 1201 CPU seconds, 6.0 s a draw.
 
 ## Main curves
 
@@ -85,7 +85,7 @@ The IF response of the model at each corner (lines) beside the transistor gain o
 
 ![IF response and noise figure against IF](plots/if_response.png)
 
-Uncalibrated IIP2 of the model over the 200 mismatch draws at tt, with the duty-skew term alone for comparison.
+Uncalibrated IIP2 of the model over the 200 mismatch draws at tt (R6), with the switch and IF-swing terms alone for comparison.
 
 ![IIP2 over 200 draws](plots/iip2_histogram.png)
 
@@ -105,15 +105,16 @@ The R_deg sweep shows no noise optimum between 30 ohm and 1.2 kohm: the gain fal
 
 ## Which term limits IIP2
 
-The model (megrim/model.py) splits the IM2 current at 8 MHz into three terms and gives each an IIP2 of its own (R6):
+The model (megrim/model.py) splits the IM2 current at 8 MHz into four terms and gives each an IIP2 of its own (R6). The tones sit 40 and 48 MHz above the LO, outside the passband, and the IF nodes are closed through the TIA's input impedance from its own block run, so they swing with the tones' IF currents.
 
 | Term | What it is | Worst draw (dBm) | Median (dBm) |
 |---|---|---|---|
-| switch | even-order part of each branch drop (R I + c I^2), unequal between the branches of a path; c is set by R_on and its overdrive, so the branch's R_deg dilutes it | 58.1 | 64.8 |
-| duty | common-mode low-frequency drain current of the stage, reaching the IF through unequal conduction windows | 78.5 | 92.7 |
-| gm | the stage's own differential low-frequency drain current, from mismatch between its two sides | 96.5 | 111.6 |
+| switch | even-order part of each branch drop (R I + c I^2), unequal between the branches of a path; c is set by R_on and its overdrive, so the branch's R_deg dilutes it | 61.5 | 68.1 |
+| if_swing | each switch's R_on moved by its IF node's voltage at one tone, times its current at the other | 61.8 | 71.0 |
+| duty | common-mode low-frequency drain current of the stage, reaching the IF through unequal conduction windows | 80.2 | 94.3 |
+| gm | the stage's own differential low-frequency drain current, from mismatch between its two sides | 96.6 | 111.6 |
 
-The switch term limits IIP2 in every one of the 200 draws. C_ac keeps most of the stage's low-frequency current out of the core, so the two stage terms stay 20 dB and more above it.
+The switch term is the lowest in 134 of the 200 draws and the IF-swing term in the other 66. The two add nearly in phase, so the total lies 3 to 5 dB under either. C_ac keeps most of the stage's low-frequency current out of the core, so the two stage terms stay 18 dB and more above the total. Against the model with ideal virtual grounds and tones inside the passband (2026-12-23), the worst draw moved from +58.1 to +57.3 dBm and the median from +64.8 to +64.4 dBm.
 
 ## Model against transistors at a known imbalance
 
