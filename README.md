@@ -324,19 +324,13 @@ The planted fault tests/faults/tia_feedback_cap_digits.patch types the side of b
 
 ### IIP2 of the model against the transistors
 
-`make iip2-check` moves switch 0p's gate-bias pin 200 mV above vgb in the bench alone, and sets the transistors' IIP2 with tones at 2.436 and 2.444 GHz (IM2 at 8 MHz) beside the model's for the same offset. Run on 2026-12-23 at tt on the extracted core:
+`make iip2-check` (megrim/iip2_check.py with checks/iip2_check.toml, outside CI) sets the transistors' IIP2 beside the model's at known imbalances, each made by the bench alone with no change to the IP. Two tones at f_LO + 40 and + 48 MHz (2.472 and 2.480 GHz) put their IM2 at 8 MHz while their own outputs lie outside the passband. A tone at f_LO + 8 MHz in a run of its own gives the gain to 8 MHz, and the IM2 is referred to the input as the available power of a tone there that gives the same output.
 
-| Figure at tt (dBm) | I | Q |
-|---|---|---|
-| Transistors, switch 0p's pin +200 mV, tones at -30 dBm | +30.2 | +40.9 |
-| Transistors, the same at -40 dBm | +21.5 | +34.1 |
-| Slope of the 8 MHz product between the two levels (dB per dB) | 1.13 | 1.32 |
-| Model, switch 0p's pin +200 mV | +36.0 | +47.7 |
-| Transistors, no imbalance, tones at -30 dBm | +57.3 | +56.5 |
-| Transistors, no imbalance, tones at -20 dBm (first run) | +39.1 | +41.3 |
-| Model, no imbalance | +105.1 | +90.3 |
+Every imbalance runs at three tone levels 6 dB apart (-32, -38 and -44 dBm), with a floor run (the same imbalance, no tones), and the same two-tone runs with no imbalance sit beside it. The window is 300 to 550 ns, and its two 125 ns halves must agree within 0.5 dB. The two-tone runs use a 1 ps step limit, because with the step left to the error control the simulator makes a difference-frequency product of its own (doc/notes/iip2-check-step-limit.md), and the lowest level of every imbalance is repeated at reltol=1e-5. The check refuses a figure whose product rises outside 1.8 to 2.2 dB per dB between the two lower levels, stands less than 15 dB above the floor, moves by more than 1 dB one step tighter or differs by more than 0.5 dB between the halves. Where the product stands less than 10 dB above the no-imbalance product, it prints a bound: the imbalance's own product is at most the sum of the two magnitudes. The figure is taken at -38 dBm. `make iip2-check` writes the table below to build/iip2-check.md.
 
-The two do not agree, and the transistors' 8 MHz product does not rise at 2 dB per dB, so it is not a clean second-order product. The datasheet (Model against transistors at a known imbalance) and doc/notes/iip2-check-model-gap.md give what this shows and what it does not.
+IIP2_CHECK_TABLE
+
+IIP2_CHECK_READING
 
 ## Noise figure
 
