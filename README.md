@@ -432,5 +432,7 @@ The nf bench's frozen decks now read the current into the TIAs at the odd harmon
 
 The model benches, each from `signoff sim` on 2026-12-23 (user and system CPU): model_gain took 322 s at tt and 258 s at ss_hot, nearly all of it the single-tone receiver transient. The 200 model_iip2 draws at tt took 1166 s in all, 5.8 s a draw. model_if takes about 10 s a corner. The gm bench no longer runs its 140 ns switching transient for k, which took about 280 s a corner, since the model now gives k.
 
+The clean-clone CI run of commit a34ffa8 (2026-12-24), with only the distribution's Python 3.13 on PATH and an empty HOME, ended SIGNOFF PASS for both configurations. It used 199 CPU minutes (11833 s user, 133 s system, from `/usr/bin/time` around `.ci/run`) and 32.4 minutes of wall time. Scratch simulations of `make iip2-check` and `make iip2-draws`, reniced to 15, shared the machine during that run, so both figures may read high. Against the run below, the model benches now also run the IF load deck (model_iip2 6.0 CPU s a draw against 5.8), about 1 CPU minute in all; the other benches are unchanged.
+
 The clean-clone CI run of commit 6b34276 (2026-12-23, `.ci/run` with an empty HOME, 8 cores) ended SIGNOFF PASS for both configurations in 29.1 minutes of wall time, and used 194 CPU minutes (11524 s user, 120 s system, from `/usr/bin/time` around `.ci/run`). That is 14 minutes over the 180 CPU minutes that CI aims at. The model benches added about 41 CPU minutes (model_gain 21, model_iip2 19.5, model_if under 1), the repaired noise estimate about 6, and the gm bench's switching run, now gone, gave back about 18. A larger LO-period time step in the receiver transient was tried and saved nothing (300 CPU s at tt with 6 ps or 8 ps against about 320 s at 4 ps), because the local error control sets the step there.
 
