@@ -20,7 +20,7 @@ rfn ─┘    │             │ switch │            └─ outin
 
 ## Results
 
-Every figure below comes from one run of `make report` (tools/report.py, which writes these tables to build/report/results.md) on 2026-12-23, after the last circuit change, except the iip3 rows and the rows marked R3 to R6. Those come from the runs that the datasheet lists under the same names: the model benches (R3, R4, R6) and the nf bench with the repaired noise estimate (R5), each run with `signoff sim` on 2026-12-23. The switch core is its extracted layout in every bench that holds it (From: extracted core), and the other cells are schematics. The noise figures are estimates (see below). The bench tables below are those of the report run; the nf bench table predates the repaired estimate, and the gm bench no longer runs the switching transient that gave k (the model_if bench prints the model's k).
+Every figure below comes from one run of `make report` (tools/report.py, which writes these tables to build/report/results.md) on 2026-12-23, after the last circuit change, except the iip3 rows and the rows marked R3 to R6. Those come from the runs that the datasheet lists under the same names: the model benches (R3, R4, R6) and the nf bench with the repaired noise estimate (R5), each run with `signoff sim` on 2026-12-23. Rows marked C1 come from the clean-clone CI run of commit a34ffa8 on 2026-12-24 (`.ci/run`), after the model gained its IF load; its other rows agree with the table to the digits shown. The switch core is its extracted layout in every bench that holds it (From: extracted core), and the other cells are schematics. The noise figures are estimates (see below). The bench tables below are those of the report run; the nf bench table predates the repaired estimate, and the gm bench no longer runs the switching transient that gave k (the model_if bench prints the model's k).
 
 Two benches did not finish in that run: the iip3 bench, and the nf bench at tt. They hit signoff's 30 minutes of wall time, because signoff also ran the mismatch draws of every bench in parallel and the machine carried about 20 runs at once. The benches now have 90 minutes.
 - **nf at tt.** The clean-clone CI run that followed measured nf_dsb_stretch at 8.97 dB there. The ss_hot figure of 9.94 dB is the worst of the three corners that finished.
@@ -34,18 +34,18 @@ The rx, nf and core CPU times below include the mismatch draws that ran at each 
 | nf_dsb | at most 11 dB | 10.427 | ss_hot | 8.801 to 10.427 | extracted core | met (R5) |
 | s11 | at most -8 dB | -13.852 | ss_cold | -14.267 to -13.852 | extracted core | met |
 | iip3_oob | at least -8 dBm | 6.5964 | tt | 6.5964 to 6.5964 | extracted core | met |
-| iip2 | at least 40 dBm | 58.078 | tt sample 22 | 58.078 to 84.139 over 200 draws | model | met (R6) |
+| iip2 | at least 40 dBm | 57.293 | tt sample 190 | 57.293 to 80.285 over 200 draws | model | met (C1) |
 | idd | at most 10 mA | 8.7458 | tt | 8.7458 to 8.7458 | extracted core | met |
 | rdeg_over_ron | at least 1  | 3.145 | ss_hot | 3.145 to 4.5759 | extracted core | met |
 | iq_phase | at least 87, at most 93 deg | 90.009 | tt | 90.009 to 90.009 | extracted core | met |
 | image_rejection | at least 30 dB | 52.901 | ss_hot | 52.901 to 74.063 | extracted core | met |
 | tia_dm_pm | at least 55 deg | 68.268 | ff_cold | 68.268 to 73.968 | extracted core | met |
 | tia_cm_pm | at least 45 deg | 52.423 | ff_cold | 52.423 to 65.186 | extracted core | met |
-| model_gain | at most 1 dB | 0.415 | tt | 0.125 to 0.415 | model and extracted core | met (R3) |
-| passband | within 3 dB | 0.634 | ss_hot | 0.306 to 0.634 | model | met (R4) |
+| model_gain | at most 1 dB | 0.528 | tt | 0.199 to 0.528 | model and extracted core | met (C1) |
+| passband | within 3 dB | 0.548 | ss_hot | 0.200 to 0.548 | model | met (C1) |
 | tia_startup | at most 20 mV | 2.0635 | ss_cold | 1.4757 to 2.0635 | schematic | met |
 | nf_dsb_stretch | at most 9 dB | 9.481 | tt | | extracted core | missed, stretch (R5) |
-| iip2_median_stretch | at least 0.505  | 1 | tt | 200 of 200 draws at +55 dBm or more | model | met (R6) |
+| iip2_median_stretch | at least 0.505  | 1 | tt | 200 of 200 draws at +55 dBm or more | model | met (C1) |
 | switch_voltage | at most 1.32 V | 1.114 | ff_cold | 0.98829 to 1.114 | extracted core | met |
 | rdeg_over_ron_mismatch | at least 1  | 3.0811 | ss_hot sample 6 | 3.0811 to 4.6277 over 80 draws | extracted core | met |
 | image_rejection_mismatch | at least 30 dB | 41.893 | ss_cold sample 1 | 41.893 to 57.058 over 12 draws | extracted core | met |

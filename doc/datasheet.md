@@ -54,8 +54,8 @@ Minimum, typical (tt) and maximum over the four corners, and over the mismatch d
 | Figure | Min | Typ | Max | Specification | From | Run |
 |---|---|---|---|---|---|---|
 | Conversion gain at 8 MHz (dB) | 22.45 (ss_hot) | 24.64 | 25.64 (ff_cold) | at least 20 | extracted core | R1 |
-| Conversion gain at 2 MHz (dB) | 23.09 (ss_hot) | 25.36 | 26.16 (ff_cold) | | model | R4 |
-| Gain at 2 MHz less gain at 10 MHz (dB) | 0.31 (ff_cold) | 0.47 | 0.63 (ss_hot) | within 3 (project row) | model | R4 |
+| Conversion gain at 2 MHz (dB) | 23.12 (ss_hot) | 25.38 | 26.17 (ff_cold) | | model | R4 |
+| Gain at 2 MHz less gain at 10 MHz (dB) | 0.20 (ff_cold) | 0.36 | 0.55 (ss_hot) | within 3 (project row) | model | R4 |
 | DSB NF estimate, worse of 2 and 8 MHz (dB) | 8.80 (ff_cold) | 9.48 | 10.43 (ss_hot) | at most 11; stretch 9 at tt | extracted core | R5 |
 | S11, 2.40 to 2.48 GHz (dB) | -14.27 (tt) | -14.27 | -13.85 (ss_cold) | at most -8 | extracted core | R1 |
 | Out-of-band IIP3, tones 2.52 and 2.60 GHz (dBm) | | 6.60 | | at least -8 at tt | extracted core | R2 |
@@ -69,13 +69,14 @@ Minimum, typical (tt) and maximum over the four corners, and over the mismatch d
 | TIA common-mode phase margin (deg) | 52.4 (ff_cold) | 57.7 | 65.2 (ss_cold) | at least 45 | extracted core | R1 |
 | Output common mode after start-up (mV from vcm) | 1.48 (tt) | 1.48 | 2.06 (ss_cold) | at most 20 | schematic | R1 |
 | Largest switch gate voltage (V) | 0.99 (ss_hot) | 1.07 | 1.11 (ff_cold) | at most 1.32 (project row) | extracted core | R1 |
-| Model gain error at 8 MHz (dB) | 0.13 (ss_cold) | 0.42 | 0.42 (tt) | at most 1 | model and extracted core | R3 |
+| Model gain error at 8 MHz (dB) | 0.20 (ss_cold) | 0.53 | 0.53 (tt) | at most 1 | model and extracted core | C1 |
 
 Runs, on 2026-12-23 unless a date is given:
 - R1: `make report` (tools/report.py), every bench at its corners, with the draws of the mismatch rows (three rx draws and twenty core draws at each corner in that run). The circuit has not changed since. The schematics were redrawn by hand afterwards with netlists identical line for line.
 - R2: `signoff sim signoff/megrim_quad.toml iip3 --corner tt --samples 0`.
 - R3: `signoff sim signoff/megrim_quad.toml model_gain --corner CORNER --samples 0` at each corner.
-- R4: `signoff sim signoff/megrim_quad.toml model_if --corner CORNER --samples 0` at each corner (doc/data/if_response.csv).
+- R4: `signoff sim signoff/megrim_quad.toml model_if --corner CORNER --samples 0` at each corner on 2026-12-24, with the IF load in the model (doc/data/if_response.csv).
+- C1: the clean-clone CI run (`.ci/run`) of commit a34ffa8 on 2026-12-24.
 - R5: `signoff sim signoff/megrim_quad.toml nf --corner CORNER --samples 0` with the repaired estimate (README, Noise figure).
 - R6: `signoff sim signoff/megrim_quad.toml model_iip2 --corner tt --samples 200 -j 2` on 2026-12-24, with the IF nodes closed through the TIA's input impedance (doc/data/iip2_draws.csv). 1201 CPU seconds, 6.0 s a draw.
 
