@@ -82,7 +82,7 @@ Runs, on 2026-12-23 unless a date is given:
 
 ## Main curves
 
-The IF response of the model at each corner (lines) beside the transistor gain of the rx bench at 8, 12, 32 and 48 MHz (points, R1), and the noise figure estimate against IF at tt. The model runs RF above the LO at every point, while the rx bench's 32 MHz point comes from a tone below the LO. The model reads 0.2 to 0.8 dB above the transistors over the whole range, the most at 48 MHz. In the noise panel the RF-side shares of F - 1 (4.12 at tt) come from the nf bench, which does not depend on the IF, and the TIA's share comes from the model's TIA run, which reads about 20% below the nf bench's own TIA share (2.99 against 3.75 at 2 MHz). The curve therefore sits below the bench's two points.
+The IF response of the model at each corner (lines) beside the transistor gain of the rx bench at 8, 12, 32 and 48 MHz (points, R1), and the noise figure estimate against IF at tt. The model runs RF above the LO at every point, while the rx bench's 32 MHz point comes from a tone below the LO. The model (R4, with its IF load) reads 0.2 to 0.8 dB above the transistors over the whole range, the most at 32 and 48 MHz. In the noise panel the RF-side shares of F - 1 (4.12 at tt) come from the nf bench, which does not depend on the IF, and the TIA's share comes from the model's TIA run, which reads about 20% below the nf bench's own TIA share (2.99 against 3.75 at 2 MHz). The curve therefore sits below the bench's two points.
 
 ![IF response and noise figure against IF](plots/if_response.png)
 

@@ -32,3 +32,24 @@ What moved:
 - Without an imbalance the model reads +99.1 / +90.0 dBm, still far above the transistors' figures of this note.
 - A late lo90 or an unequal drive alone gives no differential IM2 in a core whose two sides and whose 0 and 180 phases match, so those two cases read near the balanced one. What is left comes from the drawn core's own spread between phases.
 - Over three mismatch draws (`signoff sim signoff/megrim_quad.toml model_iip2 --corner tt --samples 3`, 2026-12-24) the worst draw moved from +60.7 to +59.8 dBm and the best from +67.5 to +61.9 dBm, and if_swing (+65.4 to +67.6 dBm) now stands beside the switch term. The gain at 8 MHz rose by 0.11 dB at tt and 0.10 dB at ss_hot (model_gain and model_if benches, same date), and the model against the transistors reads 0.53 dB at tt, against 0.42 dB before.
+
+## Converged check, 2026-12-24
+
+The check was rebuilt: tones at f_LO + 40 and + 48 MHz, three levels from -32 to -44 dBm, a floor run, the no-imbalance runs beside every imbalance, the window from 300 to 550 ns in two halves, and a 1 ps step limit with the lowest level repeated at reltol=1e-5 (doc/notes/iip2-check-step-limit.md). With that, every product of the gate-bias offsets rises at 2.00 to 2.01 dB per dB, moves by 0.02 dB or less one step tighter, and its halves agree within 0.1 dB. The old gap of 6 to 14 dB and the slope near 1.1 were the simulator's own difference-frequency product.
+
+Figures at -38 dBm per tone (`make iip2-check`, tt, extracted core), I / Q in dBm:
+
+| Case | Transistors | Model with the IF load | Difference |
+|---|---|---|---|
+| no imbalance | +59.9 / +73.6 | +99.1 / +90.0 | +39.2 / +16.4 |
+| switch 0p's pin +50 mV | +42.2 / +52.6 | +44.8 / +58.0 | +2.6 / +5.4 |
+| switch 0p's pin +200 mV | +32.1 / +42.3 | +33.7 / +47.3 | +1.6 / +5.0 |
+
+I agrees within 3 dB at both offsets. Q reads 5 dB high in the model at both, so the missing part scales with the offset as the modelled part does.
+
+Attempts on the Q gap:
+1. The IF nodes closed through the TIA's input impedance, and the IF-swing term (above). I moved from +36.3 to +33.7 dBm at 200 mV, toward the transistors' +32.1. Q did not move (+47.3).
+2. The model's own resolution. 1600 time steps a period in place of 400 moved the 200 mV figures by 0.03 dB (scratch run of the model on the check's block runs). Seven LO harmonics at the IF nodes in place of three moved every figure by 0.3 dB or less (scratch run with the load sweep taken to 26 GHz).
+3. A diagnostic run of the transistors with both TIAs replaced by ideal virtual grounds (0 V sources to vcm, the current read into R_TIA beside C_TIA by controlled sources; a scratch deck, not the IP), switch 0p's pin +200 mV, -38 dBm, same step limit. It gave +35.4 dBm (I) and +47.2 dBm (Q), against the model's +36.3 and +47.3 with ideal grounds. The core and the stage therefore agree within 0.9 dB on I and 0.1 dB on Q, and the real TIAs add 3.3 dB of IM2 on I and 4.9 dB on Q.
+
+Cause. The gap lies in the TIAs. The model treats each TIA as a linear load, differential and common-mode, so it carries the IF swing that the TIA's finite loop gain leaves at 40 and 48 MHz (most of I's 3.3 dB) but no product that the TIA makes itself. With switch 0p raised, each path's tone currents at 40 and 48 MHz carry a common-mode part beside the differential one, and a TIA that is even slightly nonlinear mixes the two into a differential product at 8 MHz. Putting this into the model needs a block run of the TIA with two tones at its inputs, common-mode and differential, for its second-order coefficients. That is not built yet, so the item stays on the pending list.
