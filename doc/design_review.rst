@@ -286,7 +286,19 @@ says that none does yet.
        unbalanced two-tone run also makes a difference-frequency product of
        its own, about 60 dB under the tone outputs.
      - high
-     - V1_FIX
+     - The check puts its tones at f_LO + 40 and + 48 MHz, outside the
+       passband, runs three levels 6 dB apart with a floor run and the
+       no-imbalance runs beside every imbalance, reads a 300 to 550 ns
+       window in two halves, and runs with a 1 ps step limit, repeated at
+       reltol=1e-5, since the step control made the spurious product. It
+       refuses a slope outside 1.8 to 2.2, a product within 15 dB of the
+       floor, an unconverged or unsettled run, and prints a bound near the
+       no-imbalance product. With switch 0p's pin raised the products rise
+       at 2.00 dB per dB and move 0.02 dB one step tighter. The model
+       closes its IF nodes through the TIA's input impedance; I agrees
+       within 2.6 dB, Q reads 5 dB high, and a run with ideal TIAs places
+       that gap in the TIAs' own second order, which the model lacks
+       (doc/notes/iip2-check-model-gap.md).
      - ``make iip2-check`` and ``make iip2-draws`` at tt, outside CI;
        tests/test_iip2_check.py and tests/test_iip2_draws.py
      - yes
@@ -309,7 +321,8 @@ says that none does yet.
        on PATH for every python3 of the project, signoff's command benches
        and posts included. ``.ci/run`` installs the venv module from the
        distribution where it is missing.
-     - V3_RUN
+     - the clean-clone ``.ci/run`` of 2026-12-24 with only the
+       distribution's Python 3.13 on PATH and an empty HOME (SIGNOFF PASS)
      - yes
    * - V4
      - The model's noise factor takes its RF-side shares from the nf bench,
