@@ -328,9 +328,27 @@ The planted fault tests/faults/tia_feedback_cap_digits.patch types the side of b
 
 Every imbalance runs at three tone levels 6 dB apart (-32, -38 and -44 dBm), with a floor run (the same imbalance, no tones), and the same two-tone runs with no imbalance sit beside it. The window is 300 to 550 ns, and its two 125 ns halves must agree within 0.5 dB. The two-tone runs use a 1 ps step limit, because with the step left to the error control the simulator makes a difference-frequency product of its own (doc/notes/iip2-check-step-limit.md), and the lowest level of every imbalance is repeated at reltol=1e-5. The check refuses a figure whose product rises outside 1.8 to 2.2 dB per dB between the two lower levels, stands less than 15 dB above the floor, moves by more than 1 dB one step tighter or differs by more than 0.5 dB between the halves. Where the product stands less than 10 dB above the no-imbalance product, it prints a bound: the imbalance's own product is at most the sum of the two magnitudes. The figure is taken at -38 dBm. `make iip2-check` writes the table below to build/iip2-check.md.
 
-IIP2_CHECK_TABLE
+| Imbalance | Path | Transistors (dBm) | Status | Model (dBm) | Difference (dB) | Slope | Over floor (dB) | Over no imbalance (dB) | Halves (dB) | Tighter (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| none | I | +59.9 | figure | +99.1 | +39.3 | 2.00 | | | 0.16 | -0.02 |
+| none | Q | +73.6 | refused: halves differ by 0.67 dB | +90.0 | +16.4 | 1.92 | | | 0.67 | +0.04 |
+| pin_50mv | I | +42.3 | figure | +44.8 | +2.5 | 2.00 | 75.4 | 17.6 | 0.00 | -0.01 |
+| pin_50mv | Q | +52.6 | figure | +58.0 | +5.4 | 2.01 | 46.4 | 20.5 | 0.08 | -0.01 |
+| pin_200mv | I | +32.1 | figure | +33.7 | +1.7 | 2.00 | 60.2 | 27.8 | 0.01 | -0.01 |
+| pin_200mv | Q | +42.3 | figure | +47.3 | +5.0 | 2.01 | 54.0 | 30.7 | 0.03 | -0.02 |
+| lo90_late | I | >= +53.3 | bound | +95.0 | +41.6 | 2.00 | 40.4 | 1.0 | 0.14 | +0.01 |
+| lo90_late | Q | +72.0 | refused: halves differ by 0.58 dB | +89.9 | +17.9 | 1.92 | 29.4 | 1.5 | 0.58 | -0.21 |
+| rf_drive | I | >= +53.7 | bound | +91.9 | +38.3 | 2.00 | 39.5 | 0.4 | 0.15 | -0.02 |
+| rf_drive | Q | +72.6 | refused: halves differ by 0.61 dB | +97.7 | +25.2 | 1.93 | 28.2 | 0.9 | 0.61 | +0.01 |
 
-IIP2_CHECK_READING
+Run on 2026-12-24 at tt on the extracted core (25 transient runs of about 30 CPU minutes each, then `python3 -m megrim.iip2_check again` on the same run folders for the table, since the rule that a bound stands in place of a slope near the no-imbalance product was added while the runs went). The model's figures come from the iip2_check_model bench on the same date.
+
+What it shows:
+- Every product of the gate-bias offsets rises at 2.00 to 2.01 dB per dB, moves by 0.02 dB or less at reltol=1e-5, and stands 46 dB or more over its floor, so these are clean second-order figures.
+- On I the model agrees within 2.5 dB at both offsets. On Q it reads about 5 dB high at both. A diagnostic run with both TIAs replaced by ideal virtual grounds (a scratch deck, not the IP; switch 0p's pin +200 mV, -38 dBm) gave +35.4 dBm (I) and +47.2 dBm (Q), against the model's +36.3 and +47.3 with ideal grounds. The core and the stage therefore agree, and the gap lies in the TIAs' own second order, which the model, holding each TIA as a linear load, does not have (doc/notes/iip2-check-model-gap.md).
+- The circuit with no imbalance has a second-order product of its own on I, at +59.9 dBm with a slope of 2.00, which the model (+99.1 dBm) does not have. With ideal TIAs it stays near +63 dBm on I, so it comes from the core and the stage, most likely from the drawn core's differences between phases. Its cause is not found.
+- A late lo90 and an unequal RF drive add almost nothing to that product: 0.4 to 1.5 dB. The check therefore prints bounds on I (their own IIP2 is at least +53.3 and +53.7 dBm), which the model's +95.0 and +91.9 dBm meet. On Q the window's halves differ by 0.58 to 0.67 dB at -44 dBm, where the product is smallest, so Q is refused for these two cases and for the no-imbalance case.
+- The model's worst draw (+57.3 dBm, R6 in the datasheet) lies near the no-imbalance product of the transistors. `make iip2-draws` runs draws through the transistors for that reason (below).
 
 ## Noise figure
 
