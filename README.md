@@ -350,6 +350,12 @@ What it shows:
 - A late lo90 and an unequal RF drive add almost nothing to that product: 0.4 to 1.5 dB. The check therefore prints bounds on I (their own IIP2 is at least +53.3 and +53.7 dBm), which the model's +95.0 and +91.9 dBm meet. On Q the window's halves differ by 0.58 to 0.67 dB at -44 dBm, where the product is smallest, so Q is refused for these two cases and for the no-imbalance case.
 - The model's worst draw (+57.3 dBm, R6 in the datasheet) lies near the no-imbalance product of the transistors. `make iip2-draws` runs draws through the transistors for that reason (below).
 
+### Draws through the transistors
+
+`make iip2-draws` (megrim/iip2_draws.py, outside CI) runs the converged two-tone run of the check on fixed-seed mismatch draws at tt, at -38 and -44 dBm with a floor run each, and sets each draw's transistor IIP2 beside the model's for the same seed. A copy of the two-tone deck that differs only by sources, which draw no mismatch, reads each switch's R_on at DC, so it sees the same device draws as the two-tone runs. The model's block decks instantiate the core after other devices than the receiver does, so ngspice's mismatch sequence gives them other draws; the R_on columns show this, and the two are compared as distributions.
+
+DRAWS_TEXT
+
 ## Noise figure
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so every noise figure here is an estimate. The nf bench takes it from three kinds of run at the same corner:

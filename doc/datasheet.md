@@ -119,21 +119,17 @@ The switch term is the lowest in 134 of the 200 draws and the IF-swing term in t
 
 ## Model against transistors at a known imbalance
 
-`make iip2-check` (megrim/iip2_check.py with checks/iip2_check.toml, outside CI) gives switch 0p a known imbalance from the bench alone: its gate-bias pin sits 200 mV above vgb. Two tones at 2.436 and 2.444 GHz put their IM2 at 8 MHz. A single tone at 2.440 GHz gives the gain to 8 MHz, and the IM2 is referred to the input as the available power of a tone there that gives the same output. The model takes the same offset in its core deck. Run on 2026-12-23 at tt, extracted core, four whole-receiver transients at once:
+`make iip2-check` (outside CI) sets the transistors' IIP2 beside the model's at four imbalances made by the bench alone, with tones at f_LO + 40 and + 48 MHz, three levels, a floor run, the no-imbalance runs beside each, and a 1 ps step limit shown converged at reltol=1e-5. The README (IIP2 of the model against the transistors) holds the whole table. At -38 dBm per tone, tt, extracted core, 2026-12-24:
 
-| Figure at tt (dBm) | I | Q |
+| Case | Transistors I / Q (dBm) | Model I / Q (dBm) |
 |---|---|---|
-| Transistors, switch 0p's pin +200 mV, tones at -30 dBm | +30.2 | +40.9 |
-| Transistors, the same at -40 dBm | +21.5 | +34.1 |
-| Slope of the 8 MHz product between the two levels (dB per dB) | 1.13 | 1.32 |
-| Model, switch 0p's pin +200 mV | +36.0 | +47.7 |
-| Transistors, no imbalance, tones at -30 dBm | +57.3 | +56.5 |
-| Transistors, no imbalance, tones at -20 dBm (first run) | +39.1 | +41.3 |
-| Model, no imbalance | +105.1 | +90.3 |
+| no imbalance | +59.9 / refused | +99.1 / +90.0 |
+| switch 0p's gate-bias pin +50 mV | +42.3 / +52.6 | +44.8 / +58.0 |
+| switch 0p's gate-bias pin +200 mV | +32.1 / +42.3 | +33.7 / +47.3 |
+| lo90 input 3 ps late | at least +53.3 / refused | +95.0 / +89.9 |
+| RF drive 1 dB and 5 degrees unequal | at least +53.7 / refused | +91.9 / +97.7 |
 
-The model and the transistors do not agree. At this imbalance the transistors show 6 to 7 dB more IM2 at 8 MHz than the model at -30 dBm, and 14 dB more at -40 dBm. The product falls by only 11 to 13 dB for 10 dB less input where a second-order product falls by 20, so neither transistor figure is a clean intercept. Without imbalance the transistors give far more IM2 than the model (57 dBm against 90 to 105 dBm), and between -20 and -30 dBm that product fell by 38 dB, which points to higher-order products of the large in-band outputs (each tone gives 0.24 V at the TIA output at -30 dBm and 0.8 V at -20 dBm) rather than to IM2. The first run, at -20 dBm with a 100 mV offset, gave +31.2 dBm (I) from the transistors against +43.4 dBm from the model.
-
-We have not found the cause. A version of the model whose second-order term follows each switch's gate over the whole window, edges included, gave nearly the same figure (+35.7 dBm on I), so the window's edges do not explain the gap. If the model's switch term reads 6 to 14 dB high in the mismatch draws as well, the worst of the 200 draws would lie near +44 to +52 dBm rather than +58 dBm. That is an inference from one imbalance, not a run. The iip2 row is held on the model's figure, as the specification sets it, and this check is recorded beside it (doc/notes/iip2-check-model-gap.md).
+The model agrees on I within 2.5 dB and reads about 5 dB high on Q at the gate-bias offsets. A run with ideal TIAs places the Q gap in the TIAs' own second order, which the model does not hold. The circuit without imbalance has a product of its own on I at +59.9 dBm, from the core and the stage, that the model lacks. The iip2 row is held on the model's figure, as the specification sets it, and these two gaps stay on the pending list (doc/notes/iip2-check-model-gap.md).
 
 ## Why not a stacked complementary current-reuse input
 
