@@ -354,7 +354,19 @@ What it shows:
 
 `make iip2-draws` (megrim/iip2_draws.py, outside CI) runs the converged two-tone run of the check on fixed-seed mismatch draws at tt, at -38 and -44 dBm with a floor run each, and sets each draw's transistor IIP2 beside the model's for the same seed. A copy of the two-tone deck that differs only by sources, which draw no mismatch, reads each switch's R_on at DC, so it sees the same device draws as the two-tone runs. The model's block decks instantiate the core after other devices than the receiver does, so ngspice's mismatch sequence gives them other draws; the R_on columns show this, and the two are compared as distributions.
 
-DRAWS_TEXT
+Run on 2026-12-24 at tt on the extracted core (`make iip2-draws`, two draws at a time). Only draws 1 and 2 of the six finished in the time this work had; draw 3 was stopped, and draws 4 to 6 were not run. Each draw costs about 90 CPU minutes. Figures at -38 dBm per tone:
+
+| Draw | I transistors (dBm) | Q transistors (dBm) | I model (dBm) | Q model (dBm) | R_on spread, transistor deck (%) | R_on spread, model deck (%) | R_on correlation |
+|---|---|---|---|---|---|---|---|
+| tt_sample_1 | >= +48.9 (bound, 8.0 dB over no imbalance) | +53.5 | +60.9 | +62.0 | 2.03 | 2.22 | +0.16 |
+| tt_sample_2 | +46.7 | +52.5 | +74.5 | +59.8 | 1.36 | 2.38 | +0.17 |
+
+Worst of I and Q over the draws: transistors +46.7 dBm (median +47.8), model +59.8 dBm (median +60.3).
+
+What the two draws show:
+- Every product rises at 1.99 to 2.01 dB per dB, its halves agree within 0.06 dB, and it stands 49 dB or more over its floor. Draw 1's I product stands only 8.0 dB over the no-imbalance product of the check, so a bound is printed; alone it reads +51.9 dBm.
+- The transistor deck and the model's deck do not see the same device draws: the eight R_on deviations correlate by only +0.16 and +0.17. The two runs are compared as distributions.
+- The transistors' draws lie 8 to 13 dB under the model's (+46.7 to +53.5 dBm against +59.8 to +74.5 dBm). This is what the check found: the no-imbalance product on I (+59.9 dBm) and the TIAs' own second order are in the transistors but not in the model. The worst transistor draw still meets the specification's +40 dBm, but six draws are too few to say where the worst of 200 would lie.
 
 ## Noise figure
 

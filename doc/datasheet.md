@@ -131,6 +131,8 @@ The switch term is the lowest in 134 of the 200 draws and the IF-swing term in t
 
 The model agrees on I within 2.5 dB and reads about 5 dB high on Q at the gate-bias offsets. A run with ideal TIAs places the Q gap in the TIAs' own second order, which the model does not hold. The circuit without imbalance has a product of its own on I at +59.9 dBm, from the core and the stage, that the model lacks. The iip2 row is held on the model's figure, as the specification sets it, and these two gaps stay on the pending list (doc/notes/iip2-check-model-gap.md).
 
+`make iip2-draws` ran two fixed-seed mismatch draws through the transistors on 2026-12-24 (of the six it holds; the rest were not run). Worst of I and Q: +46.7 and +52.5 dBm (the first draw's I at least +48.9 dBm, near the no-imbalance product), against the model's +59.8 and +60.9 dBm for its own draws, which are other device draws. With two draws the transistors' worst and median (+46.7 and +47.8 dBm, taking the bound as the figure) say little about the worst of 200; the model's 200 draws give +57.3 and +64.4 dBm (R6).
+
 ## Why not a stacked complementary current-reuse input
 
 The reference design stacks a PMOS common-gate device on the NMOS one, so that both share one bias current and their transconductances add (Kim, Aparin and Larson, Section IV.A, equation 4), from a 2 V supply. Worked through for 1.08 V with the figures of our own stage at ss_cold:
