@@ -254,10 +254,11 @@ below got the run named in the last column.
        (I) with tones at -30 dBm and +21.5 dBm at -40 dBm, against +36.0 dBm
        from the model, and the 8 MHz product rises by only 1.1 dB per dB.
      - high
-     - None yet. The cause is not found; the window's edges were ruled out
-       by a second version of the model. The figures stand in the README
-       and the datasheet, and the item stays on the pending list. The iip2
-       row is held on the model's figure, as the specification sets it.
+     - Those figures were the simulator's own product and in-band tones
+       (row V1). The converged check agrees on I within 2.5 dB; Q reads
+       5 dB high in the model, from the TIAs' own second order, and the
+       item stays on the pending list. The iip2 row is held on the model's
+       figure, as the specification sets it.
      - ``make iip2-check`` at tt, outside CI
      - yes
 

@@ -147,6 +147,6 @@ So the stacked input does not fit at 1.08 V, and the IP uses the NMOS cross-coup
 
 megrim/model.py takes its parameters at each corner from two block decks of that corner and sample: benches/model_core.sp (LO path and switch core: each gate's waveform over one period, each branch's resistance, on-resistance and even-order term from DC runs at ±1 mA, a nominal unit's channel conductance against its gate level, and the core's capacitance with every switch off) and benches/model_gm.sp (the stage as a two-port seen from the core: short-circuit current, port voltage shorted and open, source impedance at 8 MHz, f_LO and 3 f_LO, and the even-order drain current from DC steps). The TIA's transimpedance and output noise come from benches/model_tia.sp with the model's R_mix across its inputs.
 
-Each RF side of the core is a linear network that the LO switches periodically: the stage's drain behind C_ac, the core node, and four branches of R_deg, deg-node capacitance and switch. The model solves its periodic steady state exactly over 400 steps of each LO period, and reads the current into each TIA input at the wanted harmonic. This gives the conversion (and with it k and the port voltage under load), R_mix, and the IM2 currents of the three terms above. The gain is that current times the TIA's transimpedance, over the port voltage. The reference paper's own expressions (Section III, equation 3 for R_mix, Section IV.B, equation 5 for the gain) read 0.37 to 0.55 of our R_mix and 8 to 19 dB above our gain over 30 ohm to 10 kohm (README, R_deg sweep), so the model does not use them.
+Each RF side of the core is a linear network that the LO switches periodically: the stage's drain behind C_ac, the core node, and four branches of R_deg, deg-node capacitance and switch. The model solves its periodic steady state exactly over 400 steps of each LO period, and reads the current into each TIA input at the wanted harmonic. This gives the conversion (and with it k and the port voltage under load), R_mix, and the IM2 currents of the four terms above, with the IF nodes closed through the TIA's input impedance. The gain is that current times the TIA's transimpedance, over the port voltage. The reference paper's own expressions (Section III, equation 3 for R_mix, Section IV.B, equation 5 for the gain) read 0.37 to 0.55 of our R_mix and 8 to 19 dB above our gain over 30 ohm to 10 kohm (README, R_deg sweep), so the model does not use them.
 
 What the model leaves out: the TIA's own nonlinearity (its IIP3 is that of the stage alone), the gate's coupling to the RF node, and the noise of the RF-side sources, which the nf bench estimates.
