@@ -16,3 +16,5 @@ Runs. Scratch runs on 2026-12-24, tt, extracted core, switch 0p's pin 200 mV abo
 With a 1 ps step limit the step stays at the limit nearly everywhere outside the LO edges, whose breakpoints repeat every period, so the step sequence no longer follows the tones. reltol=1e-4 and 1e-5 then agree within 0.01 dB, while at the 4 ps limit reltol=1e-5 still reads 3.6 dB high on I, and reltol=1e-6 2.7 dB high at half again the cost. With no imbalance at -38 dBm (reltol=1e-5, 4 ps) the product was -118.3 dBV on I, 31 dB under the unbalanced one.
 
 Fix. The two-tone runs of `make iip2-check` and `make iip2-draws` use a 1 ps step limit at reltol=1e-4, and the check repeats the lowest tone level of every imbalance at reltol=1e-5 and refuses a figure that moves by more than 1 dB. A 1 ps run of 550 ns costs about 26 CPU minutes, against about 31 at reltol=1e-5 with the 4 ps limit.
+
+Second failure. The first full check with the 1 ps limit stopped every two-tone run at 476.87 ns with "timestep too small". Past 2^-21 s (476.84 ns) the rounding step of the simulation time grows to 1.06e-22 s, and a deck of the four LO pulse sources and RC loads alone showed ngspice then taking steps of that size at the LO breakpoints, which the receiver cannot converge. With `.option minbreak=1e-18` the same deck took no such step, and the rerun check passed 550 ns in every run. The option only merges breakpoints closer than 1e-18 s.
