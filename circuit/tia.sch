@@ -21,12 +21,16 @@ N -2900 -800 4200 -800 {lab=vdd}
 N -2900 0 4200 0 {lab=vss}
 
 C {sg13g2_pr/rppd.sym} -2700 -630 0 0 {name=Rfp w=2e-6 l=42.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} -2300 -630 0 0 {name=Cfp model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -2300 -630 0 0 {name=Cfp model=cap_cmim w=38.5e-6 l=38.5e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} -1900 -450 0 0 {name=Cw5 model=cparasitic C=20f spiceprefix=X}
 T {R_TIA 5.6 kohm, gain margin at ss_hot on the drawn core} -2700 -740 0 0 0.2 0.2 {}
-T {C_TIA 1.0 pF, feedback pole near 31 MHz} -2180 -640 0 0 0.2 0.2 {}
+T {C_TIA 2.2 pF, feedback pole near 13 MHz, cuts the 40 MHz blocker swing} -2180 -640 0 0 0.2 0.2 {}
 T {wire estimate} -1920 -460 0 1 0.2 0.2 {}
 N -2900 -550 -1800 -550 {lab=inp}
+C {sg13g2_pr/cap_cmim.sym} -2800 -400 0 0 {name=Cin model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+T {C_in 5.4 pF, shunts blocker current at 40 MHz} -2830 -420 0 1 0.2 0.2 {}
+N -2800 -550 -2800 -430 {lab=inp}
+N -2800 -370 -2800 -250 {lab=inn}
 N -2700 -600 -2700 -550 {lab=inp}
 N -2300 -600 -2300 -550 {lab=inp}
 N -1900 -550 -1900 -480 {lab=inp}
@@ -38,10 +42,10 @@ C {lab_pin.sym} -2000 -700 0 1 {name=l1 lab=outn}
 C {lab_pin.sym} -1800 -550 0 1 {name=l2 lab=inp}
 
 C {sg13g2_pr/rppd.sym} -2700 -330 0 0 {name=Rfn w=2e-6 l=42.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} -2300 -330 0 0 {name=Cfn model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -2300 -330 0 0 {name=Cfn model=cap_cmim w=38.5e-6 l=38.5e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} -2150 -150 0 0 {name=Cw6 model=cparasitic C=20f spiceprefix=X}
 T {R_TIA 5.6 kohm, gain margin at ss_hot on the drawn core} -2700 -440 0 0 0.2 0.2 {}
-T {C_TIA 1.0 pF, feedback pole near 31 MHz} -2180 -340 0 0 0.2 0.2 {}
+T {C_TIA 2.2 pF, feedback pole near 13 MHz, cuts the 40 MHz blocker swing} -2180 -340 0 0 0.2 0.2 {}
 T {wire estimate} -2170 -160 0 1 0.2 0.2 {}
 N -2900 -250 -2050 -250 {lab=inn}
 N -2700 -300 -2700 -250 {lab=inn}
