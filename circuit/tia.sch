@@ -27,8 +27,8 @@ T {R_TIA 5.6 kohm, gain margin at ss_hot on the drawn core} -2700 -740 0 0 0.2 0
 T {C_TIA 2.2 pF, feedback pole near 13 MHz, cuts the 40 MHz blocker swing} -2180 -640 0 0 0.2 0.2 {}
 T {wire estimate} -1920 -460 0 1 0.2 0.2 {}
 N -2900 -550 -1800 -550 {lab=inp}
-C {sg13g2_pr/cap_cmim.sym} -2800 -400 0 0 {name=Cin model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
-T {C_in 5.4 pF, shunts blocker current at 40 MHz} -2830 -420 0 1 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -2800 -400 0 0 {name=Cin model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+T {C_in 2.4 pF, shunts blocker current at 40 MHz, held small for the 8 MHz noise gain} -2830 -420 0 1 0.2 0.2 {}
 N -2800 -550 -2800 -430 {lab=inp}
 N -2800 -370 -2800 -250 {lab=inn}
 N -2700 -600 -2700 -550 {lab=inp}
