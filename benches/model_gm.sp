@@ -1,6 +1,7 @@
 megrim-quad transconductance stage for the behavioural model
 
 .csparam portcurrent=1m
+.csparam noiseorders=0 flo=2.432e9
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
@@ -29,8 +30,16 @@ isn 0 rfn dc 0
 xgm rfp rfn mixp mixn vbn vdd 0 gm_cccg
 vmixp holdp 0 dc 0.65 ac 0
 vmixn holdn 0 dc 0.65 ac 0
-rholdp mixp holdp 1
-rholdn mixn holdn 1
+rholdp mixp holdp 1 noisy=0
+rholdn mixn holdn 1 noisy=0
+
+* NOISE READ-OUT
+* H sources add no noise. sense carries the half difference of the currents into the held core
+* nodes and sensecm their half sum, at 1 V/A.
+hsensep sensep 0 vmixp 0.5
+hsense sense sensep vmixn -0.5
+hsensecmp sensecmp 0 vmixp 0.5
+hsensecm sensecm sensecmp vmixn 0.5
 
 .control
 set num_threads=1
@@ -122,6 +131,29 @@ foreach f 8e6 2.432e9 7.296e9
   echo "zsource_im_$f = $&zi" >> model_gm.txt
 end
 alter vmixp ac = 0
+
+* NOISE AT THE CORE NODES
+* With noiseorders above zero, the short-circuit noise at f + k f_LO for k from -noiseorders to
+* noiseorders, at the model's IF points of 2 and 8 MHz: one sweep for k >= 0 and one for k < 0.
+if noiseorders > 0
+  set filetype=ascii
+  alter vrp ac = 1
+  foreach fif 2e6 8e6
+    foreach output sense sensecm
+      let count = noiseorders + 1
+      let top = $fif + noiseorders*flo
+      noise v($output) vrp lin $&count $fif $&top 1
+      setplot previous
+      write model_gm_{$output}_up_{$fif}.raw all
+      let bottom = flo - $fif
+      let top = noiseorders*flo - $fif
+      noise v($output) vrp lin $&noiseorders $&bottom $&top 1
+      setplot previous
+      write model_gm_{$output}_down_{$fif}.raw all
+    end
+  end
+  alter vrp ac = 0
+end
 
 * SECOND-ORDER DRAIN CURRENT
 * Currents into rfp and rfn step the common-gate sources at DC, where C_cp is open and each gate

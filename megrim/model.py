@@ -1,4 +1,4 @@
-"""Behavioural model of the receiver: gain, IF response, mixer resistance, IIP2 and its terms."""
+"""Behavioural model of the receiver: gain, IF response, mixer resistance, noise, IIP2 and its terms."""
 
 import cmath
 import math
@@ -398,11 +398,12 @@ class Side:
             self._steps[omega] = (propagate, integrate, linalg.lu_factor(np.eye(size) - monodromy))
         return self._steps[omega]
 
-    def solve(self, omega, drain=0.0, emf=None, orders=(0,)):
+    def solve(self, omega, drain=0.0, emf=None, orders=(0,), currents=None):
         """Periodic steady state for one input or a batch of them.
 
         drain: current phasor into the drain node, one for each input or one for all. emf: array
-        ([input,] time step, branch) of EMFs in series with the switches, or None. Returns the IF
+        ([input,] time step, branch) of EMFs in series with the switches, or None. currents: array
+        (input, time step, node) of current envelopes into the nodes, or None. Returns the IF
         currents (input, IF node, order), the branch currents (input, time step, branch) and the
         core node's voltage (input,) at the input frequency.
         """
@@ -411,12 +412,14 @@ class Side:
         if emfs.ndim == 2:
             emfs = emfs[None]
         drains = np.atleast_1d(np.asarray(drain, dtype=complex))
-        inputs = max(len(emfs), len(drains))
+        injected = np.zeros((1, count, size), dtype=complex) if currents is None else np.asarray(currents, complex)
+        inputs = max(len(emfs), len(drains), len(injected))
         emfs = np.broadcast_to(emfs, (inputs, count, len(self.branches)))
         drains = np.broadcast_to(drains, (inputs,))
-        forcing = np.zeros((count, size, inputs), dtype=complex)
-        forcing[:, 0, :] = drains
-        forcing[:, 2:, :] = (emfs * self.switch).transpose(1, 2, 0)
+        injected = np.broadcast_to(injected, (inputs, count, size))
+        forcing = injected.transpose(1, 2, 0).copy()
+        forcing[:, 0, :] += drains
+        forcing[:, 2:, :] += (emfs * self.switch).transpose(1, 2, 0)
         propagate, integrate, periodic = self._transitions(omega)
         kicks = np.einsum("sij,sjk->sik", integrate, forcing)
 
@@ -441,6 +444,33 @@ class Side:
         for column, index in enumerate(self.nodes):
             currents[:, index] += each[:, column]
         return currents, branch, node / count
+
+    def impulses(self, omega, orders):
+        """IF currents (IF node, order, node, time step) for a unit current into one node in one step.
+
+        The periodic solution of solve for every node and step at once, each input kicked at its
+        own step only, so no forcing array of steps by inputs is needed.
+        """
+        count, size = len(self.switch), self.capacitance.shape[0]
+        propagate, integrate, periodic = self._transitions(omega)
+        state = np.zeros((size, count * size), dtype=complex)
+        for step, matrix in enumerate(propagate):
+            state = matrix @ state
+            state[:, step * size:(step + 1) * size] += integrate[step]
+        state = linalg.lu_solve(periodic, state)
+
+        phases = np.exp(-2j * math.pi * np.outer(self.middles, orders)) / count
+        each = np.zeros((len(self.branches), len(orders), count * size), dtype=complex)
+        for step, matrix in enumerate(propagate):
+            after = matrix @ state
+            after[:, step * size:(step + 1) * size] += integrate[step]
+            branch = self.switch[step][:, None] * (state[2:] + after[2:]) / 2
+            each += phases[step][None, :, None] * branch[:, None, :]
+            state = after
+        currents = np.zeros((len(IF_NODES), len(orders), count * size), dtype=complex)
+        for column, index in enumerate(self.nodes):
+            currents[index] += each[column]
+        return currents.reshape(len(IF_NODES), len(orders), count, size).transpose(0, 1, 3, 2)
 
     def waves(self, voltages, orders):
         """Each branch's IF-node voltage over the period, from phasors (IF node, order)."""
@@ -512,6 +542,12 @@ class Model:
                                (2 * path + column) * count + position] = block[row, column]
         return matrix
 
+    def if_voltages(self, freq, currents):
+        """IF-node voltages (node and order[, input]) from the currents I0 into ideal grounds."""
+        impedance = self.impedance(freq)
+        admittance, _ = self.response(freq)
+        return np.linalg.solve(np.eye(len(admittance)) - impedance @ admittance, impedance @ currents)
+
     def closed(self, freq, drains=None, emfs=None):
         """Periodic steady state of both sides with the IF nodes closed through the load.
 
@@ -530,9 +566,8 @@ class Model:
             branches[side], nodes[side] = branch[0], core[0]
         voltages = np.zeros(count, dtype=complex)
         if self.load is not None:
-            impedance = self.impedance(freq)
+            voltages = self.if_voltages(freq, currents)
             admittance, responses = self.response(freq)
-            voltages = np.linalg.solve(np.eye(count) - impedance @ admittance, impedance @ currents)
             currents = currents + admittance @ voltages
             for side, (branch, core) in responses.items():
                 branches[side] = branches[side] + np.einsum("c,ctb->tb", voltages, branch)
@@ -645,6 +680,91 @@ class Model:
     def iip2(self, tones_hz=IIP2_TONES_HZ, drive=BALANCED):
         """IIP2 in dBm of available power per tone, worst of I and Q, with each term's own figure."""
         return {name: min(values) for name, values in self.intercepts(tones_hz, drive).items()}
+
+    # NOISE
+
+    def path_map(self, if_hz):
+        """Half currents of both paths into the load at if_hz, (path, node and order), as a map from
+        the currents that the core drives into ideal grounds."""
+        count = len(IF_NODES) * len(self.orders)
+        rows = np.zeros((2, count))
+        for path in (0, 1):
+            rows[path, self._index(2 * path, 0)] = 0.5
+            rows[path, self._index(2 * path + 1, 0)] = -0.5
+        if self.load is None:
+            return rows
+        admittance, _ = self.response(if_hz)
+        return rows @ (np.eye(count) + admittance @ self.if_voltages(if_hz, np.eye(count)))
+
+    def noise_responses(self, if_hz):
+        """Half currents into the load at if_hz, both paths, for a unit current in one time step alone.
+
+        Returns {side: (path, node, step)} for a current into one of the side's nodes and
+        {side: (path, branch, step)} for a current straight into the IF node of one branch.
+        """
+        mapping = self.path_map(if_hz)
+        into_nodes, direct = {}, {}
+        for side, network in self.sides.items():
+            currents = network.impulses(2 * math.pi * if_hz, self.orders)
+            into_nodes[side] = np.einsum("pc,cns->pns", mapping, currents.reshape(mapping.shape[1], *currents.shape[2:]))
+            steps = len(network.switch)
+            phases = np.exp(-2j * math.pi * np.outer(self.orders, network.middles)) / steps
+            straight = np.zeros((len(network.nodes), len(IF_NODES), len(self.orders), steps), dtype=complex)
+            for column, node in enumerate(network.nodes):
+                straight[column, node] = phases
+            direct[side] = np.einsum("pc,bcs->pbs", mapping, straight.reshape(len(network.nodes), -1, steps))
+        return into_nodes, direct
+
+    def noise(self, if_hz, stage, temperature_c):
+        """Density of the half current into the load at if_hz from every noise source, A^2/Hz.
+
+        Each source's own white process is split into its components at f + k f_LO for every
+        order k that the time grid holds. These are uncorrelated, so their output powers add. A
+        switch's channel noise is a current sqrt(4kT g(t)) w(t) across it with w white, so each
+        component of w reaches the IF through every harmonic of sqrt(g), which the periodic
+        solution carries exactly. stage:
+        {name: (differential, common)}, densities of the half difference and half sum of the
+        short-circuit currents at the two core nodes, each at the orders -K to K in turn. Returns
+        the orders and {(kind, name): (path, order)}, kind being "r_deg", "switch" or "stage".
+        """
+        into_nodes, direct = self.noise_responses(if_hz)
+        steps = into_nodes["p"].shape[-1]
+        orders = np.arange(-(steps // 2), steps - steps // 2)
+
+        def spectrum(values):
+            """sum over the steps of values e^(j 2 pi k t) at each step's middle t, for every order k."""
+            shifted = np.fft.fftshift(steps * np.fft.ifft(values, axis=-1), axes=-1)
+            return shifted * np.exp(1j * math.pi * orders / steps)
+
+        thermal = 4 * BOLTZMANN * (temperature_c + 273.15)
+        result = {}
+        for side, network in self.sides.items():
+            responses = into_nodes[side]
+            for index, branch in enumerate(network.branches):
+                deg = responses[:, 2 + index]
+                r_deg = branch.resistance - branch.r_on
+                result["r_deg", branch.switch] = thermal / r_deg * np.abs(spectrum(deg - responses[:, 1])) ** 2
+                channel = (direct[side][:, index] - deg) * np.sqrt(network.switch[:, index])
+                result["switch", branch.switch] = thermal * np.abs(spectrum(channel)) ** 2
+
+        # stage sources enter as drain currents at their own frequency
+        sizes = {len(values) for pair in stage.values() for values in pair}
+        if len(sizes) != 1 or sizes.pop() % 2 != 1:
+            raise ModelError("the stage's noise densities are not given at one odd number of orders")
+        highest = len(next(iter(stage.values()))[0]) // 2
+        if highest >= steps // 2:
+            raise ModelError(f"the stage's noise reaches order {highest}, beyond the time grid")
+        near = np.arange(-highest, highest + 1)
+        columns = near + steps // 2
+        drain = np.array([self.blocks.source.drain_current(1.0, 2 * math.pi * (if_hz + k * LO_HZ)) for k in near])
+        sides = {side: spectrum(into_nodes[side][:, 0])[:, columns] for side in ("p", "n")}
+        differential = np.abs(drain * (sides["p"] - sides["n"])) ** 2
+        common = np.abs(drain * (sides["p"] + sides["n"])) ** 2
+        for name, (density_dm, density_cm) in stage.items():
+            densities = np.zeros((2, len(orders)))
+            densities[:, columns] = differential * np.asarray(density_dm) + common * np.asarray(density_cm)
+            result["stage", name] = densities
+        return orders, result
 
 
 def intercept_dbm(wanted, im2):

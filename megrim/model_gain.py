@@ -54,19 +54,19 @@ def run(folder):
         deck = iip3.case_deck(iip3.DECK.read_text(), iip3.CASES["reference"])
         receiver = pool.submit(spice.run, transient, "iip3", deck)
 
-        network, rmix, gains, _ = model_runs.response(folder, (2e6, IF_HZ))
+        response = model_runs.response(folder, (2e6, IF_HZ))
         spice.prepare(folder / "stage")
         stage = stage_iip3(spice.run(folder / "stage", "gm_two_tone",
                                      spice.signoff_deck(GM_TWO_TONE.read_text())))
         receiver.result()
 
     measured = [tones.db20(g) for g in transistor_gains(transient / "iip3.txt")]
-    nominal = network.iip2()
-    result = {"gain_error_db": gain_error_db(gains[IF_HZ], measured),
-              "model_gain_db": min(gains[IF_HZ]),
-              "model_gain_2mhz_db": min(gains[2e6]),
+    nominal = response.network.iip2()
+    result = {"gain_error_db": gain_error_db(response.gains[IF_HZ], measured),
+              "model_gain_db": min(response.gains[IF_HZ]),
+              "model_gain_2mhz_db": min(response.gains[2e6]),
               "transistor_gain_db": min(measured),
-              "model_rmix_ohm": rmix,
+              "model_rmix_ohm": response.rmix,
               "model_iip3_dbm": stage}
     # a term that the nominal circuit does not have at all (no mismatch) is left out
     for name, value in nominal.items():

@@ -1,24 +1,39 @@
 """Block runs that feed the behavioural model, at the corner and sample that signoff sets."""
 
 import math
+import re
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from megrim import model, spice, tones
+from megrim import model, nf, spice, tones
 
 CORE_DECK = Path("benches/model_core.sp")
 GM_DECK = Path("benches/model_gm.sp")
 TIA_DECK = Path("benches/model_tia.sp")
 LOAD_DECK = Path("benches/model_load.sp")
 IMBALANCES = ("offsets", "skew90_s", "balance_db", "tilt_deg")
+# IF points of the stage deck's noise sweeps, as the deck names its files
+NOISE_POINTS = {2e6: "2e6", 8e6: "8e6"}
+NOISE_ORDERS = 15            # stage noise at f + k f_LO for |k| up to this
+STAGE_GROUPS = [
+    (r"^rr[pn]$", "source"),
+    (r"\.xgm\.xrl", "r_l"),
+    (r"\.xgm\.xrs", "r_s"),
+    (r"\.xgm\.xm", "pair"),
+    (r"\.xgm\.", "stage_other"),
+    (r"\.xbias\.", "stage_other"),
+    (r"\.xload", "bench"),
+]
 
 
-def blocks(folder, offsets=None, skew90_s=0.0):
+def blocks(folder, offsets=None, skew90_s=0.0, noise_orders=0):
     """Run the core and transconductance block decks in folder and return the model's parameters.
 
     offsets: {switch: volts} moved onto single gate-bias pins, and skew90_s: the lo90 input made
-    late, for a known imbalance.
+    late, for a known imbalance. noise_orders above zero has the stage deck write its noise at
+    the core nodes up to that LO order as well.
     """
     unknown = set(offsets or {}) - set(model.SWITCHES)
     if unknown:
@@ -34,7 +49,10 @@ def blocks(folder, offsets=None, skew90_s=0.0):
     if params:
         core = spice.with_params(core, params)
     spice.run(folder, "model_core", spice.signoff_deck(core))
-    spice.run(folder, "model_gm", spice.signoff_deck(GM_DECK.read_text()))
+    stage = GM_DECK.read_text()
+    if noise_orders:
+        stage = spice.with_params(stage, {"noiseorders": noise_orders})
+    spice.run(folder, "model_gm", spice.signoff_deck(stage))
     core_figures = model.read_figures(folder / "model_core.txt", model.CORE_NAMES + ["voff_v"])
     gm_figures = model.read_figures(folder / "model_gm.txt", model.GM_NAMES)
     gates = tones.read_wrdata(folder / "model_gates.txt", [f"v(xcore.g{s})" for s in model.SWITCHES])
@@ -91,27 +109,104 @@ def transimpedance(folder, rmix_ohm, voff_v):
     return data[:, 0], data[:, 1] + 1j * data[:, 2], noise[:, 1]
 
 
-def response(folder, freqs, temperature_c=27.0, if_hz=8e6):
-    """The model at this corner: network, R_mix at if_hz, {freq: [gain I, gain Q] in dB} and
-    {freq: the TIA's share of F - 1}.
+@dataclass
+class Response:
+    network: model.Model
+    rmix: float              # ohm, at the IF where the TIA deck takes it
+    gains: dict              # freq: [gain I, gain Q] in dB
+    shares: dict             # freq: the TIA's share of F - 1 against the source's conversion
+    tia_noise: dict          # freq: the TIA's output density, V^2/Hz
+
+
+def response(folder, freqs, temperature_c=27.0, if_hz=8e6, noise_orders=0):
+    """The model at this corner: network, R_mix at if_hz, gains and the TIA's noise at freqs.
 
     The gain is the current into the load times the load's own transimpedance. The TIA's noise
     comes from its deck with R_mix across its inputs.
     """
     folder = Path(folder)
-    blocks_, voff = blocks(folder / "blocks")
+    blocks_, voff = blocks(folder / "blocks", noise_orders=noise_orders)
     network = model.Model(blocks_, load(folder / "load", voff))
     rmix = network.mixer_resistance(if_hz)
     hz, _, noise = transimpedance(folder / "tia", rmix, voff)
-    gains, shares = {}, {}
+    gains, shares, densities = {}, {}, {}
     for freq in freqs:
         transfer = network.load.transimpedance_at(freq)
         gains[freq] = [tones.db20(g) for g in network.gains(freq, transfer)]
         if not hz[0] <= freq <= hz[-1]:
             raise spice.SpiceError(f"{freq:g} Hz lies outside the TIA's noise sweep")
-        density = float(np.interp(np.log(freq), np.log(hz), noise)) ** 2
-        shares[freq] = model.tia_share(density, network.norton(freq)[0], transfer, temperature_c)
-    return network, rmix, gains, shares
+        densities[freq] = float(np.interp(np.log(freq), np.log(hz), noise)) ** 2
+        shares[freq] = model.tia_share(densities[freq], network.norton(freq)[0], transfer, temperature_c)
+    return Response(network, rmix, gains, shares, densities)
+
+
+# NOISE OF THE MODEL
+
+def stage_group(device):
+    for pattern, group in STAGE_GROUPS:
+        if re.search(pattern, device):
+            return group
+    raise model.ModelError(f"stage noise source {device} belongs to no known group")
+
+
+def stage_noise(folder, if_hz, orders=NOISE_ORDERS):
+    """The stage's short-circuit noise at the core nodes from its deck's sweeps, by group.
+
+    Returns {group: (differential, common)}, each the density in A^2/Hz at f + k f_LO for k from
+    -orders to orders. The bench's own loads are left out.
+    """
+    if if_hz not in NOISE_POINTS:
+        raise model.ModelError(f"the stage deck has no noise sweep at {if_hz:g} Hz")
+    tag = NOISE_POINTS[if_hz]
+    wanted = {"up": if_hz + np.arange(orders + 1) * model.LO_HZ,
+              "down": np.arange(1, orders + 1) * model.LO_HZ - if_hz}
+    positions = {"up": orders + np.arange(orders + 1), "down": orders - np.arange(1, orders + 1)}
+    groups = {}
+    for column, output in enumerate(("sense", "sensecm")):
+        for sweep in ("up", "down"):
+            raw = spice.read_raw(Path(folder) / f"model_gm_{output}_{sweep}_{tag}.raw")
+            hz = raw.get("frequency", np.zeros(0)).real
+            if hz.shape != wanted[sweep].shape or not np.allclose(hz, wanted[sweep], rtol=1e-9):
+                raise model.ModelError(f"the stage's {output} sweep at {tag} does not hold the LO orders up to {orders}")
+            for device, density in nf.device_totals(raw).items():
+                group = stage_group(device)
+                if group == "bench":
+                    continue
+                pair = groups.setdefault(group, np.zeros((2, 2 * orders + 1)))
+                pair[column, positions[sweep]] += np.abs(density) ** 2
+    if "source" not in groups:
+        raise model.ModelError("the stage deck shows no source resistor noise")
+    return {group: (values[0], values[1]) for group, values in groups.items()}
+
+
+def noise_figure(folder, result, if_hz, temperature_c, orders=NOISE_ORDERS):
+    """The model's DSB noise factor at if_hz and each source's share of F - 1, for the worse path.
+
+    The source resistors at f_LO + f and f_LO - f are the reference, so their noise at every other
+    order counts as source_folding. result: the Response of the same folder. Returns the noise
+    factor, {share: value}, and the orders with {(kind, name): (path, order)}, each source's output
+    density in V^2/Hz at each order for both paths.
+    """
+    network = result.network
+    stage = stage_noise(Path(folder) / "blocks", if_hz, orders)
+    ks, densities = network.noise(if_hz, stage, temperature_c)
+    sidebands = np.abs(ks) == 1
+    source = densities["stage", "source"]
+    reference = source[:, sidebands].sum(axis=1)
+    if not np.all(reference > 0):
+        raise model.ModelError("the source resistors give no output noise")
+    transfer = abs(network.load.transimpedance_at(if_hz)) ** 2
+    parts = {"source_folding": source[:, ~sidebands].sum(axis=1),
+             "r_deg": sum(densities["r_deg", s].sum(axis=1) for s in model.SWITCHES),
+             "switches": sum(densities["switch", s].sum(axis=1) for s in model.SWITCHES)}
+    for (kind, name), values in densities.items():
+        if kind == "stage" and name != "source":
+            parts[name] = values.sum(axis=1)
+    parts["tia"] = np.full(2, result.tia_noise[if_hz] / transfer)
+    factors = 1 + sum(parts.values()) / reference
+    path = int(np.argmax(factors))
+    shares = {name: float(value[path] / reference[path]) for name, value in parts.items()}
+    return float(factors[path]), shares, (ks, {key: values * transfer for key, values in densities.items()})
 
 
 def iip2_at(folder, imbalance):

@@ -83,9 +83,9 @@ def read_raw(path):
 
 
 def with_params(text, values):
-    """A deck with the defaults of some .param entries replaced; each must be set exactly once."""
+    """A deck with the defaults of some .param or .csparam entries replaced; each must be set exactly once."""
     for name, value in values.items():
-        pattern = re.compile(rf"^(\.param\b.*?\b{re.escape(name)}=)(\S+)", re.MULTILINE)
+        pattern = re.compile(rf"^(\.(?:cs)?param\b.*?\b{re.escape(name)}=)(\S+)", re.MULTILINE)
         if len(pattern.findall(text)) != 1:
             raise SpiceError(f"the deck has no single .param default for {name}")
         text = pattern.sub(lambda match: f"{match.group(1)}{value:.9g}", text)
