@@ -312,11 +312,11 @@ The stacked complementary current-reuse input of the reference paper (Kim, Apari
 
 ## Behavioural model
 
-megrim/model.py predicts the conversion gain, the IF response, R_mix, the TIA's share of the noise factor and uncalibrated IIP2 with its four terms (switch, IF swing, duty and gm). It takes every parameter from block decks run at the same corner and sample (benches/model_core.sp, benches/model_gm.sp, benches/model_load.sp, benches/model_tia.sp), through megrim/model_runs.py. The IF nodes are closed through the load that the TIA presents there, differential and common-mode, from 1 MHz to 12 GHz (benches/model_load.sp), for the input and its LO harmonics up to the third, so they swing with the IF currents where the TIA's loop gain is small. The IIP2 tones sit at f_LO + 40 and + 48 MHz (IM2 at 8 MHz), outside the passband, as in `make iip2-check`. The datasheet describes the model and what it leaves out. Three command benches use it:
+megrim/model.py predicts the conversion gain, the IF response, R_mix, the DSB noise figure with each source's share (see Noise from the model) and uncalibrated IIP2 with its four terms (switch, IF swing, duty and gm). It takes every parameter from block decks run at the same corner and sample (benches/model_core.sp, benches/model_gm.sp, benches/model_load.sp, benches/model_tia.sp), through megrim/model_runs.py. The IF nodes are closed through the load that the TIA presents there, differential and common-mode, from 1 MHz to 12 GHz (benches/model_load.sp), for the input and its LO harmonics up to the third, so they swing with the IF currents where the TIA's loop gain is small. The IIP2 tones sit at f_LO + 40 and + 48 MHz (IM2 at 8 MHz), outside the passband, as in `make iip2-check`. The datasheet describes the model and what it leaves out. Three command benches use it:
 
 | Bench | What it runs | Rows | CPU per run |
 |---|---|---|---|
-| model_if | the block decks and the model | passband (project row: gain at 2 MHz less gain at 10 MHz, within 3 dB) | about 10 s |
+| model_if | the block decks (the stage's with its noise sweeps) and the model, with its noise figure | passband (project row: gain at 2 MHz less gain at 10 MHz, within 3 dB) | 9 to 17 s |
 | model_gain | the same, and a single-tone receiver transient (the reference case of the iip3 deck) | model_gain | 260 to 320 s |
 | model_iip2 | the core, stage and load decks of one mismatch draw, and the model | iip2 (worst of 200 draws), iip2_median_stretch | about 6 s |
 
@@ -430,6 +430,60 @@ What the check shows:
 - For R_deg the transient puts 60% of the power at DC and the even harmonics, as a source inside one switched branch should, and at the fundamental only 0.39 of the power that the estimate puts there. Summed up to 7 f_LO, the transient lies 0.27 dB below the estimate. Against the estimate's whole figure, which also counts the harmonics above 7 that the pseudo-noise does not reach, it lies 0.58 dB below. Before the change the estimate read 0.67 dB below the transient.
 - R_deg's share at tt is 2.05 of an F - 1 of 7.88. If it reads 0.27 to 0.58 dB high, the estimate at tt is 0.06 to 0.13 dB high.
 
+## Noise from the model
+
+The model_if bench also gives the model's own DSB noise figure at 2 and 8 MHz (model_nf_2mhz_db, model_nf_8mhz_db and the worse of them, model_nf_dsb_db), with each source's share of F - 1 (model_share_NAME_2mhz and _8mhz). It is an estimate like the nf bench's, from other runs. Every thermal source of the switched network reaches the IF through the same periodic solution that gives the model's conversion gain, with the IF nodes closed through the TIA's input impedance:
+- The source resistors, R_L, R_S and the common-gate pair enter as the stage's short-circuit noise current at the two core nodes, from `.noise` of the stage's block deck (benches/model_gm.sp, the kit's device noise models) at f + k f_LO for |k| up to 15. The deck reads the half difference and the half sum of the two currents. The half sum reaches the IF only where the two sides differ, and the two are taken as uncorrelated, which holds for the symmetric stage.
+- Each R_deg is a current of 4kT/R_deg between the core node and its deg node.
+- Each switch's channel is a current sqrt(4kT g(t)) w(t) across the switch, with w white and g(t) the model's conductance over the LO period, so its components at f + k f_LO are correlated through the Fourier series of sqrt(g). At V_ds = 0 this is the channel's equilibrium noise. One nominal unit in `.noise` at its on level reads 1.03 times 4kT g_ds (a scratch deck at tt and 27 C, 2026-12-24), so the switches' share may read about 3% low.
+- The TIA's output noise comes from its block deck with the model's R_mix at 8 MHz as a noiseless stand-in across its inputs, over the model's transimpedance, as for tia_share. R_mix at 2 MHz differs from it by 0.2% at tt.
+
+R_deg and the channels are white, so the model sums their folded power over every order that its 400-step time grid holds, from the response of the network to a unit current in each time step alone (Parseval). The stage's sources are taken at their own density at each order up to 15. For a flat density, the orders above 15 would add 5e-5 of the stage's total at tt. The source resistors at f_LO + f and f_LO - f are the reference, and their noise at every other order is source_folding. The figure is that of the worse of I and Q. Tests in tests/test_model_noise.py hold the machinery to a resistive divider, a 25% window (the folding factor of 1/4, with 1/pi^2 at the fundamental's two sidebands) and the ideal commutating mixer.
+
+The model figures come from `signoff sim signoff/megrim_quad.toml model_if --corner CORNER --samples 0 --out build/model_if_CORNER`, and the nf bench's from `signoff sim signoff/megrim_quad.toml nf --corner CORNER --samples 0 --out build/nf_CORNER`, all on 2026-12-24. The model takes its blocks from the block decks of the schematic cells and the extracted core, and the nf bench runs the extracted core with the other cells as schematics. The nf runs reproduce the figures of 2026-12-23 above to the digits shown.
+
+| Corner | Model, 2 MHz (dB) | Model, 8 MHz (dB) | nf bench, 2 MHz (dB) | nf bench, 8 MHz (dB) | Model less nf bench, 2 MHz (dB) | Model less nf bench, 8 MHz (dB) |
+|---|---|---|---|---|---|---|
+| tt | 8.787 | 8.109 | 9.481 | 8.739 | -0.69 | -0.63 |
+| ss_hot | 9.968 | 9.369 | 10.427 | 9.707 | -0.46 | -0.34 |
+| ss_cold | 9.267 | 8.761 | 9.628 | 9.000 | -0.36 | -0.24 |
+| ff_cold | 8.197 | 7.555 | 8.801 | 8.104 | -0.60 | -0.55 |
+
+The model reads 0.24 to 0.69 dB below the nf bench, outside the aim of 0.5 dB at tt and ff_cold. The shares of F - 1 at tt and 2 MHz, from the same runs:
+
+| Share | Model | nf bench |
+|---|---|---|
+| source_folding | 0.053 | 0.031 |
+| r_deg | 1.516 | 2.048 |
+| switches | 0.822 | 0.906 |
+| pair | 0.618 | 0.606 |
+| r_l | 0.367 | 0.359 |
+| r_s | 0.176 | 0.172 |
+| stage_other (R_b, C_cp and C_ac resistance, bias; the nf bench also counts the LO path) | 0.003 | 0.004 |
+| tia | 3.009 | 3.749 |
+| F - 1 | 6.563 | 7.875 |
+
+The model's two sources beside the transient check (`make nf-check`, recorded above on 2026-12-23 on the same circuit, not run again), as the density at the I output at 2 MHz by harmonic, both sidebands together. The model's columns come from build/model_if_tt/spec/model_if/tt/model_noise.md, which the bench writes, with one source resistor taken as half of the two.
+
+| Source | Harmonic | Transient (nV/rtHz) | nf bench (nV/rtHz) | Model (nV/rtHz) |
+|---|---|---|---|---|
+| rsp | 1 | 10.56 | 10.65 | 11.37 |
+| rsp | 3, 5, 7 | 2.09, 0.44, 0.36 | 1.69, 0.64, 0.33 | 2.50, 0.55, 0.44 |
+| rsp | 0, 2, 4, 6 | 0.06 together | not counted | 0.04 together |
+| rsp | all | 10.78 | 10.81 to 7 f_LO, 10.82 whole | 11.66 to 7 f_LO, 11.66 whole |
+| R_deg of switch 0p | 1 | 5.76 | 9.25 | 5.47 |
+| R_deg of switch 0p | 3, 5, 7 | 2.48, 0.84, 1.13 | 3.87, 2.38, 1.70 | 2.17, 0.82, 1.04 |
+| R_deg of switch 0p | 0, 2, 4, 6 | 5.33, 5.33, 1.55, 1.41 | not counted | 4.88, 4.85, 1.40, 1.38 |
+| R_deg of switch 0p | all | 10.13 | 10.45 to 7 f_LO, 10.83 whole | 9.36 to 7 f_LO, 9.50 whole |
+
+What the comparison shows:
+- The stage's own shares (pair, R_L, R_S) agree within 3%, so the stage's noise deck and the model's stage carry the source and the stage's devices alike.
+- The model splits R_deg over the harmonics as the transient does, within 2% of the total at every harmonic up to the 7th, with 58% at DC and the even harmonics against the transient's 60%. The nf bench puts all of it at the odd harmonics. The model also comes nearer the transient on the source's third harmonic (2.50 and 2.09 nV/rtHz, against 1.69 for the nf bench).
+- The model's conversion is too high. The source's fundamental reads 0.64 dB above the transient, where the nf bench reads 0.08 dB above, and the model's R_mix at tt is 2431 ohm against 2255 ohm from the nf bench's switching transient. R_deg of switch 0p reads 0.56 dB below the transient. As a share of F - 1, which is R_deg against the source's fundamental, the model reads 1.2 dB below the transient and the nf bench 0.51 dB above it, so for R_deg's share and for the TIA's the nf bench is the nearer.
+- The model's switches are pure conductances, and its core capacitance comes from a run with every switch off, so the channel capacitance of a conducting switch (about 11 fF for the seven units) is missing. With 10 fF added at every deg node, the model at tt gives R_mix 2253 ohm, a gain at 8 MHz of 24.68 dB (rx: 24.64 dB) and 9.33 dB at 2 MHz (doc/notes/model-noise-first-cut.md). That change is not made here.
+
+The noise adds about 1 CPU s a corner to model_if: the stage deck's eight noise sweeps take 0.1 to 0.2 s, and the model's noise at each IF point about 0.5 s (each timed alone at tt). The whole bench took 11.7 to 17.1 CPU s a corner in the runs above, with about 8 runs on the machine, and 9.4 s at tt in a later run on a quieter machine.
+
 ## Sign-off
 
 The project needs `signoff`, the installed sign-off command (see `signoff help`). `signoff/megrim_quad.toml` runs the receiver's benches at the corners of `signoff/megrim_quad.limits.toml`, a copy of the locked limits, with the switch core extracted, and holds every figure to the specification and to the project's own rows (switch device voltage and the mismatch rows). `signoff/switch_core.toml` judges the drawn core alone against `signoff/switch_core.limits.toml`. signoff labels the receiver's rows "on the schematic", because the other cells in those benches are schematics. The switch core in them is the extracted layout, which each run's cells.spice shows. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which also names each part not built yet with its reason.
@@ -466,7 +520,7 @@ The iip3 and nf entries predate two changes made to shorten CI, whose clean-clon
 
 The nf bench's frozen decks now read the current into the TIAs at the odd harmonics up to 15 (64 `.noise` points in place of 32). Under `/usr/bin/time` the four frozen decks at tt take 8.3 CPU seconds against 6.3 before (user and system), and the whole bench (`signoff sim signoff/megrim_quad.toml nf --corner tt --samples 0`, 2026-12-23) took 838 CPU seconds against 740 before. Nearly all of it is the unchanged switching transient, whose time moves with the load on the shared machine.
 
-The model benches, each from `signoff sim` on 2026-12-23 (user and system CPU): model_gain took 322 s at tt and 258 s at ss_hot, nearly all of it the single-tone receiver transient. The 200 model_iip2 draws at tt took 1166 s in all, 5.8 s a draw. model_if takes about 10 s a corner. The gm bench no longer runs its 140 ns switching transient for k, which took about 280 s a corner, since the model now gives k.
+The model benches, each from `signoff sim` on 2026-12-23 (user and system CPU): model_gain took 322 s at tt and 258 s at ss_hot, nearly all of it the single-tone receiver transient. The 200 model_iip2 draws at tt took 1166 s in all, 5.8 s a draw. model_if takes about 10 s a corner, and its noise figure adds about 1 s (see Noise from the model). The gm bench no longer runs its 140 ns switching transient for k, which took about 280 s a corner, since the model now gives k.
 
 The clean-clone CI run of commit a34ffa8 (2026-12-24), with only the distribution's Python 3.13 on PATH and an empty HOME, ended SIGNOFF PASS for both configurations. It used 199 CPU minutes (11833 s user, 133 s system, from `/usr/bin/time` around `.ci/run`) and 32.4 minutes of wall time. Scratch simulations of `make iip2-check` and `make iip2-draws`, reniced to 15, shared the machine during that run, so both figures may read high. Against the run below, the model benches now also run the IF load deck (model_iip2 6.0 CPU s a draw against 5.8), about 1 CPU minute in all; the other benches are unchanged.
 

@@ -149,4 +149,4 @@ megrim/model.py takes its parameters at each corner from two block decks of that
 
 Each RF side of the core is a linear network that the LO switches periodically: the stage's drain behind C_ac, the core node, and four branches of R_deg, deg-node capacitance and switch. The model solves its periodic steady state exactly over 400 steps of each LO period, and reads the current into each TIA input at the wanted harmonic. This gives the conversion (and with it k and the port voltage under load), R_mix, and the IM2 currents of the four terms above, with the IF nodes closed through the TIA's input impedance. The gain is that current times the TIA's transimpedance, over the port voltage. The reference paper's own expressions (Section III, equation 3 for R_mix, Section IV.B, equation 5 for the gain) read 0.37 to 0.55 of our R_mix and 8 to 19 dB above our gain over 30 ohm to 10 kohm (README, R_deg sweep), so the model does not use them.
 
-What the model leaves out: the TIA's own nonlinearity (its IIP3 is that of the stage alone), the gate's coupling to the RF node, and the noise of the RF-side sources, which the nf bench estimates.
+What the model leaves out: the TIA's own nonlinearity (its IIP3 is that of the stage alone), the gate's coupling to the RF node, and the channel capacitance of a conducting switch. Its own noise figure, from every thermal source of its network, reads 0.24 to 0.69 dB below the nf bench's estimate (README, Noise from the model), and the nf bench's estimate is the one that the nf_dsb row holds.
