@@ -131,8 +131,7 @@ def test_noise_factor_known_answer(monkeypatch, tmp_path):
     stage_runs(monkeypatch, flat_stage())
     source = np.array([[0.5, 0.0, 3.0, 0.2, 1.0, 0.0, 0.3], [0.5, 0.0, 3.0, 0.2, 1.0, 0.0, 0.3]])
     densities = {("stage", "source"): source, ("stage", "pair"): 0.5 * np.ones((2, 7)),
-                 ("r_deg", "0p"): np.array([[0, 0, 1.0, 1.0, 1.0, 0, 0], [0, 0, 0, 0, 0, 0, 0.0]]),
-                 ("r_deg", "0n"): np.zeros((2, 7)), ("switch", "0p"): np.zeros((2, 7))}
+                 ("r_deg", "0p"): np.array([[0, 0, 1.0, 1.0, 1.0, 0, 0], [0, 0, 0, 0, 0, 0, 0.0]])}
     densities.update({(kind, name): np.zeros((2, 7)) for kind in ("r_deg", "switch") for name in model.SWITCHES
                       if (kind, name) not in densities})
     response = model_runs.Response(FixedNetwork(densities), 1e3, {}, {}, {IF_HZ: 2e4})
