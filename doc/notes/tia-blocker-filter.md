@@ -44,11 +44,11 @@ At ff_cold the product falls by 23 dB while the IF swing halves, so there it com
 
 What the change costs at 8 and 10 MHz, before (C_TIA 1.0 pF, no C_in) and after. Gains are the model's (model_if, 2026-12-24), noise figures the nf bench's estimates (`signoff sim signoff/megrim_quad.toml nf --corner C --samples 0`, 2026-12-23 before and 2026-12-24 after, extracted core):
 
-| Corner | Gain 8 MHz | Gain 10 MHz | NF 8 MHz | NF 2 MHz | TIA share of F - 1 at 8 MHz |
-|---|---|---|---|---|---|
-| tt, before | 25.17 dB | 25.02 dB | 8.74 dB | 9.48 dB | 1.86 (model) |
-| tt, after | 24.00 dB | 23.36 dB | 8.98 dB | 9.52 dB | 2.74 (nf bench) |
-| ss_hot, before | 22.79 dB | 22.57 dB | 9.71 dB | 10.43 dB | 2.92 (model) |
-| ss_hot, after | 21.19 dB | 20.36 dB | 10.17 dB | 10.49 dB | 4.55 (nf bench) |
+| Corner | Gain 8 MHz | Gain 10 MHz | NF 8 MHz | NF 2 MHz |
+|---|---|---|---|---|
+| tt, before | 25.17 dB | 25.02 dB | 8.74 dB | 9.48 dB |
+| tt, after | 24.00 dB | 23.36 dB | 8.98 dB | 9.52 dB |
+| ss_hot, before | 22.79 dB | 22.57 dB | 9.71 dB | 10.43 dB |
+| ss_hot, after | 21.19 dB | 20.36 dB | 10.17 dB | 10.49 dB |
 
 The 2 MHz estimate stays the worse one at both corners, so nf_dsb at ss_hot moves from 10.43 to 10.49 dB.
