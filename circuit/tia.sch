@@ -71,10 +71,10 @@ N 270 -700 270 -800 {lab=vdd}
 N -210 -700 210 -700 {lab=vcf}
 C {lab_wire.sym} 0 -700 0 0 {name=l5 lab=vcf}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} -270 -350 0 0 {name=M1p l=0.3u w=160u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 270 -350 0 1 {name=M1n l=0.3u w=160u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {0.4 mA, gm near 7 mS, area for flicker at the IF} -450 -370 0 1 0.2 0.2 {}
-T {0.4 mA, gm near 7 mS, area for flicker at the IF} 450 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -270 -350 0 0 {name=M1p l=0.3u w=640u ng=160 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 270 -350 0 1 {name=M1n l=0.3u w=640u ng=160 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.41 mA, gm 10.2 mS to cut load noise, area for flicker} -450 -370 0 1 0.2 0.2 {}
+T {0.41 mA, gm 10.2 mS to cut load noise, area for flicker} 450 -370 0 0 0.2 0.2 {}
 N -250 -670 -250 -380 {lab=d1p}
 N 250 -670 250 -380 {lab=d1n}
 C {lab_wire.sym} -250 -460 0 0 {name=l6 lab=d1p}
@@ -92,9 +92,9 @@ N 250 -320 250 -280 {lab=tail}
 N -250 -280 250 -280 {lab=tail}
 C {lab_wire.sym} 120 -280 0 0 {name=l12 lab=tail}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 -180 0 0 {name=M0 l=0.5u w=250u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -180 0 0 {name=M0 l=0.5u w=240u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -130 -180 0 1 {name=Mb l=0.5u w=15u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {tail 0.8 mA (50 units), saturated with 0.26 V across it} 80 -140 0 0 0.2 0.2 {}
+T {tail 0.82 mA (48 units) at 0.32 V, matches the CM mirror} 80 -140 0 0 0.2 0.2 {}
 T {bias diode, 50 uA from bias_tree, 3 units of 5 um} -230 -110 0 1 0.2 0.2 {}
 N 0 -280 0 -210 {lab=tail}
 N 0 -150 0 0 {lab=vss}
