@@ -29,6 +29,9 @@ rqn qn vcm 1meg
 iinp 0 inp dc 0 ac 1
 iinn 0 inn dc 0 ac 1 180
 .nodeset v(inp)=0.65 v(inn)=0.65 v(outp)=0.65 v(outn)=0.65 v(xtia.ocm)=0.65
+* The reference diode and vcm get a start too. Without it 8 of 200 draws at tt fell back to gmin
+* and source stepping, and one of them warned of a singular matrix at outp, which voids the run.
+.nodeset v(ibias)=0.6 v(vcm)=0.65
 
 .control
 set num_threads=1
