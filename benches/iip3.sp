@@ -13,9 +13,11 @@ megrim-quad out-of-band IIP3, one run of four
 * fthree), a longer run (tstop, tsave) and one known imbalance: switch 0p's gate-bias pin moved
 * from vgb (offset0p), the lo90 input late (skew90), or the RF drive unequal between its two
 * sides in amplitude (balance, p over n) and phase (tilt, degrees, p ahead of n).
+* The blocker bench moves the reference tone (fref) and puts its wanted tones or its blockers on
+* ftwo and fthree. Every run also writes the IF nodes to iip3_if.txt, which that bench reads.
 .param flo=2.432e9 tlo={1/flo} edge=25p
 .param aref=0 atwo=0
-.param ftwo=2.52e9 fthree=2.60e9 tstop=175e-9 tsave=49e-9 offset0p=0
+.param fref=2.44e9 ftwo=2.52e9 fthree=2.60e9 tstop=175e-9 tsave=49e-9 offset0p=0
 .param skew90=0 balance=1 tilt=0 tmax=4e-12
 
 * SUPPLIES AND REFERENCE
@@ -24,10 +26,10 @@ vddlo vddlo 0 {vddlo}
 iref vdd ibias 50u
 
 * RF PORT, 50 OHM PER SIDE WITH DC BLOCK
-vp1 sp1 0 sin(0 {aref} 2.44g)
+vp1 sp1 0 sin(0 {aref} {fref})
 vp2 sp2 sp1 sin(0 {atwo*sqrt(balance)} {ftwo} 0 0 {tilt/2})
 vp3 sp3 sp2 sin(0 {atwo*sqrt(balance)} {fthree} 0 0 {tilt/2})
-vn1 sn1 0 sin(0 {-aref} 2.44g)
+vn1 sn1 0 sin(0 {-aref} {fref})
 vn2 sn2 sn1 sin(0 {-atwo/sqrt(balance)} {ftwo} 0 0 {-tilt/2})
 vn3 sn3 sn2 sin(0 {-atwo/sqrt(balance)} {fthree} 0 0 {-tilt/2})
 rsp sp3 bp 50
@@ -121,7 +123,9 @@ set wr_vecnames
 option numdgt=12
 reset
 save v(sp3) v(sn3) v(rfp) v(rfn) v(outip) v(outin) v(outqp) v(outqn)
+save v(xdut.ifip) v(xdut.ifin) v(xdut.ifqp) v(xdut.ifqn)
 run
 wrdata iip3.txt v(sp3) v(sn3) v(rfp) v(rfn) v(outip) v(outin) v(outqp) v(outqn)
+wrdata iip3_if.txt v(xdut.ifip) v(xdut.ifin) v(xdut.ifqp) v(xdut.ifqn)
 .endc
 .end
