@@ -14,9 +14,9 @@ CORNER ?= tt
 CELLS := gm_cccg switch_core lo_driver tia bias_tree
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-BENCHES := rx iip3 nf core loop gm gm_two_tone startup model_if model_gain model_iip2
+BENCHES := rx iip3 blocker nf core loop gm gm_two_tone startup model_if model_gain model_iip2
 
-.PHONY: deps netlist report iip2-check iip2-draws nf-check datasheet-plots rx test pytest signoff $(filter-out rx,$(BENCHES)) sweep-rdeg crossings clean
+.PHONY: deps netlist report iip2-check iip2-draws blocker-check nf-check datasheet-plots rx test pytest signoff $(filter-out rx,$(BENCHES)) sweep-rdeg crossings clean
 
 netlist: $(NETLISTS)
 
@@ -86,6 +86,12 @@ iip2-check: netlist layout $(DEPS)
 iip2-draws: netlist layout $(DEPS)
 	signoff sim checks/iip2_check.toml iip2_draws --corner tt --samples 6 -j 2 --out build/iip2-draws
 	$(PYTHON) -m megrim.iip2_draws table build/iip2-draws build/iip2-check > build/iip2-draws.md
+
+# outside CI: the blocker bench at tt beside its blocked run at reltol 1e-5 and its floor
+# (build/blocker-check.md); refused where the product moves 1 dB or stands within 15 dB of the floor
+blocker-check: netlist layout $(DEPS)
+	signoff sim checks/blocker_check.toml blocker_check --corner tt --samples 0 --out build/blocker-check
+	$(PYTHON) -m megrim.blocker_check table build/blocker-check > build/blocker-check.md
 
 # outside CI: each block's shortest bench at the crossings of the ranges (build/crossings/results.md)
 crossings: netlist $(DEPS)

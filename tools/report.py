@@ -22,9 +22,9 @@ OUT = Path("build/report")
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 BENCHES = {
     "rx": CORNERS, "iip3": ("tt",), "nf": CORNERS, "core": CORNERS, "loop": CORNERS,
-    "gm": CORNERS, "gm_two_tone": CORNERS, "startup": CORNERS,
+    "gm": CORNERS, "gm_two_tone": CORNERS, "startup": CORNERS, "blocker": ("tt", "ss_cold", "ff_cold"),
 }
-TRANSIENTS = {"rx": 1, "iip3": 4}
+TRANSIENTS = {"rx": 1, "iip3": 4, "blocker": 2}
 BLOCK_FIGURES = {
     "gm": ["gm_ms", "a", "gm_drain_ms", "vdsat_margin_v"],
     "core": ["rdeg_over_ron", "ron_max_ohm", "rdeg_ohm", "a_div", "von_v", "voff_v", "phase_gap_ps",
@@ -38,9 +38,11 @@ BLOCK_FIGURES = {
     "gm_two_tone": [],
     "startup": ["cm_err_mv"],
     "iip3": ["iip3_dbm", "im3_i_dbc", "im3_slope", "im3_margin_db"],
+    "blocker": ["im2_dbm", "desense_db", "tia_swing_40mhz_v", "if_swing_40mhz_mv", "gain_8mhz_i_db",
+                "gain_12mhz_i_db"],
 }
 # benches whose deck or command holds the switch core, simulated there as its extracted layout
-HOLDS_CORE = {"rx", "iip3", "nf", "core", "loop", "gm"}
+HOLDS_CORE = {"rx", "iip3", "blocker", "nf", "core", "loop", "gm"}
 
 
 def run(bench, corner, config=CONFIG, out=OUT):
@@ -150,7 +152,7 @@ def main():
     else:
         jobs = [(bench, corner) for bench, corners in BENCHES.items() for corner in corners]
         # the long runs first, so that the short ones fill in behind them
-        jobs.sort(key=lambda job: job[0] not in ("nf", "rx", "iip3"))
+        jobs.sort(key=lambda job: job[0] not in ("nf", "rx", "iip3", "blocker"))
         start = time.time()
         with ThreadPoolExecutor(max_workers=int(os.environ.get("JOBS", "6"))) as pool:
             results = list(pool.map(lambda job: run(*job), jobs))
