@@ -324,6 +324,8 @@ The planted fault tests/faults/tia_feedback_cap_digits.patch types the side of b
 
 ### IIP2 of the model against the transistors
 
+The check and the draws below ran on 2026-12-24 on the circuit as it stood before the TIA's blocker filter (C_TIA 2.2 pF, C_in 2.4 pF) and its wider input pair. They were not rerun on the changed circuit, which would take about 12 CPU hours for the check and 9 for the draws, so their figures describe the earlier TIA, whose own second order the change moves. Both stand in signoff/pending.
+
 `make iip2-check` (megrim/iip2_check.py with checks/iip2_check.toml, outside CI) sets the transistors' IIP2 beside the model's at known imbalances, each made by the bench alone with no change to the IP. Two tones at f_LO + 40 and + 48 MHz (2.472 and 2.480 GHz) put their IM2 at 8 MHz while their own outputs lie outside the passband. A tone at f_LO + 8 MHz in a run of its own gives the gain to 8 MHz, and the IM2 is referred to the input as the available power of a tone there that gives the same output.
 
 Every imbalance runs at three tone levels 6 dB apart (-32, -38 and -44 dBm), with a floor run (the same imbalance, no tones), and the same two-tone runs with no imbalance sit beside it. The window is 300 to 550 ns, and its two 125 ns halves must agree within 0.5 dB. The two-tone runs use a 1 ps step limit, because with the step left to the error control the simulator makes a difference-frequency product of its own (doc/notes/iip2-check-step-limit.md), and the lowest level of every imbalance is repeated at reltol=1e-5. The check refuses a figure whose product rises outside 1.8 to 2.2 dB per dB between the two lower levels, stands less than 15 dB above the floor, moves by more than 1 dB one step tighter or differs by more than 0.5 dB between the halves. Where the product stands less than 10 dB above the no-imbalance product, it prints a bound: the imbalance's own product is at most the sum of the two magnitudes. The figure is taken at -38 dBm. `make iip2-check` writes the table below to build/iip2-check.md.
