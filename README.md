@@ -320,7 +320,7 @@ megrim/model.py predicts the conversion gain, the IF response, R_mix, the DSB no
 | model_gain | the same, and a single-tone receiver transient (the reference case of the iip3 deck) | model_gain | 260 to 320 s |
 | model_iip2 | the core, stage and load decks of one mismatch draw, and the model | iip2 (worst of 200 draws), iip2_median_stretch | about 6 s |
 
-The planted fault tests/faults/tia_feedback_cap_digits.patch types the side of both C_TIA as 62 um instead of 26 um. The model's passband then drops 6.5 dB from 2 to 10 MHz at tt (model_if run on a patched copy, 2026-12-23), and the passband row fails.
+The planted fault tests/faults/tia_feedback_cap_digits.patch types the side of both C_TIA as 83.5 um instead of 38.5 um, which puts the feedback pole near 2.7 MHz, and the passband row must fail.
 
 ### IIP2 of the model against the transistors
 
