@@ -42,16 +42,23 @@ def refusals(result):
     return reasons
 
 
+def _reltol(value):
+    return f"{value:.0e}".replace("e-0", "e-")
+
+
 def table(result):
-    lines = [f"Blocked run at reltol {blocker.RELTOL:g} with a {blocker.TMAX['blocked'] * 1e12:g} ps step limit "
-             f"(the bench's setting) beside the same run at reltol {blocker.TIGHTER_RELTOL:g}; the reference run "
-             f"at reltol {blocker.RELTOL:g} with a {blocker.TMAX['reference'] * 1e12:g} ps step limit serves both.",
+    lines = [f"The blocked run at reltol={_reltol(blocker.RELTOL)} with a {blocker.TMAX['blocked'] * 1e12:g} ps step "
+             f"limit (the bench's setting) beside the same run at reltol={_reltol(blocker.TIGHTER_RELTOL)}. Both are "
+             f"referred through the same reference run ({blocker.TMAX['reference'] * 1e12:g} ps), so the gains "
+             "are left out.",
              "",
              "| Figure | Bench setting | One step tighter | Difference |",
              "|---|---|---|---|"]
     for name, value in result["bench"].items():
+        if name.startswith("gain_"):
+            continue
         other = result["tighter"][name]
-        lines.append(f"| {name} | {value:.4g} | {other:.4g} | {other - value:+.3g} |")
+        lines.append(f"| {name} | {value:.4f} | {other:.4f} | {other - value:+.4f} |")
     lines += ["", "| Path | Product (dBm) | Floor (dBm) | Over the floor (dB) | One step tighter (dB) |",
               "|---|---|---|---|---|"]
     for path in PATHS:
