@@ -368,6 +368,55 @@ What the two draws show:
 - The transistor deck and the model's deck do not see the same device draws: the eight R_on deviations correlate by only +0.16 and +0.17. The two runs are compared as distributions.
 - The transistors' draws lie 8 to 13 dB under the model's (+46.7 to +53.5 dBm against +59.8 to +74.5 dBm). This is what the check found: the no-imbalance product on I (+59.9 dBm) and the TIAs' own second order are in the transistors but not in the model. The worst transistor draw still meets the specification's +40 dBm, but six draws are too few to say where the worst of 200 would lie.
 
+## Blocker bench
+
+A patch receiver sits beside its own transmitter and strong in-band jammers. The blocker bench (megrim/blocker.py, `make blocker`) puts two -20 dBm blockers at f_LO + 40 and + 48 MHz on the RF port and reads their 8 MHz product and the desense of a small wanted tone. It runs benches/iip3.sp twice at once, each run in its own folder, with the LO at 2.432 GHz and no mismatch:
+
+| Run | Tones (available power from the 100 ohm source) | Window | Step limit |
+|---|---|---|---|
+| reference | -50 dBm at 2.440 and at 2.444 GHz | 50 to 300 ns | 4 ps |
+| blocked | -50 dBm at 2.444 GHz, -20 dBm at 2.472 and at 2.480 GHz | 150 to 400 ns | 2 ps |
+
+Every tone and product is a multiple of 4 MHz, so the 250 ns window is coherent for all. The blocked run settles for 150 ns because the blockers shift vcm, vgb and the stage's gates, and it runs with a 2 ps step limit because the step control makes an 8 MHz product of its own near -113 dBm at 4 ps (see the note on the blocker bench's settling and step limit).
+
+| Figure | Meaning |
+|---|---|
+| im2_dbm | 8 MHz product of the blocked run at the TIA outputs, referred to the input through the reference run's 8 MHz gain, in dBm of available power, worst of I and Q |
+| desense_db | 12 MHz gain of the reference run less that of the blocked run, worst of I and Q |
+| tia_swing_40mhz_v | differential TIA output amplitude at 40 MHz in the blocked run, worst of I and Q |
+| if_swing_40mhz_mv | differential amplitude at the IF nodes (ifip less ifin, and the Q pair) at 40 MHz in the blocked run, worst of I and Q |
+| gain_8mhz_i_db, gain_12mhz_i_db (and q) | port-to-output conversion gain of the reference run |
+
+Two project rows hold the bench at ff_cold, where the most blocker swing reaches the TIAs, and at ss_cold, where the stage's own IIP3 is lowest: blocker_im2 (at most -90 dBm) and blocker_desense (at most 1 dB).
+
+The figures below come from `signoff sim signoff/megrim_quad.toml blocker --corner CORNER --samples 0 --out build/blocker_CORNER` on 2026-12-24, with the switch core extracted as in every bench that holds it and the other cells as schematics. They were run on the circuit as it stood then. A change to the TIAs (an IF capacitance at their inputs and a lower feedback pole) was about to land, so these figures describe the circuit before it.
+
+| Figure | tt | ff_cold | ss_cold |
+|---|---|---|---|
+| im2_dbm | -76.64 | -74.31 | -90.53 |
+| im2 on I / Q (dBm) | -76.64 / -77.41 | -75.57 / -74.31 | -90.53 / -98.84 |
+| desense_db | 0.809 | 1.313 | 0.461 |
+| desense on I / Q (dB) | 0.809 / 0.790 | 1.166 / 1.313 | 0.461 / 0.429 |
+| tia_swing_40mhz_v | 0.334 | 0.403 | 0.265 |
+| if_swing_40mhz_mv | 42.7 | 47.0 | 31.6 |
+| gain at 8 MHz, I / Q (dB) | 24.65 / 24.65 | 25.65 / 25.65 | 23.49 / 23.45 |
+| gain at 12 MHz, I / Q (dB) | 24.30 / 24.29 | 25.44 / 25.44 | 22.99 / 22.96 |
+| CPU s (user and system) | 1154 | 1219 | 1032 |
+| Rows | printed only | both missed | both met |
+
+Both rows miss at ff_cold, so they stand in `signoff/pending`. The product does not scale as a second-order term, and its cause was not found (see the note on the 8 MHz product of two in-band blockers). In CI the bench adds its ff_cold and ss_cold runs, about 37 CPU minutes measured on a shared machine, against a CI run that already exceeds the 180 CPU minutes it aims at (see CPU time). Each corner takes about 11 minutes of wall time, set by the blocked run.
+
+### Convergence check
+
+`make blocker-check` (megrim/blocker_check.py with checks/blocker_check.toml, outside CI) runs at tt the bench's two runs, the blocked run one step tighter (reltol=1e-5) and its floor (the blocked deck with no tones), three at a time. It writes build/blocker-check.md and refuses, exiting non-zero, when the product moves by 1 dB or more one step tighter or stands less than 15 dB over the floor. Run on 2026-12-24 (2962 CPU seconds, 20 minutes of wall time), the product stands:
+
+| Path | Product (dBm) | One step tighter (dB) | Floor (dBm) | Over the floor (dB) |
+|---|---|---|---|---|
+| I | -76.64 | -0.017 | -160.85 | 84.2 |
+| Q | -77.41 | -0.015 | -162.39 | 85.0 |
+
+The desense moves by 0.001 dB and both swings by under 0.03% one step tighter. The check was not run at ff_cold or ss_cold. At ss_cold, where the product lies at the limit, scratch repeats of the blocked run on the same date moved it by +0.028 dB (I) and +0.018 dB (Q) at reltol=1e-5 and by at most 0.02 dB with a 1 ps step limit.
+
 ## Noise figure
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so every noise figure here is an estimate. The nf bench takes it from three kinds of run at the same corner:
@@ -443,7 +492,7 @@ make rx      # the whole receiver at typical: gain, S11, image rejection, I/Q ph
 make test    # pytest, then signoff run on every configuration in signoff/
 ```
 
-`make layout` draws the switch core (build/gds/switch_core.gds), and every bench target draws it first. `make sweep-rdeg`, `make crossings`, `make report`, `make iip2-check`, `make iip2-draws` and `make nf-check` run outside CI. `make datasheet-plots` redraws the datasheet's curves from doc/data. `make rx` runs at tt. `make BENCH CORNER=ss_cold` runs one bench at another corner (rx, iip3, nf, core, loop, gm, gm_two_tone, startup, model_if, model_gain, model_iip2). The Python packages (numpy, scipy, pytest and klayout) go into a virtual environment, build/venv, which `make deps` makes and every target puts first on PATH, so that signoff's command benches run its python3 too. A distribution's own Python is externally managed (PEP 668) and refuses pip. CI runs `.ci/run`, which installs the distribution's venv module where it is missing, runs `make deps` and `make test`, and prints `signoff/pending`.
+`make layout` draws the switch core (build/gds/switch_core.gds), and every bench target draws it first. `make sweep-rdeg`, `make crossings`, `make report`, `make iip2-check`, `make iip2-draws`, `make blocker-check` and `make nf-check` run outside CI. `make datasheet-plots` redraws the datasheet's curves from doc/data. `make rx` runs at tt. `make BENCH CORNER=ss_cold` runs one bench at another corner (rx, iip3, blocker, nf, core, loop, gm, gm_two_tone, startup, model_if, model_gain, model_iip2). The Python packages (numpy, scipy, pytest and klayout) go into a virtual environment, build/venv, which `make deps` makes and every target puts first on PATH, so that signoff's command benches run its python3 too. A distribution's own Python is externally managed (PEP 668) and refuses pip. CI runs `.ci/run`, which installs the distribution's venv module where it is missing, runs `make deps` and `make test`, and prints `signoff/pending`.
 
 ## CPU time
 

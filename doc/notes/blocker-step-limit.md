@@ -40,6 +40,8 @@ By that rule alone 4 ps is the cheapest setting. We use 2 ps for the blocked run
 - At 4 ps the simulator's own product lies near -113 dBm, only 23 dB under the -90 dBm that the row holds the product to. At the limit it could move the product by up to 0.6 dB, and the circuit change may move it further. At 2 ps it lies near -131 dBm, 41 dB under.
 - At 4 ps, reltol=1e-5 removes only part of that error (from -113 to -123 dBm against 1 ps), as in the IIP2 check, so the tighter run of `make blocker-check` would not show it reliably there. At 2 ps the step limit holds the step, and reltol=1e-5 changes the product by under 0.02 dB.
 
+At ss_cold the product lies at the row's limit (-90.53 dBm on I, -98.84 dBm on Q in the bench's run of 2026-12-24), so we repeated the blocked run there with the same scratch setup. One step tighter (reltol=1e-5, 1165 CPU s) it moved by +0.028 dB (I) and +0.018 dB (Q), and with a 1 ps limit (1377 CPU s) by +0.020 dB and -0.007 dB. The bench's run lies -143 dBm (I) and -155 dBm (Q) from the 1 ps run.
+
 The 2 ps run costs 54 CPU seconds (9%) more than the 4 ps run. The 1 ps run costs 1.7 times as much and changes the product by 0.016 dB. The reference run keeps the deck's 4 ps, since it carries no small product.
 
 Every run carries `.option minbreak=1e-18`, as the IIP2 check's runs do, so that a longer run does not stall past 477 ns (the 800 ns settling run needed it). The check's tighter run carries it too, so that only reltol differs from the bench's run.
