@@ -406,18 +406,30 @@ The figures below come from `signoff sim signoff/megrim_quad.toml blocker --corn
 | CPU s (user and system) | 1154 | 1219 | 1032 |
 | Rows | printed only | both missed | both met |
 
-Both rows miss at ff_cold, so they stand in `signoff/pending`. The product does not scale as a second-order term, and its cause was not found (see the note on the 8 MHz product of two in-band blockers). In CI the bench adds its ff_cold and ss_cold runs, about 37 CPU minutes measured on a shared machine, against a CI run that already exceeds the 180 CPU minutes it aims at (see CPU time). Each corner takes about 11 minutes of wall time, set by the blocked run.
+On that circuit both rows missed at ff_cold. The TIA then gained its blocker filter: C_TIA went from 1.0 to 2.2 pF, which brings the feedback pole from near 28 to near 13 MHz, and a 2.4 pF MIM capacitor C_in now sits across each TIA's inputs (doc/notes/tia-blocker-filter.md gives the sweeps and the cost at 8 and 10 MHz). The input pair then grew for the stretch noise figure (doc/notes/nf-stretch-attempts.md). On the changed circuit the same command gives (2026-12-24, extracted core):
+
+| Figure | ff_cold | ss_cold |
+|---|---|---|
+| im2_dbm | -98.67 | -91.72 |
+| im2 on I / Q (dBm) | -101.81 / -98.67 | -91.72 / -107.59 |
+| desense_db | 0.309 | 0.338 |
+| tia_swing_40mhz_v | 0.275 | 0.147 |
+| if_swing_40mhz_mv | 17.7 | 13.6 |
+| gain at 8 MHz, I / Q (dB) | 24.87 / 24.88 | 21.95 / 21.95 |
+| Rows | both met | both met |
+
+At ff_cold the product fell by 24 dB while the IF swing fell to less than half. At ss_cold it stays near -91.7 dBm on I whatever the filter does (scratch runs with 0, 5.4 and 18 pF gave -91.1 to -91.4 dBm), and a scratch run with the schematic switch core in place of the extracted one gave -111 dBm on I. That product therefore comes from the drawn core's own differences between its I switches, ahead of the IF nodes, and it leaves 1.7 dB to the row. In CI the bench adds its ff_cold and ss_cold runs, about 37 CPU minutes measured on a shared machine (see CPU time).
 
 ### Convergence check
 
-`make blocker-check` (megrim/blocker_check.py with checks/blocker_check.toml, outside CI) runs at tt the bench's two runs, the blocked run one step tighter (reltol=1e-5) and its floor (the blocked deck with no tones), three at a time. It writes build/blocker-check.md and refuses, exiting non-zero, when the product moves by 1 dB or more one step tighter or stands less than 15 dB over the floor. Run on 2026-12-24 (2962 CPU seconds, 20 minutes of wall time), the product stands:
+`make blocker-check` (megrim/blocker_check.py with checks/blocker_check.toml, outside CI) runs at tt the bench's two runs, the blocked run one step tighter (reltol=1e-5) and its floor (the blocked deck with no tones), three at a time. It writes build/blocker-check.md and refuses, exiting non-zero, when the product moves by 1 dB or more one step tighter or stands less than 15 dB over the floor. Run on 2026-12-24 on the circuit before the TIA change (2962 CPU seconds, 20 minutes of wall time), the product stands:
 
 | Path | Product (dBm) | One step tighter (dB) | Floor (dBm) | Over the floor (dB) |
 |---|---|---|---|---|
 | I | -76.64 | -0.017 | -160.85 | 84.2 |
 | Q | -77.41 | -0.015 | -162.39 | 85.0 |
 
-The desense moves by 0.001 dB and both swings by under 0.03% one step tighter. The check was not run at ff_cold or ss_cold. At ss_cold, where the product lies at the limit, scratch repeats of the blocked run on the same date moved it by +0.028 dB (I) and +0.018 dB (Q) at reltol=1e-5 and by at most 0.02 dB with a 1 ps step limit.
+The desense moves by 0.001 dB and both swings by under 0.03% one step tighter. The check was not run at ff_cold or ss_cold, and a run on the changed circuit was stopped unfinished, so the tighter-tolerance and floor figures of the changed circuit are not measured. At ss_cold, where the product lies at the limit, scratch repeats of the blocked run on the same date moved it by +0.028 dB (I) and +0.018 dB (Q) at reltol=1e-5 and by at most 0.02 dB with a 1 ps step limit.
 
 ## Noise figure
 
