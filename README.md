@@ -465,7 +465,7 @@ From `signoff sim signoff/megrim_quad.toml nf --corner CORNER --samples 0 --out 
 | share_tail_2mhz (inside the shares above) | | 0.202 | | 0.246 | | 0.216 |
 | share_tia_2mhz | 3.749 | 3.749 | 5.237 | 5.236 | 3.951 | 3.952 |
 
-The estimate rises by 0.49 to 0.53 dB at the four corners. nf_dsb (at most 11 dB at every corner) is still met, worst 10.43 dB at ss_hot. nf_dsb_stretch (at most 9 dB at tt, printed only) is now missed, at 9.48 dB.
+The estimate rises by 0.49 to 0.53 dB at the four corners. nf_dsb (at most 11 dB at every corner) is still met, worst 10.43 dB at ss_hot. nf_dsb_stretch (at most 9 dB at tt, printed only) is now missed, at 9.48 dB. After the TIA's blocker filter and a four times wider input pair, the estimate reads 8.69 dB at 2 MHz and 8.44 dB at 8 MHz at tt, and 9.64 dB at ss_hot (nf bench, 2026-12-24), so the stretch row is met (doc/notes/nf-stretch-attempts.md). The tables in this section describe the circuit before those changes.
 
 ### Check by transient
 
