@@ -17,4 +17,4 @@ Cause, as far as it was found:
 - Between the corners it follows the blockers' swing much more steeply than their square. From ss_cold to ff_cold the TIA outputs at 40 MHz grow by 3.6 dB and the IF nodes by 3.5 dB, while the worst product grows by 16 dB.
 - Both point to a large-signal effect of the blockers' IF currents, in the TIAs or at the IF nodes, where 30 to 50 mV of 40 MHz swing sits on each pair. Which device makes it was not found.
 
-Fix. A change to the TIAs is under way. It adds an IF capacitance at the TIA inputs and lowers the TIA's feedback pole, so that less of the blockers' swing reaches the IF nodes and the TIA outputs. Until it lands, both rows stand in the pending list with these figures.
+Fix. The TIA gained a blocker filter: C_TIA went from 1.0 to 2.2 pF, which lowers the feedback pole from near 28 to near 13 MHz, and a 2.4 pF capacitor C_in sits across each TIA's inputs (see the note on the TIA blocker filter). With it the same command at ff_cold gave -98.7 dBm and 0.31 dB of desense, and at ss_cold -91.7 dBm and 0.34 dB, so both rows are met (2026-12-24, extracted core). The ss_cold product on I stays near -91 dBm whatever the filter does, because it is made ahead of the IF nodes, and it leaves 1.7 dB to the row.
