@@ -71,6 +71,17 @@ Minimum, typical (tt) and maximum over the four corners, and over the mismatch d
 | Largest switch gate voltage (V) | 0.99 (ss_hot) | 1.07 | 1.11 (ff_cold) | at most 1.32 (project row) | extracted core | R1 |
 | Model gain error at 8 MHz (dB) | 0.20 (ss_cold) | 0.53 | 0.53 (tt) | at most 1 | model and extracted core | C1 |
 
+The table above describes the circuit before the TIA's blocker filter (C_TIA 2.2 pF, C_in 2.4 pF) and its four times wider input pair. On the changed circuit, `signoff sim signoff/megrim_quad.toml BENCH --corner C --samples 0` on 2026-12-24 (extracted core) gave:
+
+| Figure | Value | Specification |
+|---|---|---|
+| 8 MHz product of two -20 dBm blockers at f_LO + 40 and + 48 MHz, referred to the input (dBm) | -98.7 (ff_cold), -91.7 (ss_cold) | at most -90 (project row) |
+| Desense of a 12 MHz tone beside them (dB) | 0.31 (ff_cold), 0.34 (ss_cold) | at most 1 (project row) |
+| DSB NF estimate, worse of 2 and 8 MHz (dB) | 8.69 (tt), 9.64 (ss_hot) | at most 11; stretch 9 at tt |
+| Conversion gain at 8 MHz (dB) | 20.82 (ss_hot) | at least 20 |
+| Gain at 2 MHz less gain at 10 MHz, model (dB) | 1.34 (ff_cold) to 2.66 (ss_hot) | within 3 (project row) |
+| TIA differential and common-mode phase margins (deg) | 72.7 and 49.6 at ff_cold, the worst corner | at least 55 and 45 |
+
 Runs, on 2026-12-23 unless a date is given:
 - R1: `make report` (tools/report.py), every bench at its corners, with the draws of the mismatch rows (three rx draws and twenty core draws at each corner in that run). The circuit has not changed since. The schematics were redrawn by hand afterwards with netlists identical line for line.
 - R2: `signoff sim signoff/megrim_quad.toml iip3 --corner tt --samples 0`.
