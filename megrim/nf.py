@@ -251,6 +251,7 @@ def _rf_port(tone_hz, ac=False):
 
 GATES = [f"g{phase}{side}" for phase in PHASES for side in SIDES]
 COMMON_MODE = 0.65
+BIAS_START = 0.6
 
 
 def _tia_nodeset(nodes):
@@ -258,8 +259,11 @@ def _tia_nodeset(nodes):
 
     The TIA also has a latched state with its outputs at ground, and at some corners the
     operating point only converged by source stepping from a cold start.
+    The reference diode and vcm get a start too: without it the frozen_180 deck at ff_cold
+    stopped on a singular matrix at outip once the TIA's input pair was widened.
     """
-    return ".nodeset " + " ".join(f"v({node})={COMMON_MODE}" for node in nodes)
+    starts = [f"v({node})={COMMON_MODE}" for node in nodes] + [f"v(ibias)={BIAS_START}", f"v(vcm)={COMMON_MODE}"]
+    return ".nodeset " + " ".join(starts)
 
 
 def _ascii_control(analyses):
