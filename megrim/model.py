@@ -25,7 +25,9 @@ STEPS = 400                  # per LO period, about 1 ps
 HARMONICS = 3                # IF-node voltages at f + m f_LO for |m| up to this
 BALANCED = (1.0, -1.0)       # source EMF of the p and n sides
 MODES = ("dm", "cm")         # stage drive in antiphase and in phase
-TERMS = ("switch", "duty", "gm", "if_swing")
+TERMS = ("switch", "duty", "gm", "if_swing", "tia")
+# parts of the TIA's input currents at the low tone, then the high one: d differential, c common-mode
+PRODUCTS = ("dd", "dc", "cd", "cc")
 
 
 class ModelError(ValueError):
@@ -181,6 +183,37 @@ class Load:
 
     def transimpedance_at(self, freq):
         return self._at(self.transimpedance, freq)
+
+
+@dataclass
+class TiaProducts:
+    """The TIA's own product at the tones' difference frequency, in V/A^2, with its inputs open there.
+
+    Each dict maps PRODUCTS to the phasor per conj(X_low) Y_high, X and Y being the parts named
+    by the product of the half difference and half sum of the currents into the two inputs.
+    """
+    low_hz: float
+    high_hz: float
+    output: dict             # differential output
+    differential: dict       # v_p - v_n at the inputs
+    common: dict             # (v_p + v_n) / 2 at the inputs
+
+    def __post_init__(self):
+        if not 0 < self.low_hz < self.high_hz:
+            raise ModelError("the TIA's products need two rising tone frequencies")
+        for name in ("output", "differential", "common"):
+            values = getattr(self, name)
+            if set(values) != set(PRODUCTS):
+                raise ModelError(f"the TIA's {name} products are not {', '.join(PRODUCTS)}")
+            if not all(cmath.isfinite(complex(value)) for value in values.values()):
+                raise ModelError(f"a TIA {name} product is not finite")
+
+    def at(self, low, high):
+        """Output, differential and common-mode input products for parts (d, c) at each tone."""
+        parts = {"d": (low[0], high[0]), "c": (low[1], high[1])}
+        weights = {product: np.conj(parts[product[0]][0]) * parts[product[1]][1] for product in PRODUCTS}
+        return tuple(sum(values[product] * weights[product] for product in PRODUCTS)
+                     for values in (self.output, self.differential, self.common))
 
 
 @dataclass
@@ -487,10 +520,14 @@ class Solution:
 
 
 class Model:
-    def __init__(self, blocks, load=None, harmonics=HARMONICS):
-        """load: the IF load of each path (Load), or None for ideal virtual grounds."""
+    def __init__(self, blocks, load=None, harmonics=HARMONICS, tia=None):
+        """load: the IF load of each path (Load), or None for ideal virtual grounds.
+
+        tia: the TIA's own second-order products (TiaProducts), or None for a linear TIA.
+        """
         self.blocks = blocks
         self.load = load
+        self.tia = tia
         self.orders = np.arange(-harmonics, harmonics + 1)
         self.sides = {"p": Side(blocks, "p"), "n": Side(blocks, "n")}
         self._responses = {}
@@ -633,7 +670,8 @@ class Model:
         current of the stage, which reaches the IF only through unequal windows. gm: the
         stage's own differential low-frequency drain current, from its two sides' mismatch or an
         unequal drive. if_swing: each switch's R_on moved by its IF node's voltage at one tone,
-        times its current at the other.
+        times its current at the other. tia: the TIA's own product of its input currents at the
+        two tones, from its open-input output and input voltages at the difference frequency.
         """
         low, high = tones_hz
         beat = high - low
@@ -666,7 +704,43 @@ class Model:
         difference = (coefficient["p"] - coefficient["n"]) / 2
         for term, drains in (("duty", {"p": common, "n": common}), ("gm", {"p": difference, "n": -difference})):
             terms[term] = self.paths(self.closed(beat, drains=drains).currents, 0)
+
+        terms["tia"] = self.tia_term((low, first), (high, second), beat)
         return {name: terms[name] for name in TERMS}
+
+    def tia_term(self, low, high, beat):
+        """IM2 half currents (I, Q) that the TIA's own second order gives, referred into the load.
+
+        low, high: (RF frequency, Solution) of each tone. The TIA is a Thevenin source at its
+        inputs at the beat with an open-circuit output of its own, so the core, which loads the
+        inputs there, moves what reaches the output. Output = Z_T I + v_out,open, so the current
+        equivalent is I + v_out,open / Z_T.
+        """
+        if self.tia is None or self.load is None:
+            return 0j, 0j
+        parts = []
+        for (rf_hz, solution), wanted in ((low, self.tia.low_hz), (high, self.tia.high_hz)):
+            order = -round(rf_hz / LO_HZ)
+            if_hz = rf_hz + order * LO_HZ
+            if not math.isclose(if_hz, wanted, rel_tol=1e-6):
+                raise ModelError(f"the TIA's products hold {wanted:g} Hz, not {if_hz:g} Hz")
+            self._index(0, order)
+            parts.append(solution.currents[:, order + self.orders[-1]])
+        count = len(IF_NODES) * len(self.orders)
+        opened = np.zeros(count, dtype=complex)
+        outputs = []
+        for path in (0, 1):
+            p, n = 2 * path, 2 * path + 1
+            low_parts, high_parts = (((c[p] - c[n]) / 2, (c[p] + c[n]) / 2) for c in parts)
+            output, differential, common = self.tia.at(low_parts, high_parts)
+            opened[self._index(p, 0)] = common + differential / 2
+            opened[self._index(n, 0)] = common - differential / 2
+            outputs.append(output)
+        admittance, _ = self.response(beat)
+        voltages = np.linalg.solve(np.eye(count) - self.impedance(beat) @ admittance, opened)
+        into_load = self.paths(admittance @ voltages, 0)
+        transimpedance = self.load.transimpedance_at(beat)
+        return tuple(into_load[path] + outputs[path] / transimpedance for path in (0, 1))
 
     def intercepts(self, tones_hz=IIP2_TONES_HZ, drive=BALANCED):
         """IIP2 in dBm of available power per tone, (I, Q), for the total and for each term."""

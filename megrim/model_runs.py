@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from megrim import model, nf, spice, tones
+from megrim import model, nf, spice, tia_im2, tones
 
 CORE_DECK = Path("benches/model_core.sp")
 GM_DECK = Path("benches/model_gm.sp")
@@ -215,13 +215,16 @@ def iip2_at(folder, imbalance):
     imbalance: {} for none, or any of {"offsets": {switch: volts}}, {"skew90_s": seconds} and
     {"balance_db": dB, "tilt_deg": degrees} (the RF drive unequal between its sides). Returns
     {"i": dBm, "q": dBm, "terms": {term: {"i": dBm, "q": dBm}}}.
+
+    The TIA's own products come from its deck, run in full once at the corner without mismatch
+    and kept for every draw, and for dd again with the draw's mismatch (tia_im2.drawn).
     """
     unknown = set(imbalance) - set(IMBALANCES)
     if unknown:
         raise model.ModelError(f"unknown imbalance {', '.join(sorted(unknown))}")
     folder = Path(folder)
     blocks_, voff = blocks(folder / "blocks", imbalance.get("offsets"), imbalance.get("skew90_s", 0.0))
-    network = model.Model(blocks_, load(folder / "load", voff))
+    network = model.Model(blocks_, load(folder / "load", voff), tia=tia_im2.drawn(folder / "tia"))
     drive = model.drive(imbalance.get("balance_db", 0.0), imbalance.get("tilt_deg", 0.0))
     figures = network.intercepts(drive=drive)
     return {"i": figures["total"][0], "q": figures["total"][1],

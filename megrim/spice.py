@@ -92,14 +92,25 @@ def with_params(text, values):
     return text
 
 
-def signoff_deck(text, root=None):
-    """A bench deck with the signoff header and cells included after its title line."""
+def signoff_paths():
+    """The header and cells files that signoff names for this run."""
     paths = []
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         value = os.environ.get(key)
         if not value or not Path(value).is_file():
             raise SpiceError(f"{key} names no file")
         paths.append(Path(value).resolve())
+    return paths
+
+
+def signoff_deck(text, root=None, header=None):
+    """A bench deck with the signoff header and cells included after its title line.
+
+    header: another header file in place of signoff's, such as one without mismatch.
+    """
+    paths = signoff_paths()
+    if header is not None:
+        paths[0] = Path(header).resolve()
     title, _, body = text.partition("\n")
     body = body.replace("$ROOT", str(root or Path.cwd()))
     return f"{title}\n.include {paths[0]}\n.include {paths[1]}\n{body}"

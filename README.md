@@ -312,13 +312,13 @@ The stacked complementary current-reuse input of the reference paper (Kim, Apari
 
 ## Behavioural model
 
-megrim/model.py predicts the conversion gain, the IF response, R_mix, the DSB noise figure with each source's share (see Noise from the model) and uncalibrated IIP2 with its four terms (switch, IF swing, duty and gm). It takes every parameter from block decks run at the same corner and sample (benches/model_core.sp, benches/model_gm.sp, benches/model_load.sp, benches/model_tia.sp), through megrim/model_runs.py. The IF nodes are closed through the load that the TIA presents there, differential and common-mode, from 1 MHz to 12 GHz (benches/model_load.sp), for the input and its LO harmonics up to the third, so they swing with the IF currents where the TIA's loop gain is small. The IIP2 tones sit at f_LO + 40 and + 48 MHz (IM2 at 8 MHz), outside the passband, as in `make iip2-check`. The datasheet describes the model and what it leaves out. Three command benches use it:
+megrim/model.py predicts the conversion gain, the IF response, R_mix, the DSB noise figure with each source's share (see Noise from the model) and uncalibrated IIP2 with its five terms (switch, IF swing, duty, gm and tia). It takes every parameter from block decks run at the same corner and sample (benches/model_core.sp, benches/model_gm.sp, benches/model_load.sp, benches/model_tia.sp, benches/model_tia_im2.sp), through megrim/model_runs.py. The IF nodes are closed through the load that the TIA presents there, differential and common-mode, from 1 MHz to 12 GHz (benches/model_load.sp), for the input and its LO harmonics up to the third, so they swing with the IF currents where the TIA's loop gain is small. The IIP2 tones sit at f_LO + 40 and + 48 MHz (IM2 at 8 MHz), outside the passband, as in `make iip2-check`. The tia term is the TIA's own 8 MHz product of its input currents at the two tones (doc/notes/tia-second-order-term.md). A block deck drives one TIA, with its loads and the core held off, with differential and common-mode current tones and reads the product at its output and at its inputs, and the model closes the inputs through the core as for the other terms. The full deck runs once at each corner without mismatch and is kept for every draw (build/model-cache), and its dd case, which follows the TIA's mismatch, runs again in every draw for 3.0 CPU s. The datasheet describes the model and what it leaves out. Three command benches use it:
 
 | Bench | What it runs | Rows | CPU per run |
 |---|---|---|---|
 | model_if | the block decks (the stage's with its noise sweeps) and the model, with its noise figure | passband (project row: gain at 2 MHz less gain at 10 MHz, within 3 dB) | 9 to 17 s |
 | model_gain | the same, and a single-tone receiver transient (the reference case of the iip3 deck) | model_gain | 260 to 320 s |
-| model_iip2 | the core, stage and load decks of one mismatch draw, and the model | iip2 (worst of 200 draws), iip2_median_stretch | about 6 s |
+| model_iip2 | the core, stage, load and TIA product (dd) decks of one mismatch draw, and the model | iip2 (worst of 200 draws), iip2_median_stretch | about 9 s |
 
 The planted fault tests/faults/tia_feedback_cap_digits.patch types the side of both C_TIA as 83.5 um instead of 38.5 um, which puts the feedback pole near 2.7 MHz, and the passband row must fail.
 
@@ -350,6 +350,7 @@ What it shows:
 - On I the model agrees within 2.5 dB at both offsets. On Q it reads about 5 dB high at both. A diagnostic run with both TIAs replaced by ideal virtual grounds (a scratch deck, not the IP; switch 0p's pin +200 mV, -38 dBm) gave +35.4 dBm (I) and +47.2 dBm (Q), against the model's +36.3 and +47.3 with ideal grounds. The core and the stage therefore agree, and the gap lies in the TIAs' own second order, which the model, holding each TIA as a linear load, does not have (doc/notes/iip2-check-model-gap.md).
 - The circuit with no imbalance has a second-order product of its own on I, at +59.9 dBm with a slope of 2.00, which the model (+99.1 dBm) does not have. With ideal TIAs it stays near +63 dBm on I, so it comes from the core and the stage, most likely from the drawn core's differences between phases. Its cause is not found.
 - A late lo90 and an unequal RF drive add almost nothing to that product: 0.4 to 1.5 dB. The check therefore prints bounds on I (their own IIP2 is at least +53.3 and +53.7 dBm), which the model's +95.0 and +91.9 dBm meet. On Q the window's halves differ by 0.58 to 0.67 dB at -44 dBm, where the product is smallest, so Q is refused for these two cases and for the no-imbalance case.
+- The tia term, run later on the TIA of this check (2026-12-24, model only, `signoff sim checks/iip2_check.toml iip2_check_model --corner tt --samples 0` in a scratch copy of commit a745068~1), closes little of the gap. At +200 mV the model reads +33.3 / +46.5 dBm with it, against +33.7 / +47.3 without it and the transistors' +32.1 / +42.3. At +50 mV it reads +44.2 / +57.1 against +44.8 / +58.0 and +42.3 / +52.6. With no imbalance the term sets the model's figure, +77.9 / +77.4 dBm. On the changed TIA the same bench gives +36.5 / +46.1 dBm at +200 mV (+36.7 / +46.2 without the term) and +84.0 / +83.6 dBm with no imbalance.
 - The model's worst draw (+57.3 dBm, R6 in the datasheet) lies near the no-imbalance product of the transistors. `make iip2-draws` runs draws through the transistors for that reason (below).
 
 ### Draws through the transistors
