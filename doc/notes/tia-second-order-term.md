@@ -63,3 +63,5 @@ The rest of the Q gap remains open. The next candidates are the TIA's product at
 ## Draws
 
 Since dd follows mismatch and the other products do not (with the draw's own dc, cd and cc the two draws moved by 0.01 dB), every model run takes dd from its own 2-transient deck run and the rest from the full deck run once at the corner without mismatch. That run is kept in build/model-cache/tia-im2 under a hash of the nominal header, the cells and the deck, so the 200 draws share it. This adds 3.0 CPU s to a draw of model_iip2 (about 6 s before), about 10 CPU minutes over 200 draws, and 12 s once.
+
+A run of model_iip2 with the term (`signoff sim signoff/megrim_quad.toml model_iip2 --corner tt --samples 200 -j 2`, 2026-12-24, changed TIA) was stopped after 43 of its 200 draws for lack of time. Over those 43 draws the worst figure is +49.9 dBm (the tia term alone +48.4 dBm in its worst draw), the median +60.6 dBm, and 38 of 43 draws read +55 dBm or more. The recorded 200 draws without the term had their worst at +57.3 dBm. Both model rows would still be met, but the worst of 200 draws is not known yet.
