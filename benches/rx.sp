@@ -1,7 +1,9 @@
 megrim-quad whole receiver, four small tones
 .include $ROOT/circuit/mixer_top.spice
 
-* LO 2.432 GHz, tones at 2.40, 2.44, 2.444 and 2.48 GHz (IF 32, 8, 12 and 48 MHz), all multiples of 4 MHz
+* LO 2.432 GHz, tones at 2.40, 2.44, 2.448 and 2.48 GHz (IF 32, 8, 16 and 48 MHz), all multiples of
+* 8 MHz, so one 125 ns period from 75 ns is a whole window. The start leaves 75 ns for the TIA's
+* 12 ns feedback time constant.
 .param flo=2.432e9 tlo={1/flo} edge=25p
 .param arf=4.472m
 
@@ -13,11 +15,11 @@ iref vdd ibias 50u
 * RF PORT, 50 OHM PER SIDE WITH DC BLOCK
 vp1 sp1 0 sin(0 {arf} 2.40g)
 vp2 sp2 sp1 sin(0 {arf} 2.44g)
-vp3 sp3 sp2 sin(0 {arf} 2.444g)
+vp3 sp3 sp2 sin(0 {arf} 2.448g)
 vp4 sp4 sp3 sin(0 {arf} 2.48g)
 vn1 sn1 0 sin(0 {-arf} 2.40g)
 vn2 sn2 sn1 sin(0 {-arf} 2.44g)
-vn3 sn3 sn2 sin(0 {-arf} 2.444g)
+vn3 sn3 sn2 sin(0 {-arf} 2.448g)
 vn4 sn4 sn3 sin(0 {-arf} 2.48g)
 rsp sp4 bp 50
 rsn sn4 bn 50
@@ -58,7 +60,7 @@ cqn outqn 0 2p
 .ic v(xdut.xcore.g180p)={vgbset - drop180p} v(xdut.xcore.g180n)={vgbset - drop180n}
 .ic v(xdut.xcore.g270p)={vgbset - drop270p} v(xdut.xcore.g270n)={vgbset - drop270n}
 
-.tran 4p 300n 49n 4p
+.tran 4p 200n 74n 4p
 
 .control
 let period = 1/2.432e9

@@ -3,9 +3,9 @@
 ngspice has no periodic noise analysis, so the figure is an estimate built from
 three kinds of run at the same corner:
 - one switching transient of gm_cccg, the LO path and the core with the IF nodes
-  held at vcm, for the gate levels, the conversion transconductance at 2 MHz and
-  8 MHz (RF tones at f_LO + 2 MHz and f_LO + 8 MHz), and the mixer's IF resistance
-  R_mix (test voltages at 4 MHz and 6 MHz on the I nodes, which no RF tone reaches);
+  held at vcm, for the gate levels, the conversion transconductance (RF tone at
+  f_LO + 8 MHz), and the mixer's IF resistance R_mix (test voltages at 16 MHz and
+  24 MHz on the I nodes, which the RF tone does not reach);
 - .noise of the whole circuit in each of the four frozen LO phases at
   n f_LO + f_IF (odd n to 15, with the tail beyond), giving each RF-side source's
   density in the current that the core drives into the TIA as a ratio to the RF
@@ -27,9 +27,13 @@ from megrim import spice, tones
 BOLTZMANN = 1.380649e-23
 LO_HZ = 2.432e9
 IF_HZ = (2e6, 8e6)
-# R_mix test frequencies, between the IF points and on bins of the 500 ns window that the
-# converted RF tones leave empty; R_mix at an IF point is the straight line through them
-RMIX_TEST_HZ = (4e6, 6e6)
+# With the IF nodes held, the conversion is flat in IF: at ff_cold a run with tones at 2 and
+# 8 MHz gave 0.92229 and 0.92216 mS. One tone at 8 MHz serves both IF points, and with every
+# frequency a multiple of 8 MHz the window is 125 ns in place of 500 ns.
+TONE_HZ = 8e6
+# R_mix test frequencies, on bins that the converted tone leaves empty; R_mix at an IF point is
+# the straight line through them
+RMIX_TEST_HZ = (16e6, 24e6)
 HARMONICS = (1, 3, 5, 7, 9, 11, 13, 15)
 # the summed shares beyond the last harmonic may be at most this part of F - 1
 TAIL_LIMIT = 0.05
@@ -37,7 +41,7 @@ PHASES = ("0", "90", "180", "270")
 SIDES = ("p", "n")
 SOURCE_OHM = 100.0
 SETTLE = 40e-9
-WINDOW = 500e-9
+WINDOW = 125e-9
 
 
 # FOLDING AND NOISE FACTOR
@@ -449,21 +453,21 @@ def mixer_resistance_at(columns, if_hz):
     return r_low + (r_high - r_low) * (if_hz - low) / (high - low)
 
 
-def conversion(columns, if_hz):
+def conversion(columns):
     time = columns["time"]
-    emf = (tones.tone(time, columns["v(sp)"], LO_HZ + if_hz, *_window())
-           - tones.tone(time, columns["v(sn)"], LO_HZ + if_hz, *_window()))
-    return differential_current(columns, if_hz) / emf
+    emf = (tones.tone(time, columns["v(sp)"], LO_HZ + TONE_HZ, *_window())
+           - tones.tone(time, columns["v(sn)"], LO_HZ + TONE_HZ, *_window()))
+    return differential_current(columns, TONE_HZ) / emf
 
 
-def voltage_gain(columns, if_hz, transimpedance):
+def voltage_gain(columns, transimpedance):
     """RF port to TIA output, both differential, with the TIA's transimpedance in place of the held nodes."""
     time = columns["time"]
-    port = (tones.tone(time, columns["v(rfp)"], LO_HZ + if_hz, *_window())
-            - tones.tone(time, columns["v(rfn)"], LO_HZ + if_hz, *_window()))
+    port = (tones.tone(time, columns["v(rfp)"], LO_HZ + TONE_HZ, *_window())
+            - tones.tone(time, columns["v(rfn)"], LO_HZ + TONE_HZ, *_window()))
     if not abs(port) > 0:
-        raise tones.ToneError(f"no RF port voltage at {LO_HZ + if_hz:g} Hz")
-    return abs(differential_current(columns, if_hz) * transimpedance / port)
+        raise tones.ToneError(f"no RF port voltage at {LO_HZ + TONE_HZ:g} Hz")
+    return abs(differential_current(columns, TONE_HZ) * transimpedance / port)
 
 
 def rf_side_groups(vectors, core):
@@ -488,9 +492,10 @@ def estimate(folder, temperature_c):
         raise spice.SpiceError("SIGNOFF_NETLIST names no file")
     core = core_groups(netlist.read_text())
 
-    # the switching transient is the bench's cost (about 12 CPU minutes)
-    spice.run(folder, "switching", switching_deck("switching", [LO_HZ + f for f in IF_HZ], RMIX_TEST_HZ))
+    # the switching transient is the bench's cost
+    spice.run(folder, "switching", switching_deck("switching", [LO_HZ + TONE_HZ], RMIX_TEST_HZ))
     conv = tones.read_wrdata(folder / "switching.txt")
+    gain = conversion(conv)
 
     levels = gate_levels(conv)
     off_level = float(np.mean([level["off"] for level in levels.values()]))
@@ -511,7 +516,6 @@ def estimate(folder, temperature_c):
     for if_hz in IF_HZ:
         tag = int(if_hz / 1e6)
         rmix = mixer_resistance_at(conv, if_hz)
-        gain = conversion(conv, if_hz)
         shares, tail = rf_side_shares(phases[if_hz])
 
         spice.run(folder, f"tia_{tag}", tia_deck(f"tia_{tag}", off_level, rmix))
@@ -534,8 +538,7 @@ def estimate(folder, temperature_c):
         result[f"nf_{tag}mhz_db"] = figure
         result[f"nf_frozen_{tag}mhz_db"] = frozen
         result[f"rmix_{tag}mhz_ohm"] = rmix
-        result[f"gc_{tag}mhz_ms"] = abs(gain) * 1e3
-        result[f"gain_{tag}mhz_db"] = tones.db20(voltage_gain(conv, if_hz, transimpedance))
+        result[f"gain_{tag}mhz_db"] = tones.db20(voltage_gain(conv, transimpedance))
         result[f"zt_{tag}mhz_kohm"] = abs(transimpedance) / 1e3
         result[f"share_tia_{tag}mhz"] = tia / source
         result[f"share_tail_{tag}mhz"] = tail
@@ -544,6 +547,7 @@ def estimate(folder, temperature_c):
 
     for test_hz in RMIX_TEST_HZ:
         result[f"rmix_{int(test_hz / 1e6)}mhz_ohm"] = mixer_resistance(conv, test_hz)
+    result["gc_ms"] = abs(gain) * 1e3
     result["nf_dsb_db"] = worst["nf"]
     result["nf_frozen_db"] = worst["frozen"]
     result["gate_on_v"] = float(np.mean([level["on"] for level in levels.values()]))

@@ -4,13 +4,13 @@ import sys
 
 from megrim import bench, tones
 
-WINDOW = (50e-9, 300e-9)
+WINDOW = (75e-9, 200e-9)  # one period of 8 MHz, which every tone and the LO divide
 SLICE = 25e-9
 IF_HZ = 8e6
 WANTED_HZ = 2.44e9
-TONES_HZ = (2.40e9, 2.44e9, 2.444e9, 2.48e9)
+TONES_HZ = (2.40e9, 2.44e9, 2.448e9, 2.48e9)
 S11_HZ = (2.40e9, 2.44e9, 2.48e9)
-IF_POINTS_HZ = {2.44e9: 8e6, 2.444e9: 12e6, 2.40e9: 32e6, 2.48e9: 48e6}  # LO at 2.432 GHz
+IF_POINTS_HZ = {2.44e9: 8e6, 2.448e9: 16e6, 2.40e9: 32e6, 2.48e9: 48e6}  # LO at 2.432 GHz
 PHASES = ("0", "90", "180", "270")
 
 # switch: (R_deg side, IF side)
@@ -111,7 +111,7 @@ def figures(columns, window=WINDOW):
         "s11_db": tones.worst_high([s11[f] for f in S11_HZ]),
         "s11_2400_db": s11[2.40e9],
         "s11_2440_db": s11[2.44e9],
-        "s11_2444_db": s11[2.444e9],
+        "s11_2448_db": s11[2.448e9],
         "s11_2480_db": s11[2.48e9],
         "iq_phase_deg": tones.iq_phase_deg(out_i, out_q),
         "irr_db": min(tones.image_rejection_db(out_i, out_q), 200.0),

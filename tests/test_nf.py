@@ -202,16 +202,16 @@ def switching_columns(rmix, gc, seed=11, cap=0.0):
     rmix is one resistance, or a dict of one a test frequency.
     """
     from test_tones import uneven_time
-    time = uneven_time(seed=seed, start=0.0, stop=560e-9, mean_step=4e-12)
+    time = uneven_time(seed=seed, start=0.0, stop=200e-9, mean_step=4e-12)
 
     def wave(parts, offset=0.0):
         return offset + sum(abs(a) * np.cos(2 * math.pi * f * time + np.angle(a)) for f, a in parts)
 
     resistance = rmix if isinstance(rmix, dict) else {f: rmix for f in nf.RMIX_TEST_HZ}
-    emf = {nf.LO_HZ + f: 0.009 * np.exp(0.2j) for f in nf.IF_HZ}
+    emf = {nf.LO_HZ + nf.TONE_HZ: 0.009 * np.exp(0.2j)}
     test = {f: 0.005 for f in nf.RMIX_TEST_HZ}
     # source current: the mixer delivers gc*emf into the held node and takes v/R_mix from it
-    into = {f: gc * emf[nf.LO_HZ + f] for f in nf.IF_HZ}
+    into = {nf.TONE_HZ: gc * emf[nf.LO_HZ + nf.TONE_HZ]}
     into.update({f: -v * (1 / resistance[f] + 2j * math.pi * f * cap) for f, v in test.items()})
     columns = {
         "time": time,
@@ -235,50 +235,51 @@ def switching_columns(rmix, gc, seed=11, cap=0.0):
 def test_switching_measurements_known_answer():
     # conversion and resistance come from one run, on separate frequencies
     columns = switching_columns(1100.0, 0.004)
-    assert nf.mixer_resistance(columns, 4e6) == pytest.approx(1100.0, rel=1e-3)
+    assert nf.mixer_resistance(columns, 16e6) == pytest.approx(1100.0, rel=1e-3)
     assert nf.mixer_resistance_at(columns, 2e6) == pytest.approx(1100.0, rel=1e-3)
     assert nf.mixer_resistance_at(columns, 8e6) == pytest.approx(1100.0, rel=1e-3)
-    assert abs(nf.conversion(columns, 8e6)) == pytest.approx(0.004, rel=1e-3)
-    assert abs(nf.conversion(columns, 2e6)) == pytest.approx(0.004, rel=1e-3)
+    assert abs(nf.conversion(columns)) == pytest.approx(0.004, rel=1e-3)
     levels = nf.gate_levels(columns)
     assert levels["g0p"]["on"] == pytest.approx(1.3, abs=1e-3)
     assert levels["g270n"]["off"] == pytest.approx(0.3, abs=1e-3)
 
 
-@pytest.mark.parametrize("r4, r6", [(1000.0, 1100.0), (1100.0, 1000.0)])
-def test_mixer_resistance_on_the_line_through_the_test_points(r4, r6):
-    columns = switching_columns({4e6: r4, 6e6: r6}, 0.004)
-    assert nf.mixer_resistance_at(columns, 2e6) == pytest.approx(2 * r4 - r6, rel=1e-3)
-    assert nf.mixer_resistance_at(columns, 8e6) == pytest.approx(2 * r6 - r4, rel=1e-3)
+@pytest.mark.parametrize("r16, r24", [(1000.0, 1040.0), (1040.0, 1000.0)])
+def test_mixer_resistance_on_the_line_through_the_test_points(r16, r24):
+    columns = switching_columns({16e6: r16, 24e6: r24}, 0.004)
+    # 2 MHz lies 1.75 test spacings below 16 MHz, and 8 MHz one spacing below
+    assert nf.mixer_resistance_at(columns, 2e6) == pytest.approx(r16 - 1.75 * (r24 - r16), rel=1e-3)
+    assert nf.mixer_resistance_at(columns, 8e6) == pytest.approx(2 * r16 - r24, rel=1e-3)
 
 
 def test_conversion_is_not_moved_by_the_test_voltages():
     with_test = switching_columns(1100.0, 0.004)
     without = switching_columns(1e12, 0.004)
-    assert nf.conversion(with_test, 2e6) == pytest.approx(nf.conversion(without, 2e6), rel=1e-6)
+    assert nf.conversion(with_test) == pytest.approx(nf.conversion(without), rel=1e-6)
 
 
 def test_voltage_gain_known_answer():
     run = switching_columns(1e12, 0.004)
-    assert nf.voltage_gain(run, 8e6, 5000.0) == pytest.approx(0.004 * 5000.0 / 0.45, rel=1e-3)
-    assert nf.voltage_gain(run, 2e6, -5000.0j) == pytest.approx(0.004 * 5000.0 / 0.45, rel=1e-3)
+    assert nf.voltage_gain(run, 5000.0) == pytest.approx(0.004 * 5000.0 / 0.45, rel=1e-3)
+    assert nf.voltage_gain(run, -5000.0j) == pytest.approx(0.004 * 5000.0 / 0.45, rel=1e-3)
+    assert nf.voltage_gain(run, 2500.0) == pytest.approx(0.004 * 2500.0 / 0.45, rel=1e-3)
 
 
 def test_voltage_gain_refuses_a_silent_port():
     run = switching_columns(1e12, 0.004)
     run["v(rfp)"] = run["v(rfn)"] = np.zeros_like(run["time"])
     with pytest.raises(nf.tones.ToneError):
-        nf.voltage_gain(run, 8e6, 5000.0)
+        nf.voltage_gain(run, 5000.0)
 
 
 def test_mixer_resistance_drops_the_parallel_capacitor():
     run = switching_columns(2500.0, 0.0, cap=3e-12)
-    assert nf.mixer_resistance(run, 6e6) == pytest.approx(2500.0, rel=1e-3)
+    assert nf.mixer_resistance(run, 24e6) == pytest.approx(2500.0, rel=1e-3)
 
 
 def test_mixer_resistance_refuses_a_negative_conductance():
     with pytest.raises(nf.tones.ToneError):
-        nf.mixer_resistance(switching_columns(-2500.0, 0.0), 4e6)
+        nf.mixer_resistance(switching_columns(-2500.0, 0.0), 16e6)
 
 
 PROBE_DECK = """probe read-out

@@ -380,7 +380,7 @@ def main(argv):
     tag = int(IF_HZ / 1e6)
     ac = spice.read_raw(bench_folder / f"tia_{tag}_ac_{tag}.raw")
     transimpedance = complex(ac["v(outp)"][0] - ac["v(outn)"][0])
-    source_out = nf.source_output_density(nf.conversion(switching, IF_HZ), transimpedance, 27.0)
+    source_out = nf.source_output_density(nf.conversion(switching), transimpedance, 27.0)
     lines, empty = bin_plan(WINDOW)
     top = max([f for _, f in lines] + empty)
     shape = if_shape(OUT, bench_folder, switching, top, int(round(top * WINDOW)))

@@ -305,7 +305,7 @@ def refused_estimate(folder):
     ac = spice.read_raw(folder / "tia_2_ac_8.raw")
     transimpedance = complex(ac["v(outp)"][0] - ac["v(outn)"][0])
     return {"rmix_2mhz_ohm": noise_bench.mixer_resistance_at(switching, 2e6),
-            "gain_8mhz_db": tones.db20(noise_bench.voltage_gain(switching, 8e6, transimpedance))}
+            "gain_8mhz_db": tones.db20(noise_bench.voltage_gain(switching, transimpedance))}
 
 
 def run_date(out, bench, corner):

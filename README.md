@@ -435,7 +435,7 @@ The desense moves by 0.001 dB and both swings by under 0.03% one step tighter. T
 ## Noise figure
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so every noise figure here is an estimate. The nf bench takes it from three kinds of run at the same corner:
-- one switching transient of gm_cccg, the LO path and the core with the IF nodes held at vcm, for the gate levels and the conversion transconductance at 2 MHz and at 8 MHz (RF tones at f_LO + 2 and f_LO + 8 MHz), and for the mixer's IF resistance R_mix (test voltages at 4 and 6 MHz on the I nodes, on bins that no RF tone reaches; R_mix at 2 and 8 MHz is the straight line through them)
+- one switching transient of gm_cccg, the LO path and the core with the IF nodes held at vcm, for the gate levels and the conversion transconductance (RF tone at f_LO + 8 MHz), and for the mixer's IF resistance R_mix (test voltages at 16 and 24 MHz on the I nodes, on bins that the RF tone does not reach; R_mix at 2 and 8 MHz is the straight line through them). With the IF nodes held the conversion is flat in IF, so the 8 MHz figure serves at 2 MHz too (see CPU time)
 - `.noise` of the whole receiver in each of the four frozen LO phases at n f_LO + f_IF for odd n up to 15, read as the differential current that the core drives into the TIAs, which gives each RF-side source's density as a ratio to the RF source resistor's at the fundamental, weighted by the 25% mixer's harmonic conversion (1/n^2)
 - `.noise` and `.ac` of a TIA in place with the core held off at its inputs and R_mix as a noiseless stand-in across them, for the TIA's own output noise and its transimpedance
 
