@@ -8,8 +8,9 @@ megrim-quad out-of-band IIP3, one run of four
 * - two and two_low: tones at 2.52 and 2.60 GHz, whose IM3 lands at 2.44 GHz and so at 8 MHz,
 *   at -24 and at -30 dBm each;
 * - floor: no tone, for the floor at 8 MHz.
-* Tones, LO and IF are multiples of 8 MHz, so one IF period of 125 ns after 50 ns of settling is a
-* whole window for every product. make iip2-check runs the same deck with its own tones (ftwo,
+* Tones, LO and IF are multiples of 8 MHz, so one IF period of 125 ns is a whole window for every
+* product: after 50 ns of settling for the reference, and after 125 ns for the two-tone and no-tone
+* runs, whose start transient decays with the TIA's feedback time constant. make iip2-check runs the same deck with its own tones (ftwo,
 * fthree), a longer run (tstop, tsave) and one known imbalance: switch 0p's gate-bias pin moved
 * from vgb (offset0p), the lo90 input late (skew90), or the RF drive unequal between its two
 * sides in amplitude (balance, p over n) and phase (tilt, degrees, p ahead of n).

@@ -159,7 +159,7 @@ def run_cases(folder, chosen, workers):
         parameters, reltol = chosen[name]
         sub = Path(folder) / name
         spice.prepare(sub)
-        spice.run(sub, "iip3", iip2_check.with_reltol(iip3.case_deck(text, parameters), reltol))
+        spice.run(sub, "iip3", spice.with_reltol(iip3.case_deck(text, parameters), reltol))
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         # list() raises the first failure here

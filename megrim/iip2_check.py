@@ -199,24 +199,11 @@ def transistors(folder, names=None):
         parameters, reltol = chosen[name]
         sub = folder / name
         spice.prepare(sub)
-        spice.run(sub, "iip3", with_reltol(iip3.case_deck(text, parameters), reltol))
+        spice.run(sub, "iip3", spice.with_reltol(iip3.case_deck(text, parameters), reltol))
         return name, tones.read_wrdata(sub / "iip3.txt", NAMES)
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         return dict(pool.map(one, chosen))
-
-
-def with_reltol(deck, reltol):
-    """The deck with reltol set after the header's options, which it overrides.
-
-    Past 2^-21 s (477 ns) the time's rounding step reaches 1e-22 s, and with a 1 ps step limit
-    ngspice then lands on the LO sources' breakpoints in steps of that size, which the receiver
-    cannot converge. Breakpoints closer than 1e-18 s are taken as one.
-    """
-    lines = deck.splitlines()
-    index = max(number for number, line in enumerate(lines) if line.startswith(".include"))
-    lines.insert(index + 1, f".option reltol={reltol:g} minbreak=1e-18")
-    return "\n".join(lines) + "\n"
 
 
 def modelled(folder):

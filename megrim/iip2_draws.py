@@ -74,7 +74,7 @@ def transistors(folder):
         parameters, reltol = chosen[name]
         sub = folder / name
         spice.prepare(sub)
-        spice.run(sub, "iip3", iip2_check.with_reltol(iip3.case_deck(text, parameters), reltol))
+        spice.run(sub, "iip3", spice.with_reltol(iip3.case_deck(text, parameters), reltol))
         return name, tones.read_wrdata(sub / "iip3.txt", iip2_check.NAMES)
 
     with ThreadPoolExecutor(max_workers=len(chosen)) as pool:

@@ -3,6 +3,10 @@
 from megrim import tones
 
 WINDOW = (50e-9, 175e-9)  # one period of 8 MHz, which every tone and the LO divide
+# The two-tone and no-tone runs settle longer. Their start transient, from the tones starting at
+# full size or from the preset operating point, decays with the TIA's feedback time constant
+# (12 ns at tt), and from 50 ns it read the IM3 product 8 dB high.
+TONE_WINDOW = (125e-9, 250e-9)
 IF_HZ = 8e6
 # Tones and LO are all multiples of 8 MHz. No product below sixth order of the two tones' IF
 # images (88 and 168 MHz) lands on these bins, so with the tones on they show the simulator's own
@@ -21,23 +25,23 @@ FILES = {"reference": "reference/iip3.txt", "two": "two/iip3.txt", "two_low": "t
 PATHS = ("i", "q")
 
 
-def _phasor(columns, name, freq):
-    return tones.tone(columns["time"], columns[name], freq, *WINDOW)
+def _phasor(columns, name, freq, window):
+    return tones.tone(columns["time"], columns[name], freq, *window)
 
 
-def _emf(columns, freq):
-    return abs(_phasor(columns, "v(sp3)", freq) - _phasor(columns, "v(sn3)", freq))
+def _emf(columns, freq, window=WINDOW):
+    return abs(_phasor(columns, "v(sp3)", freq, window) - _phasor(columns, "v(sn3)", freq, window))
 
 
-def _outputs(columns, freq=IF_HZ):
+def _outputs(columns, freq=IF_HZ, window=WINDOW):
     return {
-        "i": _phasor(columns, "v(outip)", freq) - _phasor(columns, "v(outin)", freq),
-        "q": _phasor(columns, "v(outqp)", freq) - _phasor(columns, "v(outqn)", freq),
+        "i": _phasor(columns, "v(outip)", freq, window) - _phasor(columns, "v(outin)", freq, window),
+        "q": _phasor(columns, "v(outqp)", freq, window) - _phasor(columns, "v(outqn)", freq, window),
     }
 
 
 def _tone_dbm(columns):
-    powers = [tones.available_power_dbm(_emf(columns, f), SOURCE_OHM) for f in TWO_TONES_HZ]
+    powers = [tones.available_power_dbm(_emf(columns, f, TONE_WINDOW), SOURCE_OHM) for f in TWO_TONES_HZ]
     if abs(powers[0] - powers[1]) > 0.1:
         raise tones.ToneError(f"two tones differ in power: {powers}")
     return sum(powers) / 2
@@ -52,10 +56,10 @@ def figures(reference, two, two_low, floor):
     reference_dbm = tones.available_power_dbm(_emf(reference, REFERENCE_HZ), SOURCE_OHM)
     wanted = _outputs(reference)
 
-    def equivalent_dbm(columns, freq=IF_HZ):
+    def equivalent_dbm(columns, freq=IF_HZ, window=TONE_WINDOW):
         # power of a 2.44 GHz tone giving the same output at 8 MHz
         return {path: reference_dbm + tones.db20(output / wanted[path])
-                for path, output in _outputs(columns, freq).items()}
+                for path, output in _outputs(columns, freq, window).items()}
 
     def bin_floor_dbm(columns):
         floors = [equivalent_dbm(columns, freq) for freq in FLOOR_BINS_HZ]

@@ -114,3 +114,16 @@ def signoff_deck(text, root=None, header=None):
     title, _, body = text.partition("\n")
     body = body.replace("$ROOT", str(root or Path.cwd()))
     return f"{title}\n.include {paths[0]}\n.include {paths[1]}\n{body}"
+
+
+def with_reltol(deck, reltol):
+    """The deck with reltol set after the header's options, which it overrides.
+
+    Past 2^-21 s (477 ns) the time's rounding step reaches 1e-22 s, and with a 1 ps step limit
+    ngspice then lands on the LO sources' breakpoints in steps of that size, which the receiver
+    cannot converge. Breakpoints closer than 1e-18 s are taken as one.
+    """
+    lines = deck.splitlines()
+    index = max(number for number, line in enumerate(lines) if line.startswith(".include"))
+    lines.insert(index + 1, f".option reltol={reltol:g} minbreak=1e-18")
+    return "\n".join(lines) + "\n"

@@ -15,9 +15,9 @@ def wave(time, parts, offset=0.0):
 
 
 LO_SQUARE = 2.432e9
-IF_OF_TONE = {2.40e9: 32e6, 2.44e9: 8e6, 2.444e9: 12e6, 2.48e9: 48e6}
+IF_OF_TONE = {2.40e9: 32e6, 2.44e9: 8e6, 2.448e9: 16e6, 2.48e9: 48e6}
 # one gain per IF point, unequal, so that a swapped tone or IF shows
-PASSBAND = {8e6: 10.0, 12e6: 9.0, 32e6: 7.0, 48e6: 5.0}
+PASSBAND = {8e6: 10.0, 16e6: 9.0, 32e6: 7.0, 48e6: 5.0}
 
 
 def square(time, low, high, delay=0.0):
@@ -27,7 +27,7 @@ def square(time, low, high, delay=0.0):
 
 def rx_columns(gain_i, gain_q, phase_q_deg, impedance, time):
     # port voltages and currents with a chosen differential input impedance per tone
-    port = {2.40e9: 0.004, 2.44e9: 0.005 * np.exp(0.3j), 2.444e9: 0.0045 * np.exp(-0.2j), 2.48e9: 0.006}
+    port = {2.40e9: 0.004, 2.44e9: 0.005 * np.exp(0.3j), 2.448e9: 0.0045 * np.exp(-0.2j), 2.48e9: 0.006}
     current = {f: v / impedance[f] for f, v in port.items()}
     out_i, out_q = [], []
     for f, v in port.items():
@@ -62,7 +62,7 @@ def rx_columns(gain_i, gain_q, phase_q_deg, impedance, time):
     return columns
 
 
-IMPEDANCE = {2.40e9: 150.0, 2.44e9: 100.0, 2.444e9: 80.0, 2.48e9: 60.0}
+IMPEDANCE = {2.40e9: 150.0, 2.44e9: 100.0, 2.448e9: 80.0, 2.48e9: 60.0}
 
 
 @pytest.mark.parametrize("gain_i, gain_q", [(12.0, 10.0), (10.0, 12.0)])
@@ -70,12 +70,12 @@ def test_rx_figures_known_answer(gain_i, gain_q):
     result = rx_post.figures(rx_columns(gain_i, gain_q, 91.0, IMPEDANCE, uneven_time()))
     assert result["gain_db"] == pytest.approx(20.0, abs=0.02)
     assert result["gain_8mhz_db"] == pytest.approx(20.0, abs=0.02)
-    assert result["gain_12mhz_db"] == pytest.approx(20.0 + 20 * math.log10(0.9), abs=0.02)
+    assert result["gain_16mhz_db"] == pytest.approx(20.0 + 20 * math.log10(0.9), abs=0.02)
     assert result["gain_32mhz_db"] == pytest.approx(20.0 + 20 * math.log10(0.7), abs=0.02)
     assert result["gain_48mhz_db"] == pytest.approx(20.0 + 20 * math.log10(0.5), abs=0.02)
     assert result["s11_db"] == pytest.approx(20 * math.log10(40 / 160), abs=1e-2)
     assert result["s11_2400_db"] == pytest.approx(20 * math.log10(50 / 250), abs=1e-2)
-    assert result["s11_2444_db"] == pytest.approx(20 * math.log10(20 / 180), abs=1e-2)
+    assert result["s11_2448_db"] == pytest.approx(20 * math.log10(20 / 180), abs=1e-2)
     assert result["iq_phase_deg"] == pytest.approx(91.0, abs=1e-3)
     expected_irr = tones.image_rejection_db(1.0, gain_q / gain_i * np.exp(1j * math.radians(91)))
     assert result["irr_db"] == pytest.approx(expected_irr, abs=1e-3)
@@ -89,10 +89,10 @@ def test_rx_figures_known_answer(gain_i, gain_q):
 
 
 def test_rx_s11_row_keeps_its_three_tones():
-    # a poor match at 2.444 GHz alone is printed but stays out of the row's figure
-    impedance = {**IMPEDANCE, 2.444e9: 20.0}
+    # a poor match at 2.448 GHz alone is printed but stays out of the row's figure
+    impedance = {**IMPEDANCE, 2.448e9: 20.0}
     result = rx_post.figures(rx_columns(10.0, 10.0, 90.0, impedance, uneven_time()))
-    assert result["s11_2444_db"] == pytest.approx(20 * math.log10(80 / 120), abs=1e-2)
+    assert result["s11_2448_db"] == pytest.approx(20 * math.log10(80 / 120), abs=1e-2)
     assert result["s11_db"] == pytest.approx(20 * math.log10(40 / 160), abs=1e-2)
 
 
@@ -137,15 +137,15 @@ def test_rx_inverter_gate_below_ground_counts():
 def test_rx_common_mode_drift(slope_i, slope_q):
     time = uneven_time()
     columns = rx_columns(10.0, 10.0, 90.0, IMPEDANCE, time)
-    # linear ramps: the mean over the last 25 ns less that over the first is 225 ns times the slope
+    # linear ramps: the mean over the last 25 ns less that over the first is 100 ns times the slope
     columns["v(vcm)"] = 0.65 - 4e3 * time
     for path, slope in (("i", slope_i), ("q", slope_q)):
         for side in ("p", "n"):
             columns[f"v(out{path}{side})"] = columns[f"v(out{path}{side})"] + slope * time
     result = rx_post.figures(columns)
-    assert result["vcm_drift_mv"] == pytest.approx(0.9, rel=1e-6)
-    assert result["ocm_drift_mv"] == pytest.approx(1.8, rel=1e-6)
-    assert result["vcm_start_v"] - result["vcm_end_v"] == pytest.approx(0.9e-3, rel=1e-6)
+    assert result["vcm_drift_mv"] == pytest.approx(0.4, rel=1e-6)
+    assert result["ocm_drift_mv"] == pytest.approx(0.8, rel=1e-6)
+    assert result["vcm_start_v"] - result["vcm_end_v"] == pytest.approx(0.4e-3, rel=1e-6)
 
 
 def test_rx_missing_vector_fails(tmp_path):
@@ -156,7 +156,7 @@ def test_rx_missing_vector_fails(tmp_path):
 
 
 def test_rx_short_run_fails():
-    time = uneven_time(stop=280e-9)
+    time = uneven_time(stop=190e-9)
     with pytest.raises(ToneError):
         rx_post.figures(rx_columns(10.0, 10.0, 90.0, IMPEDANCE, time))
 
@@ -225,6 +225,29 @@ def test_iip3_known_answer_at_the_bench_levels(im3_i, im3_q):
     assert result["im3_slope"] == pytest.approx(3.0, abs=0.01)
     # the weaker product at -30 dBm: -24 - 62 - 18 = -104 dBm, 56 dB above the floor
     assert result["im3_margin_db"] == pytest.approx(56.0, abs=0.1)
+
+
+def with_start_transient(columns, amplitude=20e-3, tau=12e-9, freq=7e6):
+    """A decaying ripple on both outputs of each path, as the TIAs give when strong tones start."""
+    time = columns["time"]
+    ripple = amplitude * np.exp(-time / tau) * np.cos(2 * np.pi * freq * time)
+    result = dict(columns)
+    for name in ("v(outip)", "v(outqp)"):
+        result[name] = columns[name] + ripple
+    return result
+
+
+def test_iip3_two_tone_runs_read_after_their_start_transient():
+    reference, two, two_low, floor = iip3_runs((-62.0, -60.0), high_dbm=-24.0, low_dbm=-30.0)
+    settled = iip3_post.check(iip3_post.figures(reference, two, two_low, floor))
+    ringing = iip3_post.check(iip3_post.figures(reference, with_start_transient(two),
+                                                with_start_transient(two_low), floor))
+    assert ringing["iip3_dbm"] == pytest.approx(settled["iip3_dbm"], abs=0.05)
+    assert ringing["im3_slope"] == pytest.approx(3.0, abs=0.02)
+    # the same ripple read from 50 ns moves the product at -30 dBm by more than 1 dB
+    clean = tones.tone(two_low["time"], two_low["v(outip)"], 8e6, *iip3_post.WINDOW)
+    early = tones.tone(two_low["time"], with_start_transient(two_low)["v(outip)"], 8e6, *iip3_post.WINDOW)
+    assert abs(tones.db20(early / clean)) > 1.0
 
 
 @pytest.mark.parametrize("slopes, expected", [((3.2, 2.9), 3.2), ((2.9, 3.2), 3.2), ((2.7, 3.1), 2.7)])
