@@ -308,11 +308,16 @@ says that none does yet.
        gives 0.33 V at the TIA outputs, and the 8 MHz product of two such
        tones gives +37 dBm of IIP2 on the balanced circuit.
      - high
-     - None yet. The circuit is not changed by this work. The planned fix
-       filters the blockers where the core's IF current enters the TIA,
-       held by blocker rows at ff_cold and ss_cold.
-     - none yet
-     - no
+     - C_TIA went from 1.0 to 2.2 pF (feedback pole near 13 MHz at tt) and
+       a 2.4 pF MIM capacitor C_in sits across each TIA's inputs. The
+       blocker bench runs a reference and a blocked transient at ff_cold
+       and ss_cold: the product reads -98.7 and -91.7 dBm against -90 dBm,
+       and the desense 0.31 and 0.34 dB against 1 dB (extracted core,
+       2026-12-24). The ss_cold product comes from the drawn core's own
+       differences between its I switches and leaves 1.7 dB.
+     - blocker bench (blocker_im2, blocker_desense) in CI;
+       ``make blocker-check`` at tt outside CI
+     - yes
    * - V3
      - ``.ci/run`` and the Makefile installed Python packages into the first
        python3 on PATH. A distribution's own Python is externally managed
@@ -330,17 +335,26 @@ says that none does yet.
        and its TIA share reads about 20% below the nf bench's (2.99 against
        3.75 at 2 MHz, tt).
      - medium
-     - None yet. The model's own noise from its switched network is
-       planned with the blocker work.
-     - none yet
-     - no
+     - The model now gives its own DSB noise figure from its switched
+       network, with every thermal source of the core and stage folded
+       through the periodic solution and the TIA's output noise from its
+       block deck. On the circuit before the TIA change it read 0.24 to
+       0.69 dB below the nf bench (model_if and nf benches at the four
+       corners, 2026-12-24), outside the aim of 0.5 dB at tt and ff_cold.
+       The likely cause, the core's on-channel capacitance that the model
+       leaves out, was not put in.
+     - model_if (model_nf_dsb_db, printed) at every corner;
+       tests/test_model_noise.py
+     - yes
    * - V5
      - The stretch noise figure is missed: the estimate reads 9.48 dB at tt
        against 9 dB.
      - low
-     - None yet. It is a stretch row, printed and gating nothing; the
-       attempts are planned with the blocker work, since the IF
-       capacitance moves the worse IF.
+     - The TIA's input pair is four times wider (640 um), for lower
+       flicker and thermal noise at the IF. With the blocker filter in,
+       the estimate reads 8.69 dB at 2 MHz and 8.44 dB at 8 MHz at tt,
+       and the row is met (nf bench, 2026-12-24, extracted core;
+       doc/notes/nf-stretch-attempts.md).
      - nf bench (nf_dsb_stretch, printed)
      - yes
    * - V6

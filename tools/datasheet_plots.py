@@ -24,10 +24,10 @@ RX_POINTS = {
     "ss_cold": {8: 23.44, 12: 22.95, 32: 18.8, 48: 14.77},
     "ff_cold": {8: 25.64, 12: 25.43, 32: 22.79, 48: 20.42},
 }
-# nf bench at tt on the extracted core, 2026-12-23 (README, Noise figure): the RF-side shares of
+# nf bench at tt on the extracted core, 2026-12-24 (README, Noise figure): the RF-side shares of
 # F - 1 at 2 MHz, which do not depend on the IF, and the bench's own estimates at 2 and 8 MHz
-NF_RF_SIDE_TT = 4.124
-NF_POINTS_TT = {2: 9.481, 8: 8.739}
+NF_RF_SIDE_TT = 4.108
+NF_POINTS_TT = {2: 8.655, 8: 8.410}
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 

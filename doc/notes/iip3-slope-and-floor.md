@@ -48,3 +48,30 @@ Result, `signoff sim signoff/megrim_quad.toml iip3 --corner tt --samples 0` on t
 - Slopes 2.87 on I and 3.09 on Q.
 - IM3 25.2 dB above the floor beside the tones (-124.0 dBm equivalent input), with the no-tone floor at -137.9 dBm.
 - The four runs took 20.3 CPU minutes, on a machine shared with the R_deg sweep.
+
+## On the TIA with its blocker filter
+
+Failure. After C_TIA went to 2.2 pF and C_in to 2.4 pF, the clean-clone CI run of 6d58793 (2026-12-24) refused the intercept at tt with IM3 slopes of 1.55 (I) and 0.88 (Q). `signoff sim` of the same bench repeated it.
+
+Cause. Two things, found one after the other.
+- The start transient. Every tone starts at full size, and the 88 and 168 MHz currents that it sends into the TIAs leave a transient that decays with the TIA's feedback time constant, now 12 ns at tt against about 6 ns before. A scratch run of the -24 dBm case to 425 ns showed the bins at 16 and 24 MHz near -72 to -80 dBV in the 50 to 175 ns window and near -115 to -136 dBV from 175 ns on, falling 0.73 dB a nanosecond. The 8 MHz product read -71.9 / -70.3 dBV from 50 ns and -79.8 / -79.5 dBV once settled. From 125 ns it is within 0.1 dB of the settled value.
+- The tolerance. With the window from 125 ns, the slope rose to 4.4 (I) and 4.2 (Q). Repeats of the two-tone runs at reltol=1e-5 moved the product at -24 dBm by 0.9 dB (I) and 0.5 dB (Q), and the product at -30 dBm by 9.2 dB and 6.1 dB. With the TIA no longer adding its own IM3 at 88 and 168 MHz, the product at -30 dBm is about 10 dB weaker than before (-113 against -103 dBm) and reltol=1e-4 no longer resolves it. A third level at -36 dBm at reltol=1e-5 gave slopes of 2.6 (I) and 3.8 (Q) with the Q phase moved by 120 degrees, so that level is out of reach at 1e-5.
+
+Fix. The two-tone runs and the no-tone run span 250 ns and are read from 125 to 250 ns. The no-tone run settles from its preset operating point with the same time constant, and read -118.8 dBm from 50 ns. The two-tone runs take reltol=1e-5 and the reference and no-tone runs keep 1e-4. The levels stay at -24 and -30 dBm.
+
+Result, `signoff sim signoff/megrim_quad.toml iip3 --corner tt --samples 0` on the extracted core (2026-12-24):
+- IIP3 +11.43 dBm (I +11.43, Q +11.43).
+- Slopes 3.06 on I and 3.30 on Q.
+- IM3 28.9 dB above the floor beside the tones (-130.7 dBm), with the no-tone floor at -149.6 dBm.
+- The four runs took 40 CPU minutes, with about ten other runs on the machine. The two-tone runs at 1e-5 store twice the time points of the same runs at 1e-4.
+
+One step tighter again. Both two-tone runs of that bench were repeated at reltol=1e-6 outside CI (scratch copies of its decks, 2026-12-24, about 2.1 times the time points of 1e-5):
+
+| Run | I at 1e-5 (dBm) | I at 1e-6 (dBm) | Q at 1e-5 (dBm) | Q at 1e-6 (dBm) |
+|---|---|---|---|---|
+| -24 dBm per tone | -94.86 | -94.95 | -94.87 | -94.61 |
+| -30 dBm per tone | -113.22 | -113.83 | -114.68 | -113.58 |
+
+- The product at -24 dBm, which gives the intercept, moves by 0.08 dB (I) and 0.26 dB (Q), so the figure counts. At 1e-6 the intercept reads +11.30 dBm.
+- The product at -30 dBm moves by 0.61 dB on I and by 1.09 dB on Q. The Q product at the lower level therefore misses the rule that one step tighter moves it by under 1 dB, by 0.09 dB, and the slope check on Q rests on a product resolved to about 1.1 dB. The slopes at 1e-6 are 3.15 (I) and 3.16 (Q), in range as at 1e-5.
+- The bench keeps reltol=1e-5 for its two-tone runs. A third tone level or a 1e-6 run in CI would cost another 15 to 30 CPU minutes, and the row stands 19 dB clear of its limit.
