@@ -372,8 +372,13 @@ says that none does yet.
        tighter run beside it.
      - medium
      - The iip3 bench ran once at reltol=1e-5 at tt on the extracted core:
-       +6.57 dBm with IM3 at -61.15 dBc and slopes of 2.99 (I) and 2.98 (Q),
-       against +6.60 dBm at reltol=1e-4. The figure moves by 0.02 dB, so
-       the bench keeps reltol=1e-4.
-     - ``signoff sim`` of the iip3 bench with reltol=1e-5 on 2026-12-24
+       +6.57 dBm against +6.60 dBm at reltol=1e-4, so the bench kept
+       1e-4. After the TIA's blocker filter the product at -30 dBm moved by
+       6 to 9 dB at 1e-5, so the two-tone runs now take reltol=1e-5 and are
+       read from 125 ns: +11.43 dBm, slopes 3.06 and 3.30. One step tighter
+       (1e-6) moves the intercept's product by 0.26 dB or less, and the
+       lower level's Q product by 1.09 dB, just over the 1 dB rule
+       (doc/notes/iip3-slope-and-floor.md).
+     - iip3 bench in CI; scratch runs at reltol=1e-6 on 2026-12-24,
+       outside CI
      - yes
