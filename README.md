@@ -430,7 +430,14 @@ At ff_cold the product fell by 24 dB while the IF swing fell to less than half. 
 | I | -76.64 | -0.017 | -160.85 | 84.2 |
 | Q | -77.41 | -0.015 | -162.39 | 85.0 |
 
-The desense moves by 0.001 dB and both swings by under 0.03% one step tighter. The check was not run at ff_cold or ss_cold, and a run on the changed circuit was stopped unfinished, so the tighter-tolerance and floor figures of the changed circuit are not measured. At ss_cold, where the product lies at the limit, scratch repeats of the blocked run on the same date moved it by +0.028 dB (I) and +0.018 dB (Q) at reltol=1e-5 and by at most 0.02 dB with a 1 ps step limit.
+The desense moves by 0.001 dB and both swings by under 0.03% one step tighter. On the changed circuit the same command ran again on 2026-12-24 (3433 CPU seconds, 22.5 minutes of wall time, on a machine shared with other runs):
+
+| Path | Product (dBm) | One step tighter (dB) | Floor (dBm) | Over the floor (dB) |
+|---|---|---|---|---|
+| I | -98.97 | +0.04 | -158.66 | 59.7 |
+| Q | -118.65 | +0.98 | -159.88 | 41.2 |
+
+The desense (0.245 dB) moves by 0.001 to 0.002 dB and the swings (0.204 V at the TIA outputs, 17.9 mV at the IF nodes) by under 0.03%. The Q product, 20 dB under I's, moves by 0.98 dB, just inside the 1 dB that the check allows. The check was not run at ff_cold or ss_cold. At ss_cold, where the product lies at the limit, scratch repeats of the blocked run on the same date moved it by +0.028 dB (I) and +0.018 dB (Q) at reltol=1e-5 and by at most 0.02 dB with a 1 ps step limit.
 
 ## Noise figure
 
