@@ -324,7 +324,7 @@ The planted fault tests/faults/tia_feedback_cap_digits.patch types the side of b
 
 ### IIP2 of the model against the transistors
 
-The check and the draws below ran on 2026-12-24 on the circuit as it stood before the TIA's blocker filter (C_TIA 2.2 pF, C_in 2.4 pF) and its wider input pair. They were not rerun on the changed circuit, which would take about 12 CPU hours for the check and 9 for the draws, so their figures describe the earlier TIA, whose own second order the change moves. Both stand in signoff/pending.
+The full check and the draws below ran on 2026-12-24 on the circuit as it stood before the TIA's blocker filter (C_TIA 2.2 pF, C_in 2.4 pF) and its wider input pair. On the changed circuit the check ran again for the no-imbalance case and both gate-bias offsets (On the changed circuit, below). Its lo90 and RF-drive cases, and every draw, were not rerun. Both items stand in signoff/pending.
 
 `make iip2-check` (megrim/iip2_check.py with checks/iip2_check.toml, outside CI) sets the transistors' IIP2 beside the model's at known imbalances, each made by the bench alone with no change to the IP. Two tones at f_LO + 40 and + 48 MHz (2.472 and 2.480 GHz) put their IM2 at 8 MHz while their own outputs lie outside the passband. A tone at f_LO + 8 MHz in a run of its own gives the gain to 8 MHz, and the IM2 is referred to the input as the available power of a tone there that gives the same output.
 
@@ -352,6 +352,25 @@ What it shows:
 - A late lo90 and an unequal RF drive add almost nothing to that product: 0.4 to 1.5 dB. The check therefore prints bounds on I (their own IIP2 is at least +53.3 and +53.7 dBm), which the model's +95.0 and +91.9 dBm meet. On Q the window's halves differ by 0.58 to 0.67 dB at -44 dBm, where the product is smallest, so Q is refused for these two cases and for the no-imbalance case.
 - The tia term, run later on the TIA of this check (2026-12-24, model only, `signoff sim checks/iip2_check.toml iip2_check_model --corner tt --samples 0` in a scratch copy of commit a745068~1), closes little of the gap. At +200 mV the model reads +33.3 / +46.5 dBm with it, against +33.7 / +47.3 without it and the transistors' +32.1 / +42.3. At +50 mV it reads +44.2 / +57.1 against +44.8 / +58.0 and +42.3 / +52.6. With no imbalance the term sets the model's figure, +77.9 / +77.4 dBm. On the changed TIA the same bench gives +36.5 / +46.1 dBm at +200 mV (+36.7 / +46.2 without the term) and +84.0 / +83.6 dBm with no imbalance.
 - The model's worst draw (+57.3 dBm, R6 in the datasheet) lies near the no-imbalance product of the transistors. `make iip2-draws` runs draws through the transistors for that reason (below).
+
+### On the changed circuit
+
+`make iip2-check` ran again on 2026-12-24 on the changed circuit (tt, extracted core), eight runs at a time on a machine shared with other runs. It was stopped once the no-imbalance runs and both gate-bias offsets had finished (16 of its 25 runs, about 30 CPU minutes each), and their figures were read from the run folders with the check's own analysis (megrim.iip2_check.analyse), since `make iip2-check` prints its table only when every case has run. The model's figures come from `signoff sim checks/iip2_check.toml iip2_check_model --corner tt --samples 0` on the same date, with its tia term. At -38 dBm per tone:
+
+| Imbalance | Path | Transistors (dBm) | Status | Model (dBm) | Difference (dB) | Slope | Over floor (dB) | Over no imbalance (dB) | Halves (dB) | Tighter (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| none | I | +57.9 | figure | +84.0 | +26.1 | 2.00 | | | 0.15 | -0.03 |
+| none | Q | +76.6 | refused: halves differ by 0.96 dB | +83.6 | +7.0 | 1.85 | | | 0.96 | -0.11 |
+| pin_50mv | I | +44.7 | figure | +49.1 | +4.4 | 2.00 | 68.8 | 13.3 | 0.01 | -0.01 |
+| pin_50mv | Q | +52.9 | figure | +56.8 | +3.9 | 2.02 | 42.5 | 22.8 | 0.10 | 0.00 |
+| pin_200mv | I | +34.3 | figure | +36.5 | +2.3 | 2.00 | 52.8 | 23.6 | 0.03 | 0.00 |
+| pin_200mv | Q | +42.9 | figure | +46.1 | +3.3 | 2.01 | 48.1 | 32.9 | 0.05 | -0.02 |
+
+What it shows:
+- The gate-bias products are again clean second order: slopes of 2.00 to 2.02, 0.02 dB or less one step tighter, halves within 0.1 dB, 42 dB or more over the floor.
+- The model reads high by 2.3 dB (I) and 3.3 dB (Q) at +200 mV, against 1.6 and 5.0 dB on the earlier TIA. The Q gap narrowed as the blocker filter took the 40 and 48 MHz swing off the TIAs. At +50 mV it reads high by 4.4 and 3.9 dB. There the I product stands only 13.3 dB over the circuit's own no-imbalance product, which the model lacks and which adds to it as a phasor by up to 2 dB.
+- The no-imbalance product on I is still there, at +57.9 dBm against +59.9 on the earlier TIA, so it does not come from the TIA. The model reads +84.0 dBm there. Its cause is not found.
+- So the model agrees within 3 dB at the +200 mV offset on I only. The remaining gaps, and the lo90 and RF-drive cases that were not rerun, stay on the pending list.
 
 ### Draws through the transistors
 

@@ -53,3 +53,20 @@ Attempts on the Q gap:
 3. A diagnostic run of the transistors with both TIAs replaced by ideal virtual grounds (0 V sources to vcm, the current read into R_TIA beside C_TIA by controlled sources; a scratch deck, not the IP), switch 0p's pin +200 mV, -38 dBm, same step limit. It gave +35.4 dBm (I) and +47.2 dBm (Q), against the model's +36.3 and +47.3 with ideal grounds. The core and the stage therefore agree within 0.9 dB on I and 0.1 dB on Q, and the real TIAs add 3.3 dB of IM2 on I and 4.9 dB on Q.
 
 Cause. The gap lies in the TIAs. The model treats each TIA as a linear load, differential and common-mode, so it carries the IF swing that the TIA's finite loop gain leaves at 40 and 48 MHz (most of I's 3.3 dB) but no product that the TIA makes itself. With switch 0p raised, each path's tone currents at 40 and 48 MHz carry a common-mode part beside the differential one, and a TIA that is even slightly nonlinear mixes the two into a differential product at 8 MHz. Putting this into the model needs a block run of the TIA with two tones at its inputs, common-mode and differential, for its second-order coefficients. That is not built yet, so the item stays on the pending list.
+
+## On the changed circuit, 2026-12-24
+
+The TIA then gained its blocker filter (C_TIA 2.2 pF, C_in 2.4 pF) and a wider input pair, and the model gained the tia term (doc/notes/tia-second-order-term.md). `make iip2-check` ran again at tt on the extracted core and was stopped once the no-imbalance runs and both gate-bias offsets had finished. Their figures at -38 dBm, I / Q in dBm, beside the model with its tia term:
+
+| Case | Transistors | Model | Difference |
+|---|---|---|---|
+| no imbalance | +57.9 / refused | +84.0 / +83.6 | +26.1 / |
+| switch 0p's pin +50 mV | +44.7 / +52.9 | +49.1 / +56.8 | +4.4 / +3.9 |
+| switch 0p's pin +200 mV | +34.3 / +42.9 | +36.5 / +46.1 | +2.3 / +3.3 |
+
+Attempts on the Q gap, in order:
+1. The IF nodes closed through the TIA's input impedance, with the IF-swing term (above). I moved toward the transistors, Q did not.
+2. The model's own resolution (time steps, LO harmonics at the IF nodes). Nothing moved by more than 0.3 dB.
+3. The TIA's own second order as a model term, from a TIA block deck with differential and common-mode current tones. It closed 0.8 dB of Q's 5.0 dB on the earlier TIA. On the changed circuit the Q gap at +200 mV is 3.3 dB, partly because the filter took the tones' swing off the TIAs.
+
+What remains. At +200 mV the model reads 2.3 dB high on I and 3.3 dB on Q, just outside the 3 dB aimed at on Q. At +50 mV both read about 4 dB high, and there the circuit's own no-imbalance product on I (+57.9 dBm, 13.3 dB under the offset's product, absent from the model) can move the figure by up to 2 dB. That product survived the TIA change almost unchanged (+59.9 dBm before), so it comes from the core and the stage. Finding it is the next step. The lo90 and RF-drive cases were not rerun.
