@@ -140,7 +140,15 @@ The switch term is the lowest in 134 of the 200 draws and the IF-swing term in t
 | lo90 input 3 ps late | at least +53.3 / refused | +95.0 / +89.9 |
 | RF drive 1 dB and 5 degrees unequal | at least +53.7 / refused | +91.9 / +97.7 |
 
-The model agrees on I within 2.5 dB and reads about 5 dB high on Q at the gate-bias offsets. A run with ideal TIAs places the Q gap in the TIAs' own second order, which the model does not hold. The circuit without imbalance has a product of its own on I at +59.9 dBm, from the core and the stage, that the model lacks. The iip2 row is held on the model's figure, as the specification sets it, and these two gaps stay on the pending list (doc/notes/iip2-check-model-gap.md).
+That table describes the circuit before the TIA's blocker filter. On the changed circuit the check ran again for three of its cases (the lo90 and RF-drive cases were not rerun), beside the model with its tia term, the TIA's own second order (tt, extracted core, 2026-12-24):
+
+| Case | Transistors I / Q (dBm) | Model I / Q (dBm) |
+|---|---|---|
+| no imbalance | +57.9 / refused | +84.0 / +83.6 |
+| switch 0p's gate-bias pin +50 mV | +44.7 / +52.9 | +49.1 / +56.8 |
+| switch 0p's gate-bias pin +200 mV | +34.3 / +42.9 | +36.5 / +46.1 |
+
+On the earlier circuit the model agreed on I within 2.5 dB and read about 5 dB high on Q at the gate-bias offsets. On the changed circuit it reads 2.3 and 3.3 dB high at +200 mV and about 4 dB high on both paths at +50 mV. A run with ideal TIAs places the Q gap in the TIAs' own second order, which the model does not hold. The circuit without imbalance has a product of its own on I at +59.9 dBm, from the core and the stage, that the model lacks. The iip2 row is held on the model's figure, as the specification sets it, and these two gaps stay on the pending list (doc/notes/iip2-check-model-gap.md).
 
 `make iip2-draws` ran two fixed-seed mismatch draws through the transistors on 2026-12-24 (of the six it holds; the rest were not run). Worst of I and Q: +46.7 and +52.5 dBm (the first draw's I at least +48.9 dBm, near the no-imbalance product), against the model's +59.8 and +60.9 dBm for its own draws, which are other device draws. With two draws the transistors' worst and median (+46.7 and +47.8 dBm, taking the bound as the figure) say little about the worst of 200; the model's 200 draws give +57.3 and +64.4 dBm (R6).
 
