@@ -17,12 +17,12 @@ CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 # run folders that `collect` reads (see the datasheet for the commands that made them)
 DRAWS = ROOT / "build/model_iip2/spec/model_iip2"
 MODEL_IF = {corner: ROOT / f"build/model_if_{corner}/spec/model_if/{corner}" for corner in CORNERS}
-# rx bench on the extracted core, from `make report` on 2026-12-23 (README, rx bench table)
+# rx bench on the extracted core, from the clean-clone CI run of commit c5f22ae on 2026-12-24
 RX_POINTS = {
-    "tt": {8: 24.64, 12: 24.28, 32: 20.73, 48: 17.28},
-    "ss_hot": {8: 22.45, 12: 21.93, 32: 17.37, 48: 12.81},
-    "ss_cold": {8: 23.44, 12: 22.95, 32: 18.8, 48: 14.77},
-    "ff_cold": {8: 25.64, 12: 25.43, 32: 22.79, 48: 20.42},
+    "tt": {8: 23.46, 16: 20.73, 32: 16.03, 48: 12.28},
+    "ss_hot": {8: 20.77, 16: 17.41, 32: 12.10, 48: 7.76},
+    "ss_cold": {8: 21.89, 16: 18.63, 32: 13.53, 48: 9.54},
+    "ff_cold": {8: 24.86, 16: 22.79, 32: 18.67, 48: 15.42},
 }
 # nf bench at tt on the extracted core, 2026-12-24 (README, Noise figure): the RF-side shares of
 # F - 1 at 2 MHz, which do not depend on the IF, and the bench's own estimates at 2 and 8 MHz
@@ -68,9 +68,10 @@ def collect():
     for folder in folders:
         figures = printed(folder / "command.log")
         rows.append([folder.name.rsplit("_", 1)[1]] + [f"{figures[name]:.4f}" for name in
-                     ("iip2_dbm", "iip2_switch_dbm", "iip2_duty_dbm", "iip2_gm_dbm", "iip2_if_swing_dbm")])
+                     ("iip2_dbm", "iip2_switch_dbm", "iip2_duty_dbm", "iip2_gm_dbm", "iip2_if_swing_dbm",
+                      "iip2_tia_dbm")])
     write_table(DATA / "iip2_draws.csv", "the model_iip2 bench, 200 draws at tt",
-                ["sample", "iip2_dbm", "switch_dbm", "duty_dbm", "gm_dbm", "if_swing_dbm"], rows)
+                ["sample", "iip2_dbm", "switch_dbm", "duty_dbm", "gm_dbm", "if_swing_dbm", "tia_dbm"], rows)
 
     rows = []
     for corner, folder in MODEL_IF.items():
@@ -104,7 +105,7 @@ def plot():
     totals = sorted(float(row["iip2_dbm"]) for row in draws)
     bins = [40 + 2 * k for k in range(41)]
     axis.hist(totals, bins=bins, color="tab:blue", label="IIP2 (all terms)")
-    for term, colour in (("switch", "tab:orange"), ("if_swing", "tab:green")):
+    for term, colour in (("switch", "tab:orange"), ("if_swing", "tab:green"), ("tia", "tab:purple")):
         axis.hist([float(row[f"{term}_dbm"]) for row in draws], bins=bins, histtype="step", color=colour,
                   label=f"{term.replace('_', '-')} term alone")
     axis.axvline(40, color="red", linestyle="--", label="limit, worst draw")

@@ -20,36 +20,36 @@ rfn ─┘    │             │ switch │            └─ outin
 
 ## Results
 
-Every figure below comes from one run of `make report` (tools/report.py, which writes these tables to build/report/results.md) on 2026-12-23, after the last circuit change, except the iip3 rows and the rows marked R3 to R6. Those come from the runs that the datasheet lists under the same names: the model benches (R3, R4, R6) and the nf bench with the repaired noise estimate (R5), each run with `signoff sim` on 2026-12-23. Rows marked C1 come from the clean-clone CI run of commit a34ffa8 on 2026-12-24 (`.ci/run`), after the model gained its IF load; its other rows agree with the table to the digits shown. The switch core is its extracted layout in every bench that holds it (From: extracted core), and the other cells are schematics. The noise figures are estimates (see below). The bench tables below are those of the report run; the nf bench table predates the repaired estimate, and the gm bench no longer runs the switching transient that gave k (the model_if bench prints the model's k).
+The rows below come from the clean-clone CI run of commit c5f22ae on 2026-12-24 (`.ci/run` with an empty HOME and only the distribution's Python on PATH), which ended SIGNOFF PASS for both configurations. The switch core is its extracted layout in every bench that holds it (From: extracted core), and the other cells are schematics; signoff prints every row as met on the schematic because its configuration is of kind models. The noise figures are estimates (see Noise figure). The circuit is the one with the TIA's blocker filter (C_TIA 2.2 pF, C_in 2.4 pF) and its 640 um input pair.
 
-Two benches did not finish in that run: the iip3 bench, and the nf bench at tt. They hit signoff's 30 minutes of wall time, because signoff also ran the mismatch draws of every bench in parallel and the machine carried about 20 runs at once. The benches now have 90 minutes.
-- **nf at tt.** The clean-clone CI run that followed measured nf_dsb_stretch at 8.97 dB there. The ss_hot figure of 9.94 dB is the worst of the three corners that finished.
-- **iip3.** The same CI run refused the iip3 result. On the extracted core, a part on the image side near -101 dBV turned the IM3 slope between -30 and -36 dBm (doc/notes/iip3-slope-and-floor.md). The tones now run at -24 and -30 dBm, and the four runs go at once. The iip3 rows below come from `signoff sim signoff/megrim_quad.toml iip3 --corner tt --samples 0` on 2026-12-23, on the extracted core.
-
-The rx, nf and core CPU times below include the mismatch draws that ran at each corner (three rx draws, twenty core draws), so they are not the cost of one run.
-
-| Row | Limit | Worst | Corner | Range over corners | From | Status |
+| Row | Limit | Worst | Corner | Range | From | Status |
 |---|---|---|---|---|---|---|
-| conv_gain | at least 20 dB | 22.445 | ss_hot | 22.445 to 25.642 | extracted core | met |
-| nf_dsb | at most 11 dB | 10.427 | ss_hot | 8.801 to 10.427 | extracted core | met (R5) |
-| s11 | at most -8 dB | -13.852 | ss_cold | -14.267 to -13.852 | extracted core | met |
-| iip3_oob | at least -8 dBm | 6.5964 | tt | 6.5964 to 6.5964 | extracted core | met |
-| iip2 | at least 40 dBm | 57.293 | tt sample 190 | 57.293 to 80.285 over 200 draws | model | met (C1) |
-| idd | at most 10 mA | 8.7458 | tt | 8.7458 to 8.7458 | extracted core | met |
-| rdeg_over_ron | at least 1  | 3.145 | ss_hot | 3.145 to 4.5759 | extracted core | met |
-| iq_phase | at least 87, at most 93 deg | 90.009 | tt | 90.009 to 90.009 | extracted core | met |
-| image_rejection | at least 30 dB | 52.901 | ss_hot | 52.901 to 74.063 | extracted core | met |
-| tia_dm_pm | at least 55 deg | 68.268 | ff_cold | 68.268 to 73.968 | extracted core | met |
-| tia_cm_pm | at least 45 deg | 52.423 | ff_cold | 52.423 to 65.186 | extracted core | met |
-| model_gain | at most 1 dB | 0.528 | tt | 0.199 to 0.528 | model and extracted core | met (C1) |
-| passband | within 3 dB | 0.548 | ss_hot | 0.200 to 0.548 | model | met (C1) |
-| tia_startup | at most 20 mV | 2.0635 | ss_cold | 1.4757 to 2.0635 | schematic | met |
-| nf_dsb_stretch | at most 9 dB | 9.481 | tt | | extracted core | missed, stretch (R5) |
-| iip2_median_stretch | at least 0.505  | 1 | tt | 200 of 200 draws at +55 dBm or more | model | met (C1) |
-| switch_voltage | at most 1.32 V | 1.114 | ff_cold | 0.98829 to 1.114 | extracted core | met |
-| rdeg_over_ron_mismatch | at least 1  | 3.0811 | ss_hot sample 6 | 3.0811 to 4.6277 over 80 draws | extracted core | met |
-| image_rejection_mismatch | at least 30 dB | 41.893 | ss_cold sample 1 | 41.893 to 57.058 over 12 draws | extracted core | met |
-| iq_phase_mismatch | at least 87, at most 93 deg | 90.469 | ss_hot sample 1 | 89.789 to 90.469 over 12 draws | extracted core | met |
+| conv_gain | at least 20 dB | 20.771 | ss_hot | 20.771 to 24.864 | extracted core | met |
+| nf_dsb | at most 11 dB | 9.5912 | ss_hot | 8.0211 to 9.5912 | extracted core | met |
+| s11 | at most -8 dB | -13.904 | ss_cold | -14.404 to -13.904 | extracted core | met |
+| iip3_oob | at least -8 dBm | 11.427 | tt | | extracted core | met |
+| iip2 | at least 40 dBm | 49.269 | tt sample 113 | 49.269 to 77.267 over 200 draws | model | met |
+| idd | at most 10 mA | 8.7512 | tt | | extracted core | met |
+| rdeg_over_ron | at least 1 | 3.145 | ss_hot | 3.145 to 4.5759 | extracted core | met |
+| iq_phase | 87 to 93 deg | 89.965 | tt | | extracted core | met |
+| image_rejection | at least 30 dB | 49.833 | ss_hot | 49.833 to 72.317 | extracted core | met |
+| tia_dm_pm | at least 55 deg | 72.672 | ff_cold | 72.672 to 79.662 | extracted core | met |
+| tia_cm_pm | at least 45 deg | 49.6 | ff_cold | 49.6 to 62.687 | extracted core | met |
+| model_gain | at most 1 dB | 0.51425 | tt | 0.16133 to 0.51425 | model and extracted core | met |
+| tia_startup | at most 20 mV | 2.7784 | ss_hot | 1.648 to 2.7784 | schematic | met |
+| nf_dsb_stretch | at most 9 dB | 8.6547 | tt | | extracted core | met, stretch |
+| iip2_median_stretch | at least 0.505 | 0.815 | tt | 163 of 200 draws at +55 dBm or more | model | met, stretch |
+| passband | within 3 dB | 2.6584 | ss_hot | 1.3359 to 2.6584 | model | met |
+| blocker_im2 | at most -90 dBm | -91.721 | ss_cold | -98.674 to -91.721 | extracted core | met |
+| blocker_desense | at most 1 dB | 0.3384 | ss_cold | 0.30899 to 0.3384 | extracted core | met |
+| switch_voltage | at most 1.32 V | 1.1151 | ff_cold | 0.98747 to 1.1151 | extracted core | met |
+| rdeg_over_ron_mismatch | at least 1 | 3.7878 | tt sample 6 | 3.7878 to 3.9026 over 20 draws | extracted core | met |
+| image_rejection_mismatch | at least 30 dB | 44.167 | tt sample 1 | 44.167 to 56.297 over 3 draws | extracted core | met |
+| iq_phase_mismatch | 87 to 93 deg | 90.302 | tt sample 1 | 89.714 to 90.302 over 3 draws | extracted core | met |
+
+The worst IIP2 draw fell from +57.3 to +49.3 dBm when the model gained its tia term, since each draw's TIA mismatch turns the TIA's common-mode product of the two tones into a differential one (doc/notes/tia-second-order-term.md). The transistor checks of IIP2 (below) cover only part of the changed circuit, and two items stay on the pending list.
+
+The bench tables below come from one run of `make report` (tools/report.py) on 2026-12-23, on the circuit before the TIA's blocker filter, and have not been run again. The gm bench no longer runs the switching transient that gave k (the model_if bench prints the model's k).
 
 gm bench:
 
@@ -591,28 +591,25 @@ make test    # pytest, then signoff run on every configuration in signoff/
 
 ## CPU time
 
-CPU time of the same run, user and system, 41.1 minutes of wall time with 8 runs at once:
+The clean-clone CI run of commit c5f22ae (2026-12-24, 8 cores, `.ci/run` under `/usr/bin/time` with an empty HOME) ended SIGNOFF PASS for both configurations in 37.8 minutes of wall time and 240 CPU minutes (14273 s user, 150 s system). That is over the 30 minutes and 180 CPU minutes that CI aims at, and ci_cpu stays on the pending list. Nothing else ran on the machine.
 
-| Bench | Corners | CPU s, each corner | CPU s, all corners | Exit |
-|---|---|---|---|---|
-| rx | tt, ss_hot, ss_cold, ff_cold | 1701, 1387, 1443, 2022 | 6553 | 0, 0, 0, 0 |
-| iip3 | tt | 1091 | 1091 | 1 |
-| nf | tt, ss_hot, ss_cold, ff_cold | 598, 1004, 1081, 1422 | 4104 | 1, 0, 0, 0 |
-| core | tt, ss_hot, ss_cold, ff_cold | 165, 155, 167, 170 | 658 | 0, 0, 0, 0 |
-| loop | tt, ss_hot, ss_cold, ff_cold | 7, 7, 7, 7 | 29 | 0, 0, 0, 0 |
-| gm | tt, ss_hot, ss_cold, ff_cold | 216, 187, 177, 269 | 850 | 0, 0, 0, 0 |
-| gm_two_tone | tt, ss_hot, ss_cold, ff_cold | 3, 3, 3, 3 | 12 | 0, 0, 0, 0 |
-| startup | tt, ss_hot, ss_cold, ff_cold | 4, 4, 4, 4 | 15 | 0, 0, 0, 0 |
+signoff reports no CPU time for a run, so the table below takes each run's wall time from the first and last file that it wrote. With 6.4 runs on the 8 cores on average, each run had about a core of its own, but the figures read 1.5 to 1.8 times the same runs made alone. The iip3 and blocker benches run two or four transients at once, so their CPU is about twice their wall time.
 
-The rx entry at ff_cold holds four runs (nominal and three draws) in 2022 CPU seconds, about 8.4 CPU minutes a run against the budget of 8, measured while about 20 runs shared the 8 cores.
+| Bench | Runs | Wall time of its runs, summed (min) | Alone (CPU min a run) |
+|---|---|---|---|
+| rx | 4 corners and 3 draws at tt | 53.6 | 5.0 at tt |
+| model_iip2 | 200 draws at tt | 55.6 | 0.15 (9 s) |
+| blocker | ff_cold and ss_cold, two transients each | 35.4 | |
+| iip3 | tt, four transients | 22.3 | 40 for all four, with about ten other runs on the machine |
+| model_gain | 4 corners | 30.2 | 5 |
+| nf | 4 corners | 22.2 | 4.9 at tt |
+| core | 4 corners and 20 draws at tt | 5.6 | |
+| model_if, loop, startup | 4 corners each | 2.3 | |
 
-The iip3 and nf entries predate two changes made to shorten CI, whose clean-clone run took 33 minutes of wall time and 151 CPU minutes. In that run the iip3 bench's four runs, one after another, took 26 minutes and ended last. The iip3 bench now runs its four transients at once, each over 175 ns in place of 300 ns: 1317 CPU seconds and 5.7 minutes of wall time in the signoff sim run named above. The nf bench had two switching transients, one for the conversion and one for R_mix; it now takes both from one (see Noise figure).
+Changes made for CI time in this round, each measured by `signoff sim` at tt on 2026-12-24 on a machine shared with other runs:
+- The nf bench's switching transient had RF tones at f_LO + 2 and + 8 MHz and R_mix test voltages at 4 and 6 MHz, so its window was 500 ns. With the IF nodes held the conversion is flat in IF (0.79097 mS at 2 MHz and 0.79155 mS at 8 MHz at tt), so one tone at f_LO + 8 MHz and test voltages at 16 and 24 MHz now fit a 125 ns window. The bench fell from 13.7 to 4.9 CPU minutes at tt. The estimate moved from 8.688 to 8.655 dB at 2 MHz and from 8.444 to 8.410 dB at 8 MHz, since the conversion read 0.5% higher and R_mix at 8 MHz 0.7% higher.
+- The rx bench's fourth tone moved from 2.444 to 2.448 GHz (IF 16 MHz in place of 12 MHz), so every tone is a multiple of 8 MHz, and the window became 75 to 200 ns in place of 50 to 300 ns. The run fell from 9.1 to 5.0 CPU minutes at tt. The gain at 8 MHz moved by 0.008 dB, S11 by under 0.01 dB, the I/Q phase by 0.09 degrees and the image rejection from 56.7 to 65.1 dB, which at this level turns on a few hundredths of a degree.
+- The iip3 bench went the other way. After the TIA change its two-tone runs need reltol=1e-5 and a 250 ns run (doc/notes/iip3-slope-and-floor.md), about 20 CPU minutes more.
+- The model's tia term adds 3 CPU s to each model_iip2 draw, about 10 CPU minutes over 200 draws.
 
-The nf bench's frozen decks now read the current into the TIAs at the odd harmonics up to 15 (64 `.noise` points in place of 32). Under `/usr/bin/time` the four frozen decks at tt take 8.3 CPU seconds against 6.3 before (user and system), and the whole bench (`signoff sim signoff/megrim_quad.toml nf --corner tt --samples 0`, 2026-12-23) took 838 CPU seconds against 740 before. Nearly all of it is the unchanged switching transient, whose time moves with the load on the shared machine.
-
-The model benches, each from `signoff sim` on 2026-12-23 (user and system CPU): model_gain took 322 s at tt and 258 s at ss_hot, nearly all of it the single-tone receiver transient. The 200 model_iip2 draws at tt took 1166 s in all, 5.8 s a draw. model_if takes about 10 s a corner, and its noise figure adds about 1 s (see Noise from the model). The gm bench no longer runs its 140 ns switching transient for k, which took about 280 s a corner, since the model now gives k.
-
-The clean-clone CI run of commit a34ffa8 (2026-12-24), with only the distribution's Python 3.13 on PATH and an empty HOME, ended SIGNOFF PASS for both configurations. It used 199 CPU minutes (11833 s user, 133 s system, from `/usr/bin/time` around `.ci/run`) and 32.4 minutes of wall time. Scratch simulations of `make iip2-check` and `make iip2-draws`, reniced to 15, shared the machine during that run, so both figures may read high. Against the run below, the model benches now also run the IF load deck (model_iip2 6.0 CPU s a draw against 5.8), about 1 CPU minute in all; the other benches are unchanged.
-
-The clean-clone CI run of commit 6b34276 (2026-12-23, `.ci/run` with an empty HOME, 8 cores) ended SIGNOFF PASS for both configurations in 29.1 minutes of wall time, and used 194 CPU minutes (11524 s user, 120 s system, from `/usr/bin/time` around `.ci/run`). That is 14 minutes over the 180 CPU minutes that CI aims at. The model benches added about 41 CPU minutes (model_gain 21, model_iip2 19.5, model_if under 1), the repaired noise estimate about 6, and the gm bench's switching run, now gone, gave back about 18. A larger LO-period time step in the receiver transient was tried and saved nothing (300 CPU s at tt with 6 ps or 8 ps against about 320 s at 4 ps), because the local error control sets the step there.
-
+So the nf and rx windows saved about 35 and 28 CPU minutes measured alone, and the iip3 tolerance and the tia term took back about 30. Under load the total did not fall. The next candidates are the bench order (the blocker bench's transients of 400 ns at a 2 ps step limit start late and end last, and set the wall time) and fewer runs at once.

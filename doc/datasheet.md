@@ -49,55 +49,41 @@ The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C)
 
 ## Performance
 
-Minimum, typical (tt) and maximum over the four corners, and over the mismatch draws where a row has them. "Extracted core" means that the switch core is its extracted layout (capacitance only) and the other cells are schematics. Noise figures are estimates from frozen-phase `.noise`, because ngspice has no periodic noise analysis.
+Minimum, typical (tt) and maximum over the four corners, and over the mismatch draws where a row has them. "Extracted core" means that the switch core is its extracted layout (capacitance only) and the other cells are schematics. Noise figures are estimates from frozen-phase `.noise`, because ngspice has no periodic noise analysis. The circuit has the TIA's blocker filter (C_TIA 2.2 pF, C_in 2.4 pF) and its 640 um input pair.
 
 | Figure | Min | Typ | Max | Specification | From | Run |
 |---|---|---|---|---|---|---|
-| Conversion gain at 8 MHz (dB) | 22.45 (ss_hot) | 24.64 | 25.64 (ff_cold) | at least 20 | extracted core | R1 |
-| Conversion gain at 2 MHz (dB) | 23.12 (ss_hot) | 25.38 | 26.17 (ff_cold) | | model | R4 |
-| Gain at 2 MHz less gain at 10 MHz (dB) | 0.20 (ff_cold) | 0.36 | 0.55 (ss_hot) | within 3 (project row) | model | R4 |
-| DSB NF estimate, worse of 2 and 8 MHz (dB) | 8.80 (ff_cold) | 9.48 | 10.43 (ss_hot) | at most 11; stretch 9 at tt | extracted core | R5 |
-| S11, 2.40 to 2.48 GHz (dB) | -14.27 (tt) | -14.27 | -13.85 (ss_cold) | at most -8 | extracted core | R1 |
-| Out-of-band IIP3, tones 2.52 and 2.60 GHz (dBm) | | 6.60 | | at least -8 at tt | extracted core | R2 |
-| The same, transconductance stage alone (dBm) | 2.54 (ss_cold) | 7.12 | 9.33 (ff_cold) | | model (stage's own two-tone run) | R3 |
-| Uncalibrated IIP2, 200 draws at tt, tones 40 and 48 MHz from the LO (dBm) | 57.3 (worst draw) | 64.4 (median) | 80.3 | worst at least 40; median 55 (stretch) | model | R6 |
-| Supply current, vdd and vddlo (mA) | 7.84 (ss_cold) | 8.75 | 9.45 (ff_cold) | at most 10 at tt | extracted core | R1 |
-| Image rejection at 8 MHz (dB) | 41.9 (ss_cold draw) | 69.6 | 74.1 (ff_cold) | at least 30 (project row) | extracted core | R1 |
-| Q phase relative to I (deg) | 89.8 (tt draw) | 90.01 | 90.5 (ss_hot draw) | 87 to 93 (project row) | extracted core | R1 |
-| R_deg over R_on, least of eight | 3.08 (ss_hot draw) | 3.86 | 4.58 (ff_cold) | at least 1 (project row) | extracted core | R1 |
-| TIA differential phase margin (deg) | 68.3 (ff_cold) | 68.9 | 74.0 (ss_cold) | at least 55 | extracted core | R1 |
-| TIA common-mode phase margin (deg) | 52.4 (ff_cold) | 57.7 | 65.2 (ss_cold) | at least 45 | extracted core | R1 |
-| Output common mode after start-up (mV from vcm) | 1.48 (tt) | 1.48 | 2.06 (ss_cold) | at most 20 | schematic | R1 |
-| Largest switch gate voltage (V) | 0.99 (ss_hot) | 1.07 | 1.11 (ff_cold) | at most 1.32 (project row) | extracted core | R1 |
-| Model gain error at 8 MHz (dB) | 0.20 (ss_cold) | 0.53 | 0.53 (tt) | at most 1 | model and extracted core | C1 |
+| Conversion gain at 8 MHz (dB) | 20.77 (ss_hot) | 23.46 | 24.86 (ff_cold) | at least 20 | extracted core | C2 |
+| Conversion gain at 2 MHz (dB) | 22.94 (ss_hot) | 25.29 | 26.15 (ff_cold) | | model | R4 |
+| Gain at 2 MHz less gain at 10 MHz (dB) | 1.34 (ff_cold) | 1.94 | 2.66 (ss_hot) | within 3 (project row) | model | C2 |
+| DSB NF estimate, worse of 2 and 8 MHz (dB) | 8.02 (ff_cold) | 8.65 | 9.59 (ss_hot) | at most 11; stretch 9 at tt | extracted core | C2 |
+| S11, 2.40 to 2.48 GHz (dB) | -14.40 (tt) | -14.40 | -13.90 (ss_cold) | at most -8 | extracted core | C2 |
+| Out-of-band IIP3, tones 2.52 and 2.60 GHz (dBm) | | 11.43 | | at least -8 at tt | extracted core | C2 |
+| Uncalibrated IIP2, 200 draws at tt, tones 40 and 48 MHz from the LO (dBm) | 49.3 (worst draw) | 59.6 (median) | 77.3 | worst at least 40; median 55 (stretch) | model | C2 |
+| 8 MHz product of two -20 dBm blockers at f_LO + 40 and + 48 MHz, referred to the input (dBm) | -98.7 (ff_cold) | | -91.7 (ss_cold) | at most -90 at ff_cold and ss_cold (project row) | extracted core | C2 |
+| Desense of a 12 MHz tone beside those blockers (dB) | 0.31 (ff_cold) | | 0.34 (ss_cold) | at most 1 (project row) | extracted core | C2 |
+| Supply current, vdd and vddlo (mA) | | 8.75 | | at most 10 at tt | extracted core | C2 |
+| Image rejection at 8 MHz (dB) | 44.2 (tt draw) | 65.1 | 72.3 | at least 30 (project row) | extracted core | C2 |
+| Q phase relative to I (deg) | 89.71 (tt draw) | 89.97 | 90.30 (tt draw) | 87 to 93 (project row) | extracted core | C2 |
+| R_deg over R_on, least of eight | 3.15 (ss_hot) | | 4.58 | at least 1 (project row) | extracted core | C2 |
+| TIA differential phase margin (deg) | 72.7 (ff_cold) | | 79.7 | at least 55 | extracted core | C2 |
+| TIA common-mode phase margin (deg) | 49.6 (ff_cold) | | 62.7 | at least 45 | extracted core | C2 |
+| Output common mode after start-up (mV from vcm) | 1.65 | | 2.78 (ss_hot) | at most 20 | schematic | C2 |
+| Largest switch gate voltage (V) | 0.99 | | 1.12 (ff_cold) | at most 1.32 (project row) | extracted core | C2 |
+| Model gain error at 8 MHz (dB) | 0.16 | 0.51 | 0.51 (tt) | at most 1 | model and extracted core | C2 |
 
-The table above describes the circuit before the TIA's blocker filter (C_TIA 2.2 pF, C_in 2.4 pF) and its four times wider input pair. On the changed circuit, `signoff sim signoff/megrim_quad.toml BENCH --corner C --samples 0` on 2026-12-24 (extracted core) gave:
-
-| Figure | Value | Specification |
-|---|---|---|
-| 8 MHz product of two -20 dBm blockers at f_LO + 40 and + 48 MHz, referred to the input (dBm) | -98.7 (ff_cold), -91.7 (ss_cold) | at most -90 (project row) |
-| Desense of a 12 MHz tone beside them (dB) | 0.31 (ff_cold), 0.34 (ss_cold) | at most 1 (project row) |
-| DSB NF estimate, worse of 2 and 8 MHz (dB) | 8.69 (tt), 9.64 (ss_hot) | at most 11; stretch 9 at tt |
-| Conversion gain at 8 MHz (dB) | 20.82 (ss_hot) | at least 20 |
-| Gain at 2 MHz less gain at 10 MHz, model (dB) | 1.34 (ff_cold) to 2.66 (ss_hot) | within 3 (project row) |
-| TIA differential and common-mode phase margins (deg) | 72.7 and 49.6 at ff_cold, the worst corner | at least 55 and 45 |
-
-Runs, on 2026-12-23 unless a date is given:
-- R1: `make report` (tools/report.py), every bench at its corners, with the draws of the mismatch rows (three rx draws and twenty core draws at each corner in that run). The circuit has not changed since. The schematics were redrawn by hand afterwards with netlists identical line for line.
-- R2: `signoff sim signoff/megrim_quad.toml iip3 --corner tt --samples 0`.
-- R3: `signoff sim signoff/megrim_quad.toml model_gain --corner CORNER --samples 0` at each corner.
-- R4: `signoff sim signoff/megrim_quad.toml model_if --corner CORNER --samples 0` at each corner on 2026-12-24, with the IF load in the model (doc/data/if_response.csv).
-- C1: the clean-clone CI run (`.ci/run`) of commit a34ffa8 on 2026-12-24.
-- R5: `signoff sim signoff/megrim_quad.toml nf --corner CORNER --samples 0` with the repaired estimate (README, Noise figure).
-- R6: `signoff sim signoff/megrim_quad.toml model_iip2 --corner tt --samples 200 -j 2` on 2026-12-24, with the IF nodes closed through the TIA's input impedance (doc/data/iip2_draws.csv). 1201 CPU seconds, 6.0 s a draw.
+Runs:
+- C2: the clean-clone CI run (`.ci/run`) of commit c5f22ae on 2026-12-24, SIGNOFF PASS. Its mismatch rows ran 3 rx draws and 20 core draws at tt, and 200 model draws at tt.
+- R4: `signoff sim signoff/megrim_quad.toml model_if --corner CORNER --samples 0` at each corner on 2026-12-24 (doc/data/if_response.csv), on the same circuit.
+- The IIP2 draws of the plots and tables below are those of C2 (doc/data/iip2_draws.csv, collected from its run folders).
 
 ## Main curves
 
-The IF response of the model at each corner (lines) beside the transistor gain of the rx bench at 8, 12, 32 and 48 MHz (points, R1), and the noise figure estimate against IF at tt. The model runs RF above the LO at every point, while the rx bench's 32 MHz point comes from a tone below the LO. The model (R4, with its IF load) reads 0.2 to 0.8 dB above the transistors over the whole range, the most at 32 and 48 MHz. In the noise panel the RF-side shares of F - 1 (4.12 at tt) come from the nf bench, which does not depend on the IF, and the TIA's share comes from the model's TIA run, which reads about 20% below the nf bench's own TIA share (2.99 against 3.75 at 2 MHz). The curve therefore sits below the bench's two points.
+The IF response of the model at each corner (lines, R4) beside the transistor gain of the rx bench at 8, 16, 32 and 48 MHz (points, C2), and the noise figure estimate against IF at tt. The model runs RF above the LO at every point, while the rx bench's 32 MHz point comes from a tone below the LO. In the noise panel the RF-side shares of F - 1 (4.11 at tt) come from the nf bench (`signoff sim` at tt, 2026-12-24), which does not depend on the IF, and the TIA's share comes from the model's TIA run, which reads below the nf bench's own TIA share (1.83 against 2.23 at 2 MHz). The curve therefore sits below the bench's two points. The noise figure is lowest from 4 to 8 MHz and rises above 10 MHz, where the TIA's noise gain grows with C_in and C_TIA.
 
 ![IF response and noise figure against IF](plots/if_response.png)
 
-Uncalibrated IIP2 of the model over the 200 mismatch draws at tt (R6), with the switch and IF-swing terms alone for comparison.
+Uncalibrated IIP2 of the model over the 200 mismatch draws at tt (C2), with the switch, IF-swing and tia terms alone for comparison.
 
 ![IIP2 over 200 draws](plots/iip2_histogram.png)
 
@@ -109,24 +95,25 @@ The switch core as drawn (Magic, common-centroid switch array, R_deg row, last L
 
 ![Switch core layout](plots/switch_core_layout.png)
 
-The plots are made by `tools/datasheet_plots.py plot` from the tables in doc/data, which `tools/datasheet_plots.py collect` writes from the runs R4 and R6. The R_deg sweep plot comes from `make sweep-rdeg` (doc/data/rdeg_sweep.csv) and the layout picture from tools/layout_png.py.
+The plots are made by `tools/datasheet_plots.py plot` from the tables in doc/data, which `tools/datasheet_plots.py collect` writes from the runs R4 and C2. The R_deg sweep plot comes from `make sweep-rdeg` (doc/data/rdeg_sweep.csv) and the layout picture from tools/layout_png.py.
 
 ## Why R_deg is 310 ohm
 
-The R_deg sweep shows no noise optimum between 30 ohm and 1.2 kohm: the gain falls and the noise factor rises over the whole range, because the conversion gain falls faster than the TIA's noise gain 1 + 2 R_TIA/R_mix (Kim, Aparin and Larson, Section II, equation 1). From 2 to 10 kohm (tt only, schematic core, `make sweep-rdeg` on 2026-12-24) the noise estimate is refused, and the gain falls from 15.7 dB to -6.0 dB, below the specification's 20 dB throughout. R_deg is therefore set by IIP2 against the gain margin. 310 ohm keeps R_deg 3.1 times R_on or more at every corner on the drawn core, and about 2 dB of gain margin at ss_hot (22.45 dB against 20). 500 ohm would leave about 20.4 dB there.
+The R_deg sweep shows no noise optimum between 30 ohm and 1.2 kohm: the gain falls and the noise factor rises over the whole range, because the conversion gain falls faster than the TIA's noise gain 1 + 2 R_TIA/R_mix (Kim, Aparin and Larson, Section II, equation 1). From 2 to 10 kohm (tt only, schematic core, `make sweep-rdeg` on 2026-12-24) the noise estimate is refused, and the gain falls from 15.7 dB to -6.0 dB, below the specification's 20 dB throughout. R_deg is therefore set by IIP2 against the gain margin. 310 ohm keeps R_deg 3.1 times R_on or more at every corner on the drawn core, and left about 2 dB of gain margin at ss_hot (22.45 dB against 20) before the TIA's blocker filter. With the filter the margin is 0.77 dB (20.77 dB, C2), so R_deg cannot grow without more TIA gain.
 
 ## Which term limits IIP2
 
-The model (megrim/model.py) splits the IM2 current at 8 MHz into four terms and gives each an IIP2 of its own (R6). The tones sit 40 and 48 MHz above the LO, outside the passband, and the IF nodes are closed through the TIA's input impedance from its own block run, so they swing with the tones' IF currents.
+The model (megrim/model.py) splits the IM2 at 8 MHz into five terms and gives each an IIP2 of its own (C2). The tones sit 40 and 48 MHz above the LO, outside the passband, and the IF nodes are closed through the TIA's input impedance from its own block run, so they swing with the tones' IF currents.
 
 | Term | What it is | Worst draw (dBm) | Median (dBm) |
 |---|---|---|---|
-| switch | even-order part of each branch drop (R I + c I^2), unequal between the branches of a path; c is set by R_on and its overdrive, so the branch's R_deg dilutes it | 61.5 | 68.1 |
-| if_swing | each switch's R_on moved by its IF node's voltage at one tone, times its current at the other | 61.8 | 71.0 |
-| duty | common-mode low-frequency drain current of the stage, reaching the IF through unequal conduction windows | 80.2 | 94.3 |
-| gm | the stage's own differential low-frequency drain current, from mismatch between its two sides | 96.6 | 111.6 |
+| tia | the TIA's own product of its input currents at the two tones, from a TIA block run with each draw's mismatch | 48.4 | 60.4 |
+| switch | even-order part of each branch drop (R I + c I^2), unequal between the branches of a path; c is set by R_on and its overdrive, so the branch's R_deg dilutes it | 59.6 | 66.2 |
+| if_swing | each switch's R_on moved by its IF node's voltage at one tone, times its current at the other | 62.7 | 70.8 |
+| duty | common-mode low-frequency drain current of the stage, reaching the IF through unequal conduction windows | 80.3 | 94.3 |
+| gm | the stage's own differential low-frequency drain current, from mismatch between its two sides | 96.5 | 111.4 |
 
-The switch term is the lowest in 134 of the 200 draws and the IF-swing term in the other 66. The two add nearly in phase, so the total lies 3 to 5 dB under either. C_ac keeps most of the stage's low-frequency current out of the core, so the two stage terms stay 18 dB and more above the total. Against the model with ideal virtual grounds and tones inside the passband (2026-12-23), the worst draw moved from +58.1 to +57.3 dBm and the median from +64.8 to +64.4 dBm.
+The tia term is the lowest in 150 of the 200 draws, the switch term in 41 and the IF-swing term in 9. Each draw's TIA mismatch turns the large common-mode product of two differential tone currents into a differential one, so the term follows the TIA's own matching rather than the core's. The worst draw (sample 113, +49.3 dBm) is set by it alone (+49.2 dBm). Before the term was added, the worst draw read +57.3 dBm and the median +64.4 dBm. The term rests on the TIA's block run and has not been checked against transistor draws: `make iip2-draws` has not run on this circuit.
 
 ## Model against transistors at a known imbalance
 
@@ -150,7 +137,7 @@ That table describes the circuit before the TIA's blocker filter. On the changed
 
 On the earlier circuit the model agreed on I within 2.5 dB and read about 5 dB high on Q at the gate-bias offsets. On the changed circuit it reads 2.3 and 3.3 dB high at +200 mV and about 4 dB high on both paths at +50 mV. A run with ideal TIAs places the Q gap in the TIAs' own second order, which the model does not hold. The circuit without imbalance has a product of its own on I at +59.9 dBm, from the core and the stage, that the model lacks. The iip2 row is held on the model's figure, as the specification sets it, and these two gaps stay on the pending list (doc/notes/iip2-check-model-gap.md).
 
-`make iip2-draws` ran two fixed-seed mismatch draws through the transistors on 2026-12-24 (of the six it holds; the rest were not run). Worst of I and Q: +46.7 and +52.5 dBm (the first draw's I at least +48.9 dBm, near the no-imbalance product), against the model's +59.8 and +60.9 dBm for its own draws, which are other device draws. With two draws the transistors' worst and median (+46.7 and +47.8 dBm, taking the bound as the figure) say little about the worst of 200; the model's 200 draws give +57.3 and +64.4 dBm (R6).
+`make iip2-draws` ran two fixed-seed mismatch draws through the transistors on 2026-12-24 (of the six it holds; the rest were not run), on the circuit before the TIA change and before the model's tia term. Worst of I and Q: +46.7 and +52.5 dBm (the first draw's I at least +48.9 dBm, near the no-imbalance product), against the model's +59.8 and +60.9 dBm for its own draws, which are other device draws. With two draws the transistors' worst and median (+46.7 and +47.8 dBm, taking the bound as the figure) say little about the worst of 200; the model's 200 draws gave +57.3 and +64.4 dBm then, and give +49.3 and +59.6 dBm with the tia term on the changed circuit (C2).
 
 ## Why not a stacked complementary current-reuse input
 
@@ -158,7 +145,7 @@ The reference design stacks a PMOS common-gate device on the NMOS one, so that b
 - The NMOS source sits on R_S, which must carry the bias current and still be large beside 50 ohm for the match: about 0.21 V.
 - A PMOS device on top needs the same on its own source resistor to vdd: another 0.21 V.
 - That leaves 1.08 - 0.42 = 0.66 V for the two drain-source voltages in series. At gm/ID near 13 each device needs about 0.15 V of saturation voltage before any margin, and the shared drain also carries the RF voltage across the mixer input. The drain node of two stacked current sources has no DC level of its own, so it needs a common-mode loop, which takes part of the same 0.66 V. At ss_cold the thresholds are highest and both devices' gate-source voltages rise, while the budget does not.
-- Our NMOS stage alone has 0.22 V of margin above saturation at ss_cold and 0.18 V at ss_hot (gm bench, R1), with R_L taking the rest of the supply.
+- Our NMOS stage alone has 0.22 V of margin above saturation at ss_cold and 0.18 V at ss_hot (gm bench, `make report` on 2026-12-23), with R_L taking the rest of the supply.
 
 So the stacked input does not fit at 1.08 V, and the IP uses the NMOS cross-coupled stage with a resistive load. These are hand estimates from the gm bench's operating point, not a simulation of a stacked stage.
 
