@@ -351,7 +351,7 @@ What it shows:
 - The circuit with no imbalance has a second-order product of its own on I, at +59.9 dBm with a slope of 2.00, which the model (+99.1 dBm) does not have. With ideal TIAs it stays near +63 dBm on I, so it comes from the core and the stage, most likely from the drawn core's differences between phases. Its cause is not found.
 - A late lo90 and an unequal RF drive add almost nothing to that product: 0.4 to 1.5 dB. The check therefore prints bounds on I (their own IIP2 is at least +53.3 and +53.7 dBm), which the model's +95.0 and +91.9 dBm meet. On Q the window's halves differ by 0.58 to 0.67 dB at -44 dBm, where the product is smallest, so Q is refused for these two cases and for the no-imbalance case.
 - The tia term, run later on the TIA of this check (2026-12-24, model only, `signoff sim checks/iip2_check.toml iip2_check_model --corner tt --samples 0` in a scratch copy of commit a745068~1), closes little of the gap. At +200 mV the model reads +33.3 / +46.5 dBm with it, against +33.7 / +47.3 without it and the transistors' +32.1 / +42.3. At +50 mV it reads +44.2 / +57.1 against +44.8 / +58.0 and +42.3 / +52.6. With no imbalance the term sets the model's figure, +77.9 / +77.4 dBm. On the changed TIA the same bench gives +36.5 / +46.1 dBm at +200 mV (+36.7 / +46.2 without the term) and +84.0 / +83.6 dBm with no imbalance.
-- The model's worst draw (+57.3 dBm, R6 in the datasheet) lies near the no-imbalance product of the transistors. `make iip2-draws` runs draws through the transistors for that reason (below).
+- The model's worst draw then (+57.3 dBm, before the tia term) lay near the no-imbalance product of the transistors. `make iip2-draws` runs draws through the transistors for that reason (below).
 
 ### On the changed circuit
 
@@ -492,7 +492,7 @@ From `signoff sim signoff/megrim_quad.toml nf --corner CORNER --samples 0 --out 
 | share_tail_2mhz (inside the shares above) | | 0.202 | | 0.246 | | 0.216 |
 | share_tia_2mhz | 3.749 | 3.749 | 5.237 | 5.236 | 3.951 | 3.952 |
 
-The estimate rises by 0.49 to 0.53 dB at the four corners. nf_dsb (at most 11 dB at every corner) is still met, worst 10.43 dB at ss_hot. nf_dsb_stretch (at most 9 dB at tt, printed only) is now missed, at 9.48 dB. After the TIA's blocker filter and a four times wider input pair, the estimate reads 8.69 dB at 2 MHz and 8.44 dB at 8 MHz at tt, and 9.64 dB at ss_hot (nf bench, 2026-12-24), so the stretch row is met (doc/notes/nf-stretch-attempts.md). The tables in this section describe the circuit before those changes.
+The estimate rises by 0.49 to 0.53 dB at the four corners. nf_dsb (at most 11 dB at every corner) is still met, worst 10.43 dB at ss_hot. nf_dsb_stretch (at most 9 dB at tt, printed only) is now missed, at 9.48 dB. After the TIA's blocker filter and a four times wider input pair, the clean-clone CI run of c5f22ae (2026-12-24, with the nf bench's 125 ns switching window) reads 8.65 dB at tt, where the stretch row is met, and 9.59 dB at ss_hot, the worst corner (doc/notes/nf-stretch-attempts.md). The tables in this section describe the circuit before those changes.
 
 ### Check by transient
 
@@ -539,7 +539,7 @@ The model figures come from `signoff sim signoff/megrim_quad.toml model_if --cor
 | ss_cold | 9.267 | 8.761 | 9.628 | 9.000 | -0.36 | -0.24 |
 | ff_cold | 8.197 | 7.555 | 8.801 | 8.104 | -0.60 | -0.55 |
 
-The model reads 0.24 to 0.69 dB below the nf bench, outside the aim of 0.5 dB at tt and ff_cold. The shares of F - 1 at tt and 2 MHz, from the same runs:
+The model reads 0.24 to 0.69 dB below the nf bench, outside the aim of 0.5 dB at tt and ff_cold. On the changed circuit (model_if at each corner on 2026-12-24 beside the nf bench of the CI run of c5f22ae) the gap is 0.60 / 0.56 dB at tt (2 / 8 MHz), 0.30 / 0.23 at ss_hot, 0.18 / 0.12 at ss_cold and 0.54 / 0.51 at ff_cold, still outside the aim at tt and ff_cold. The core's on-channel capacitance, which the model leaves out, is the likely cause (doc/notes/model-noise-first-cut.md); it was not put in. The shares of F - 1 at tt and 2 MHz, from the same runs:
 
 | Share | Model | nf bench |
 |---|---|---|
