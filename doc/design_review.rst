@@ -296,10 +296,14 @@ says that none does yet.
        floor, an unconverged or unsettled run, and prints a bound near the
        no-imbalance product. With switch 0p's pin raised the products rise
        at 2.00 dB per dB and move 0.02 dB one step tighter. The model
-       closes its IF nodes through the TIA's input impedance; I agrees
-       within 2.6 dB, Q reads 5 dB high, and a run with ideal TIAs places
-       that gap in the TIAs' own second order, which the model lacks
-       (doc/notes/iip2-check-model-gap.md).
+       closes its IF nodes through the TIA's input impedance; I agreed
+       within 2.6 dB, Q read 5 dB high, and a run with ideal TIAs placed
+       that gap in the TIAs' own second order. The model now has a tia
+       term from a TIA block run. On the changed circuit the check's
+       no-imbalance and gate-bias cases read 2.3 (I) and 3.3 dB (Q) under
+       the model at +200 mV and about 4 dB under it at +50 mV; the lo90
+       and RF-drive cases and the draws were not rerun there, and the item
+       stays on the pending list (doc/notes/iip2-check-model-gap.md).
      - ``make iip2-check`` and ``make iip2-draws`` at tt, outside CI;
        tests/test_iip2_check.py and tests/test_iip2_draws.py
      - yes
