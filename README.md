@@ -385,6 +385,8 @@ Run on 2026-12-24 at tt on the extracted core (`make iip2-draws`, two draws at a
 
 Worst of I and Q over the draws: transistors +46.7 dBm (median +47.8), model +59.8 dBm (median +60.3).
 
+On the changed circuit four draws ran on 2026-12-24 (`signoff sim checks/iip2_check.toml iip2_draws --corner tt --samples 4 -j 4`, 477 CPU minutes) and every one was refused: runs of the iip3 deck warned of a singular matrix at outqn while finding their operating point under mismatch, which voids them (doc/notes/iip2-draws-operating-point.md). The transistors' draws therefore stand beside the model's only for the earlier circuit, below.
+
 What the two draws show:
 - Every product rises at 1.99 to 2.01 dB per dB, its halves agree within 0.06 dB, and it stands 49 dB or more over its floor. Draw 1's I product stands only 8.0 dB over the no-imbalance product of the check, so a bound is printed; alone it reads +51.9 dBm.
 - The transistor deck and the model's deck do not see the same device draws: the eight R_on deviations correlate by only +0.16 and +0.17. The two runs are compared as distributions.
