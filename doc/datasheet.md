@@ -137,7 +137,7 @@ That table describes the circuit before the TIA's blocker filter. On the changed
 
 On the earlier circuit the model agreed on I within 2.5 dB and read about 5 dB high on Q at the gate-bias offsets. On the changed circuit it reads 2.3 and 3.3 dB high at +200 mV and about 4 dB high on both paths at +50 mV. A run with ideal TIAs places the Q gap in the TIAs' own second order, which the model does not hold. The circuit without imbalance has a product of its own on I at +59.9 dBm, from the core and the stage, that the model lacks. The iip2 row is held on the model's figure, as the specification sets it, and these two gaps stay on the pending list (doc/notes/iip2-check-model-gap.md).
 
-`make iip2-draws` ran two fixed-seed mismatch draws through the transistors on 2026-12-24 (of the six it holds; the rest were not run), on the circuit before the TIA change and before the model's tia term. Worst of I and Q: +46.7 and +52.5 dBm (the first draw's I at least +48.9 dBm, near the no-imbalance product), against the model's +59.8 and +60.9 dBm for its own draws, which are other device draws. With two draws the transistors' worst and median (+46.7 and +47.8 dBm, taking the bound as the figure) say little about the worst of 200; the model's 200 draws gave +57.3 and +64.4 dBm then, and give +49.3 and +59.6 dBm with the tia term on the changed circuit (C2).
+`make iip2-draws` ran two fixed-seed mismatch draws through the transistors on 2026-12-24 (of the six it holds; the rest were not run), on the circuit before the TIA change and before the model's tia term. Four draws on the changed circuit were refused on a singular operating point under mismatch (README, Draws through the transistors). Worst of I and Q: +46.7 and +52.5 dBm (the first draw's I at least +48.9 dBm, near the no-imbalance product), against the model's +59.8 and +60.9 dBm for its own draws, which are other device draws. With two draws the transistors' worst and median (+46.7 and +47.8 dBm, taking the bound as the figure) say little about the worst of 200; the model's 200 draws gave +57.3 and +64.4 dBm then, and give +49.3 and +59.6 dBm with the tia term on the changed circuit (C2).
 
 ## Why not a stacked complementary current-reuse input
 
