@@ -71,6 +71,14 @@ voffset pin0p vgb {offset0p}
 .ic v(xdut.xcore.g180p)={vgbset - drop180p} v(xdut.xcore.g180n)={vgbset - drop180n}
 .ic v(xdut.xcore.g270p)={vgbset - drop270p} v(xdut.xcore.g270n)={vgbset - drop270n}
 
+* The TIAs' outputs and common-mode nodes and the reference diode start near their operating
+* point. Without it, runs of make iip2-draws on four mismatch draws at tt fell back to source
+* stepping and warned of a singular matrix at a TIA output, which voids the run; the TIA also has
+* a latched state with its outputs at ground. A start on the IF nodes as well made ff_cold warn at
+* mixn, so they have none.
+.nodeset v(ibias)=0.6 v(outip)={vcmset} v(outin)={vcmset} v(outqp)={vcmset} v(outqn)={vcmset}
+.nodeset v(xdut.xtiai.ocm)={vcmset} v(xdut.xtiaq.ocm)={vcmset}
+
 .tran 4p {tstop} {tsave} {tmax}
 
 .control
