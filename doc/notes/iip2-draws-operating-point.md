@@ -11,4 +11,12 @@ Failure. `signoff sim checks/iip2_check.toml iip2_draws --corner tt --samples 4 
 
 Cause, as far as it was found. The same deck finds its operating point without mismatch (the iip3, blocker and model_gain benches in the clean-clone CI run of c5f22ae) and found it with mismatch on the earlier TIA (draws 1 and 2 on the circuit before the change). The iip3 deck starts vgb, vcm and the switch gates with .ic but gives the TIAs' signal nodes and ibias no start. The nf and IF load decks stopped on the same kind of warning after the input pair was widened, and a .nodeset of the TIA nodes to vcm, with ibias and vcm, mended them. The TIA also has a latched state with its outputs at ground.
 
-Fix. Not made in this round. The next step is the same .nodeset in benches/iip3.sp (outip, outin, outqp, outqn, each TIA's ocm, ibias and vcm), which every whole-receiver bench that uses the deck then shares, so it must go through CI before the draws run again. The item stays on the pending list.
+Fix. benches/iip3.sp now starts the four TIA outputs and each TIA's ocm at vcm, and ibias at 0.6 V, with .nodeset. A scratch bench ran the four cases of each draw for 2 ns only (the operating point, the gate-level run and the start of the transient) through `signoff sim` at tt with mismatch, on 2026-12-24:
+
+| Deck | Draws 1 to 4 | Draws 1 to 6 | ff_cold, ss_cold, ss_hot, tt without mismatch |
+|---|---|---|---|
+| before | 10 of 16 runs warned (the table above) | not run | ff_cold: none warned (the other corners not run here) |
+| .nodeset on the TIA outputs, ocm, ibias and the four IF nodes | none warned | none warned | tt, ss_cold and ss_hot: none warned; ff_cold: all four runs warned, at mixn |
+| .nodeset on the TIA outputs, ocm and ibias (kept) | (within draws 1 to 6) | none warned | none warned at any of the four |
+
+A start on the IF nodes pulls them to vcm while mixp and mixn, which reach DC only through the switches, start elsewhere, and at ff_cold that left mixn singular; so the IF nodes get no start. Without mismatch the kept deck finds the same operating point: over the first 2 ns of the -38 dBm run every saved node moved by at most 13 nV at tt and 3.6 uV at ff_cold against the deck before.
