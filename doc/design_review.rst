@@ -299,11 +299,17 @@ says that none does yet.
        closes its IF nodes through the TIA's input impedance; I agreed
        within 2.6 dB, Q read 5 dB high, and a run with ideal TIAs placed
        that gap in the TIAs' own second order. The model now has a tia
-       term from a TIA block run. On the changed circuit the check's
-       no-imbalance and gate-bias cases read 2.3 (I) and 3.3 dB (Q) under
-       the model at +200 mV and about 4 dB under it at +50 mV; the lo90
-       and RF-drive cases and the draws were not rerun there, and the item
-       stays on the pending list (doc/notes/iip2-check-model-gap.md).
+       term from a TIA block run. On the changed circuit the whole check
+       ran (2026-12-24): the gate-bias cases read 2.3 (I) and 3.3 dB (Q)
+       under the model at +200 mV and about 4 dB under it at +50 mV; the
+       lo90 and RF-drive cases give bounds on I, which the model meets,
+       and are refused on Q. The circuit's own no-imbalance product on I
+       falls under the floor with the schematic core, so it comes from the
+       drawn core's capacitance, which the model lacks. Six draws of
+       ``make iip2-draws`` ran after the iip3 deck gained a start for the
+       TIA nodes: worst +44.5 dBm, median +50.4 dBm, about 10 dB under the
+       model's. The item stays on the pending list
+       (doc/notes/iip2-check-model-gap.md).
      - ``make iip2-check`` and ``make iip2-draws`` at tt, outside CI;
        tests/test_iip2_check.py and tests/test_iip2_draws.py
      - yes

@@ -324,7 +324,7 @@ The planted fault tests/faults/tia_feedback_cap_digits.patch types the side of b
 
 ### IIP2 of the model against the transistors
 
-The full check and the draws below ran on 2026-12-24 on the circuit as it stood before the TIA's blocker filter (C_TIA 2.2 pF, C_in 2.4 pF) and its wider input pair. On the changed circuit the check ran again for the no-imbalance case and both gate-bias offsets (On the changed circuit, below). Its lo90 and RF-drive cases, and every draw, were not rerun. Both items stand in signoff/pending.
+The first full check and the first two draws below ran on 2026-12-24 on the circuit as it stood before the TIA's blocker filter (C_TIA 2.2 pF, C_in 2.4 pF) and its wider input pair. On the changed circuit the whole check and six draws ran again on the same date (On the changed circuit, and Draws through the transistors, below).
 
 `make iip2-check` (megrim/iip2_check.py with checks/iip2_check.toml, outside CI) sets the transistors' IIP2 beside the model's at known imbalances, each made by the bench alone with no change to the IP. Two tones at f_LO + 40 and + 48 MHz (2.472 and 2.480 GHz) put their IM2 at 8 MHz while their own outputs lie outside the passband. A tone at f_LO + 8 MHz in a run of its own gives the gain to 8 MHz, and the IM2 is referred to the input as the available power of a tone there that gives the same output.
 
@@ -355,42 +355,59 @@ What it shows:
 
 ### On the changed circuit
 
-`make iip2-check` ran again on 2026-12-24 on the changed circuit (tt, extracted core), eight runs at a time on a machine shared with other runs. It was stopped once the no-imbalance runs and both gate-bias offsets had finished (16 of its 25 runs, about 30 CPU minutes each), and their figures were read from the run folders with the check's own analysis (megrim.iip2_check.analyse), since `make iip2-check` prints its table only when every case has run. The model's figures come from `signoff sim checks/iip2_check.toml iip2_check_model --corner tt --samples 0` on the same date, with its tia term. At -38 dBm per tone:
+`make iip2-check` ran again on 2026-12-24 on the changed circuit (tt, extracted core), on a machine shared with other runs. Its first 16 runs (the reference, the no-imbalance runs and both gate-bias offsets) ran under the check itself; the nine lo90 and RF-drive runs ran later in the same run folder, from the same header and cells files, through the check's own run function (megrim.iip2_check.transistors), with the iip3 deck's new start for the TIA nodes (doc/notes/iip2-draws-operating-point.md), which leaves the operating point without mismatch unchanged. The table is then the check's own: `python3 -m megrim.iip2_check again` on the run folder, and `python3 -m megrim.iip2_check table`, as `make iip2-check` writes it. The model's figures come from `signoff sim checks/iip2_check.toml iip2_check_model --corner tt --samples 0` on the same date, with its tia term. At -38 dBm per tone:
 
 | Imbalance | Path | Transistors (dBm) | Status | Model (dBm) | Difference (dB) | Slope | Over floor (dB) | Over no imbalance (dB) | Halves (dB) | Tighter (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| none | I | +57.9 | figure | +84.0 | +26.1 | 2.00 | | | 0.15 | -0.03 |
+| none | I | +57.9 | figure | +84.0 | +26.0 | 2.00 | | | 0.15 | -0.03 |
 | none | Q | +76.6 | refused: halves differ by 0.96 dB | +83.6 | +7.0 | 1.85 | | | 0.96 | -0.11 |
 | pin_50mv | I | +44.7 | figure | +49.1 | +4.4 | 2.00 | 68.8 | 13.3 | 0.01 | -0.01 |
-| pin_50mv | Q | +52.9 | figure | +56.8 | +3.9 | 2.02 | 42.5 | 22.8 | 0.10 | 0.00 |
-| pin_200mv | I | +34.3 | figure | +36.5 | +2.3 | 2.00 | 52.8 | 23.6 | 0.03 | 0.00 |
-| pin_200mv | Q | +42.9 | figure | +46.1 | +3.3 | 2.01 | 48.1 | 32.9 | 0.05 | -0.02 |
+| pin_50mv | Q | +52.9 | figure | +56.8 | +3.9 | 2.02 | 42.5 | 22.8 | 0.10 | +0.00 |
+| pin_200mv | I | +34.3 | figure | +36.5 | +2.3 | 2.00 | 52.8 | 23.6 | 0.03 | -0.00 |
+| pin_200mv | Q | +42.9 | figure | +46.1 | +3.3 | 2.01 | 48.1 | 32.8 | 0.05 | -0.02 |
+| lo90_late | I | >= +51.6 | bound | +83.9 | +32.3 | 2.01 | 39.5 | 0.6 | 0.14 | +0.01 |
+| lo90_late | Q | +76.0 | refused: halves differ by 0.98 dB | +83.2 | +7.2 | 1.84 | 23.3 | 0.7 | 0.98 | -0.39 |
+| rf_drive | I | >= +51.8 | bound | +82.6 | +30.9 | 2.00 | 39.1 | 0.3 | 0.15 | -0.03 |
+| rf_drive | Q | +75.4 | refused: halves differ by 0.86 dB | +82.4 | +7.0 | 1.86 | 23.5 | 1.2 | 0.86 | -0.14 |
 
 What it shows:
 - The gate-bias products are again clean second order: slopes of 2.00 to 2.02, 0.02 dB or less one step tighter, halves within 0.1 dB, 42 dB or more over the floor.
-- The model reads high by 2.3 dB (I) and 3.3 dB (Q) at +200 mV, against 1.6 and 5.0 dB on the earlier TIA. The Q gap narrowed as the blocker filter took the 40 and 48 MHz swing off the TIAs. At +50 mV it reads high by 4.4 and 3.9 dB. There the I product stands only 13.3 dB over the circuit's own no-imbalance product, which the model lacks and which adds to it as a phasor by up to 2 dB.
-- The no-imbalance product on I is still there, at +57.9 dBm against +59.9 on the earlier TIA, so it does not come from the TIA. The model reads +84.0 dBm there. Its cause is not found.
-- So the model agrees within 3 dB at the +200 mV offset on I only. The remaining gaps, and the lo90 and RF-drive cases that were not rerun, stay on the pending list.
+- The model reads high by 2.3 dB (I) and 3.3 dB (Q) at +200 mV, against 1.6 and 5.0 dB on the earlier TIA. The Q gap narrowed as the blocker filter took the 40 and 48 MHz swing off the TIAs. At +50 mV it reads high by 4.4 and 3.9 dB.
+- A late lo90 and an unequal RF drive add 0.3 to 1.2 dB to the circuit's own no-imbalance product, so the check prints bounds on I (at least +51.6 and +51.8 dBm), which the model's +83.9 and +82.6 dBm meet. On Q the window's halves differ by 0.86 to 0.98 dB at -44 dBm, where the product is smallest, so Q is refused for both and for the no-imbalance case.
+- The no-imbalance product on I (+57.9 dBm, +59.9 on the earlier TIA) comes from the drawn core. With the switch core's schematic in place of its extraction (the no-imbalance runs at -32 and -38 dBm, scratch cells file, same header and deck, 2026-12-24) it falls into the floor: +101.8 dBm or more on I and +106.7 dBm or more on Q. The extraction adds capacitance only, and the model takes no capacitance of the core from its block deck, so it cannot carry this product. Removing the extraction's 34 gate-to-IF capacitors (one more such run at -38 dBm) left it at +57.1 dBm on I, so the gates' coupling to the IF nodes is not the cause; which other difference of the drawn core is, was not run.
+- Subtracting the no-imbalance phasor from each offset's (a scratch reading of the same run folders) does not close the +50 mV gap: the two stand 170 to 180 degrees apart, so each offset's own product reads +42.9 dBm (I) and +52.3 dBm (Q) at +50 mV, further from the model. The offset's own product on I grows by 9.2 dB from +50 to +200 mV, and the model's by 12.6 dB, as a term linear in the offset does.
+- So the model agrees within 3 dB at the +200 mV offset on I only, reads 3.3 to 4.4 dB high at the other three gate-bias figures after the three attempts of doc/notes/iip2-check-model-gap.md, and lacks the drawn core's own product, shown above to come from the extraction. The item stays on the pending list.
 
 ### Draws through the transistors
 
 `make iip2-draws` (megrim/iip2_draws.py, outside CI) runs the converged two-tone run of the check on fixed-seed mismatch draws at tt, at -38 and -44 dBm with a floor run each, and sets each draw's transistor IIP2 beside the model's for the same seed. A copy of the two-tone deck that differs only by sources, which draw no mismatch, reads each switch's R_on at DC, so it sees the same device draws as the two-tone runs. The model's block decks instantiate the core after other devices than the receiver does, so ngspice's mismatch sequence gives them other draws; the R_on columns show this, and the two are compared as distributions.
 
-Run on 2026-12-24 at tt on the extracted core (`make iip2-draws`, two draws at a time). Only draws 1 and 2 of the six finished in the time this work had; draw 3 was stopped, and draws 4 to 6 were not run. Each draw costs about 90 CPU minutes. Figures at -38 dBm per tone:
+On the changed circuit `make iip2-draws` ran all six draws on 2026-12-24 (tt, extracted core, two draws at a time, about 2 hours 20 minutes of wall time on a machine shared with the check's later runs), after the iip3 deck gained its start for the TIA nodes: four draws before it had all been refused on a singular operating point under mismatch (doc/notes/iip2-draws-operating-point.md). Figures at -38 dBm per tone, from build/iip2-draws.md:
+
+| Draw | I transistors (dBm) | Q transistors (dBm) | I model (dBm) | Q model (dBm) | R_on spread, transistor deck (%) | R_on spread, model deck (%) | R_on correlation |
+|---|---|---|---|---|---|---|---|
+| tt_sample_1 | >= +53.6 (bound, -3.7 dB over no imbalance) | +55.7 | +67.8 | +67.2 | 3.00 | 2.22 | +0.02 |
+| tt_sample_2 | >= +51.3 (bound, 1.2 dB over no imbalance) | +52.3 | +54.5 | +58.9 | 1.92 | 2.38 | -0.05 |
+| tt_sample_3 | >= +50.6 (bound, 2.4 dB over no imbalance) | +59.0 | +64.1 | +64.4 | 1.30 | 2.04 | +0.02 |
+| tt_sample_4 | >= +48.5 (bound, 5.8 dB over no imbalance) | +46.1 | +66.5 | +66.6 | 2.21 | 2.73 | +0.61 |
+| tt_sample_5 | >= +50.2 (bound, 3.1 dB over no imbalance) | +62.7 | +58.2 | +61.9 | 2.45 | 2.25 | -0.23 |
+| tt_sample_6 | >= +52.2 (bound, -0.6 dB over no imbalance) | +44.5 | +61.4 | +62.0 | 2.52 | 3.12 | +0.58 |
+
+Worst of I and Q over the draws: transistors +44.5 dBm (median +50.4), model +54.5 dBm (median +62.7). A bound counts as the figure in these two lines.
+
+What the six draws show:
+- Every product rises at 1.99 to 2.02 dB per dB, its halves agree within 0.25 dB, and it stands 30 dB or more over its floor (signoff's summary of the six runs).
+- On I every draw's product stands within 6 dB of the check's no-imbalance product (+57.9 dBm), the drawn core's own, so only bounds are printed. On Q that product is far lower (+76.6 dBm), and every Q figure is the draw's own: +44.5 to +62.7 dBm.
+- The worst transistor draw, +44.5 dBm (draw 6, Q), meets the specification's +40 dBm, as every draw does (the iip2_transistor_draws row of checks/iip2_check.toml, met on 6 of 6).
+- The transistor deck and the model's deck do not see the same device draws: the eight R_on deviations correlate by -0.23 to +0.61. The two runs are compared as distributions. The model's draws read about 10 dB high, worst and median, as the check found at a known imbalance: the model lacks the drawn core's own product and reads 2 to 4 dB high at the gate-bias offsets.
+- Six draws say little about the worst of 200. The model's 200 draws in CI give +49.3 dBm worst and +59.6 dBm median (C2 of the datasheet), and if the transistors' draws lie 10 dB under the model's, the worst of 200 through the transistors would lie near +39 dBm. That is an estimate from two distributions, not a run.
+
+The earlier circuit's two draws (before the TIA change, same date), for the record:
 
 | Draw | I transistors (dBm) | Q transistors (dBm) | I model (dBm) | Q model (dBm) | R_on spread, transistor deck (%) | R_on spread, model deck (%) | R_on correlation |
 |---|---|---|---|---|---|---|---|
 | tt_sample_1 | >= +48.9 (bound, 8.0 dB over no imbalance) | +53.5 | +60.9 | +62.0 | 2.03 | 2.22 | +0.16 |
 | tt_sample_2 | +46.7 | +52.5 | +74.5 | +59.8 | 1.36 | 2.38 | +0.17 |
-
-Worst of I and Q over the draws: transistors +46.7 dBm (median +47.8), model +59.8 dBm (median +60.3).
-
-On the changed circuit four draws ran on 2026-12-24 (`signoff sim checks/iip2_check.toml iip2_draws --corner tt --samples 4 -j 4`, 477 CPU minutes) and every one was refused: runs of the iip3 deck warned of a singular matrix at outqn while finding their operating point under mismatch, which voids them (doc/notes/iip2-draws-operating-point.md). The transistors' draws therefore stand beside the model's only for the earlier circuit, below.
-
-What the two draws show:
-- Every product rises at 1.99 to 2.01 dB per dB, its halves agree within 0.06 dB, and it stands 49 dB or more over its floor. Draw 1's I product stands only 8.0 dB over the no-imbalance product of the check, so a bound is printed; alone it reads +51.9 dBm.
-- The transistor deck and the model's deck do not see the same device draws: the eight R_on deviations correlate by only +0.16 and +0.17. The two runs are compared as distributions.
-- The transistors' draws lie 8 to 13 dB under the model's (+46.7 to +53.5 dBm against +59.8 to +74.5 dBm). This is what the check found: the no-imbalance product on I (+59.9 dBm) and the TIAs' own second order are in the transistors but not in the model. The worst transistor draw still meets the specification's +40 dBm, but six draws are too few to say where the worst of 200 would lie.
 
 ## Blocker bench
 

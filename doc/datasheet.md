@@ -60,6 +60,7 @@ Minimum, typical (tt) and maximum over the four corners, and over the mismatch d
 | S11, 2.40 to 2.48 GHz (dB) | -14.40 (tt) | -14.40 | -13.90 (ss_cold) | at most -8 | extracted core | C2 |
 | Out-of-band IIP3, tones 2.52 and 2.60 GHz (dBm) | | 11.43 | | at least -8 at tt | extracted core | C2 |
 | Uncalibrated IIP2, 200 draws at tt, tones 40 and 48 MHz from the LO (dBm) | 49.3 (worst draw) | 59.6 (median) | 77.3 | worst at least 40; median 55 (stretch) | model | C2 |
+| Uncalibrated IIP2 through the transistors, 6 draws at tt, same tones, -38 dBm (dBm) | 44.5 (worst draw) | 50.4 (median) | 53.6 | at least 40 (project row, outside CI) | extracted core | R5 |
 | 8 MHz product of two -20 dBm blockers at f_LO + 40 and + 48 MHz, referred to the input (dBm) | -98.7 (ff_cold) | | -91.7 (ss_cold) | at most -90 at ff_cold and ss_cold (project row) | extracted core | C2 |
 | Desense of a 12 MHz tone beside those blockers (dB) | 0.31 (ff_cold) | | 0.34 (ss_cold) | at most 1 (project row) | extracted core | C2 |
 | Supply current, vdd and vddlo (mA) | | 8.75 | | at most 10 at tt | extracted core | C2 |
@@ -75,7 +76,8 @@ Minimum, typical (tt) and maximum over the four corners, and over the mismatch d
 Runs:
 - C2: the clean-clone CI run (`.ci/run`) of commit c5f22ae on 2026-12-24, SIGNOFF PASS. Its mismatch rows ran 3 rx draws and 20 core draws at tt, and 200 model draws at tt.
 - R4: `signoff sim signoff/megrim_quad.toml model_if --corner CORNER --samples 0` at each corner on 2026-12-24 (doc/data/if_response.csv), on the same circuit.
-- The IIP2 draws of the plots and tables below are those of C2 (doc/data/iip2_draws.csv, collected from its run folders).
+- R5: `make iip2-draws` on 2026-12-24 (six fixed-seed draws, build/iip2-draws.md), after the iip3 deck gained its start for the TIA nodes; the commit that CI ran after it holds the same deck. I gives only bounds there, and a bound counts as the figure.
+- The model's IIP2 draws of the plots and tables below are those of C2 (doc/data/iip2_draws.csv, collected from its run folders), and the transistors' draws those of R5.
 
 ## Main curves
 
@@ -113,7 +115,7 @@ The model (megrim/model.py) splits the IM2 at 8 MHz into five terms and gives ea
 | duty | common-mode low-frequency drain current of the stage, reaching the IF through unequal conduction windows | 80.3 | 94.3 |
 | gm | the stage's own differential low-frequency drain current, from mismatch between its two sides | 96.5 | 111.4 |
 
-The tia term is the lowest in 150 of the 200 draws, the switch term in 41 and the IF-swing term in 9. Each draw's TIA mismatch turns the large common-mode product of two differential tone currents into a differential one, so the term follows the TIA's own matching rather than the core's. The worst draw (sample 113, +49.3 dBm) is set by it alone (+49.2 dBm). Before the term was added, the worst draw read +57.3 dBm and the median +64.4 dBm. The term rests on the TIA's block run and has not been checked against transistor draws: `make iip2-draws` has not run on this circuit.
+The tia term is the lowest in 150 of the 200 draws, the switch term in 41 and the IF-swing term in 9. Each draw's TIA mismatch turns the large common-mode product of two differential tone currents into a differential one, so the term follows the TIA's own matching rather than the core's. The worst draw (sample 113, +49.3 dBm) is set by it alone (+49.2 dBm). Before the term was added, the worst draw read +57.3 dBm and the median +64.4 dBm. The term rests on the TIA's block run. The transistors' six draws of `make iip2-draws` (below) read about 10 dB under the model's, so the model's ranking of the terms is not confirmed by the transistors.
 
 ## Model against transistors at a known imbalance
 
@@ -127,17 +129,29 @@ The tia term is the lowest in 150 of the 200 draws, the switch term in 41 and th
 | lo90 input 3 ps late | at least +53.3 / refused | +95.0 / +89.9 |
 | RF drive 1 dB and 5 degrees unequal | at least +53.7 / refused | +91.9 / +97.7 |
 
-That table describes the circuit before the TIA's blocker filter. On the changed circuit the check ran again for three of its cases (the lo90 and RF-drive cases were not rerun), beside the model with its tia term, the TIA's own second order (tt, extracted core, 2026-12-24):
+That table describes the circuit before the TIA's blocker filter. On the changed circuit the whole check ran again, beside the model with its tia term, the TIA's own second order (tt, extracted core, 2026-12-24; README, On the changed circuit):
 
 | Case | Transistors I / Q (dBm) | Model I / Q (dBm) |
 |---|---|---|
 | no imbalance | +57.9 / refused | +84.0 / +83.6 |
 | switch 0p's gate-bias pin +50 mV | +44.7 / +52.9 | +49.1 / +56.8 |
 | switch 0p's gate-bias pin +200 mV | +34.3 / +42.9 | +36.5 / +46.1 |
+| lo90 input 3 ps late | at least +51.6 / refused | +83.9 / +83.2 |
+| RF drive 1 dB and 5 degrees unequal | at least +51.8 / refused | +82.6 / +82.4 |
 
-On the earlier circuit the model agreed on I within 2.5 dB and read about 5 dB high on Q at the gate-bias offsets. On the changed circuit it reads 2.3 and 3.3 dB high at +200 mV and about 4 dB high on both paths at +50 mV. A run with ideal TIAs places the Q gap in the TIAs' own second order, which the model does not hold. The circuit without imbalance has a product of its own on I at +59.9 dBm, from the core and the stage, that the model lacks. The iip2 row is held on the model's figure, as the specification sets it, and these two gaps stay on the pending list (doc/notes/iip2-check-model-gap.md).
+On the earlier circuit the model agreed on I within 2.5 dB and read about 5 dB high on Q at the gate-bias offsets. On the changed circuit it reads 2.3 and 3.3 dB high at +200 mV and about 4 dB high on both paths at +50 mV. The circuit without imbalance has a product of its own on I at +57.9 dBm that the model lacks; with the switch core's schematic in place of its extraction that product falls under the floor (above +100 dBm), so it comes from the drawn core's capacitance, which the model does not take from its block decks. A late lo90 and an unequal drive add 1.2 dB or less to it, so the check gives bounds there. The iip2 row is held on the model's figure, as the specification sets it, and these gaps stay on the pending list (doc/notes/iip2-check-model-gap.md).
 
-`make iip2-draws` ran two fixed-seed mismatch draws through the transistors on 2026-12-24 (of the six it holds; the rest were not run), on the circuit before the TIA change and before the model's tia term. Four draws on the changed circuit were refused on a singular operating point under mismatch (README, Draws through the transistors). Worst of I and Q: +46.7 and +52.5 dBm (the first draw's I at least +48.9 dBm, near the no-imbalance product), against the model's +59.8 and +60.9 dBm for its own draws, which are other device draws. With two draws the transistors' worst and median (+46.7 and +47.8 dBm, taking the bound as the figure) say little about the worst of 200; the model's 200 draws gave +57.3 and +64.4 dBm then, and give +49.3 and +59.6 dBm with the tia term on the changed circuit (C2).
+## Draws through the transistors
+
+`make iip2-draws` ran six fixed-seed mismatch draws through the transistors on 2026-12-24 (tt, extracted core, tones at -38 and -44 dBm with a floor run each), beside the model's figure for the same seeds. The two do not see the same device draws (their switches' R_on deviations correlate by -0.23 to +0.61), so they are compared as distributions:
+
+| | Worst of 6 (dBm) | Median of 6 (dBm) |
+|---|---|---|
+| transistors, worst of I and Q | +44.5 (draw 6, Q) | +50.4 |
+| model, same seeds | +54.5 | +62.7 |
+| model, 200 draws in CI (C2) | +49.3 (worst of 200) | +59.6 |
+
+Every transistor draw meets +40 dBm. On I every draw's product lies within 6 dB of the drawn core's own no-imbalance product, so I gives bounds (at least +48.5 to +53.6 dBm) and Q sets the worst. The transistors' draws read about 10 dB under the model's, worst and median; if that holds over 200 draws, the worst transistor draw would lie near +39 dBm, against the specification's +40 dBm. That is an estimate from two small distributions, not a run (README, Draws through the transistors).
 
 ## Why not a stacked complementary current-reuse input
 
