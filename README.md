@@ -20,7 +20,7 @@ rfn ─┘    │             │ switch │            └─ outin
 
 ## Results
 
-The rows below come from the clean-clone CI run of commit c5f22ae on 2026-12-24 (`.ci/run` with an empty HOME and only the distribution's Python on PATH), which ended SIGNOFF PASS for both configurations. The switch core is its extracted layout in every bench that holds it (From: extracted core), and the other cells are schematics; signoff prints every row as met on the schematic because its configuration is of kind models. The noise figures are estimates (see Noise figure). The circuit is the one with the TIA's blocker filter (C_TIA 2.2 pF, C_in 2.4 pF) and its 640 um input pair.
+The rows below come from the clean-clone CI run of commit c5f22ae on 2026-12-24 (`.ci/run` with an empty HOME and only the distribution's Python on PATH), which ended SIGNOFF PASS for both configurations. The clean-clone CI run of commit 2327127 on the same date, after the iip3 deck gained its start for the TIA nodes, also ended SIGNOFF PASS for both, with every figure of this table the same to the digits shown except iip3_oob, +11.400 dBm in place of +11.427 (slopes 3.09 and 3.41 in place of 3.06 and 3.30: the -30 dBm Q product is the one that one step tighter moves by 1.09 dB, doc/notes/iip3-slope-and-floor.md). The switch core is its extracted layout in every bench that holds it (From: extracted core), and the other cells are schematics; signoff prints every row as met on the schematic because its configuration is of kind models. The noise figures are estimates (see Noise figure). The circuit is the one with the TIA's blocker filter (C_TIA 2.2 pF, C_in 2.4 pF) and its 640 um input pair.
 
 | Row | Limit | Worst | Corner | Range | From | Status |
 |---|---|---|---|---|---|---|
@@ -632,3 +632,5 @@ Changes made for CI time in this round, each measured by `signoff sim` at tt on 
 - The model's tia term adds 3 CPU s to each model_iip2 draw, about 10 CPU minutes over 200 draws.
 
 So the nf and rx windows saved about 35 and 28 CPU minutes measured alone, and the iip3 tolerance and the tia term took back about 30. Under load the total did not fall. The next candidates are the bench order (the blocker bench's transients of 400 ns at a 2 ps step limit start late and end last, and set the wall time) and fewer runs at once.
+
+The clean-clone CI run of commit 2327127 (2026-12-24, same machine and command, nothing else running) took 32.2 minutes of wall time and 214 CPU minutes (12724 s user, 131 s system), 255 tests passing. Its benches and figures are those of c5f22ae but for the iip3 deck's start for the TIA nodes, which changes no operating point, and the benches' order in signoff/megrim_quad.toml, longest first. signoff does not start runs in that order: the blocker bench's runs again began about 16 minutes in. The 26 CPU minutes and 5.6 minutes of wall time less than c5f22ae are therefore the spread between two runs of nearly the same work, not a saving that was made. Both figures stay over the 180 CPU minutes and 30 minutes that CI aims at, and ci_cpu stays on the pending list.

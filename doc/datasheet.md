@@ -75,6 +75,7 @@ Minimum, typical (tt) and maximum over the four corners, and over the mismatch d
 
 Runs:
 - C2: the clean-clone CI run (`.ci/run`) of commit c5f22ae on 2026-12-24, SIGNOFF PASS. Its mismatch rows ran 3 rx draws and 20 core draws at tt, and 200 model draws at tt.
+- The clean-clone CI run of commit 2327127 on the same date (after the iip3 deck gained its start for the TIA nodes) also ended SIGNOFF PASS, with the same figures to the digits shown here except the IIP3, +11.40 dBm.
 - R4: `signoff sim signoff/megrim_quad.toml model_if --corner CORNER --samples 0` at each corner on 2026-12-24 (doc/data/if_response.csv), on the same circuit.
 - R5: `make iip2-draws` on 2026-12-24 (six fixed-seed draws, build/iip2-draws.md), after the iip3 deck gained its start for the TIA nodes; the commit that CI ran after it holds the same deck. I gives only bounds there, and a bound counts as the figure.
 - The model's IIP2 draws of the plots and tables below are those of C2 (doc/data/iip2_draws.csv, collected from its run folders), and the transistors' draws those of R5.
