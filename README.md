@@ -20,7 +20,7 @@ rfn ─┘    │             │ switch │            └─ outin
 
 ## Results
 
-The rows below come from the clean-clone CI run of commit c5f22ae on 2026-12-24 (`.ci/run` with an empty HOME and only the distribution's Python on PATH), which ended SIGNOFF PASS for both configurations. The clean-clone CI run of commit 2327127 on the same date, after the iip3 deck gained its start for the TIA nodes, also ended SIGNOFF PASS for both, with every figure of this table the same to the digits shown except iip3_oob, +11.400 dBm in place of +11.427 (slopes 3.09 and 3.41 in place of 3.06 and 3.30: the -30 dBm Q product is the one that one step tighter moves by 1.09 dB, doc/notes/iip3-slope-and-floor.md). The switch core is its extracted layout in every bench that holds it (From: extracted core), and the other cells are schematics; signoff prints every row as met on the schematic because its configuration is of kind models. The noise figures are estimates (see Noise figure). The circuit is the one with the TIA's blocker filter (C_TIA 2.2 pF, C_in 2.4 pF) and its 640 um input pair.
+The rows below come from the clean-clone CI run of commit c5f22ae on 2026-12-24 (`.ci/run` with an empty HOME and only the distribution's Python on PATH), which ended SIGNOFF PASS for both configurations. The clean-clone CI run of commit 2327127 on the same date, after the iip3 deck gained its start for the TIA nodes, also ended SIGNOFF PASS for both, with every figure of this table the same to the digits shown except iip3_oob, +11.400 dBm in place of +11.427, the least model_gain, 0.16132 in place of 0.16133, and blocker_desense, 0.33839 in place of 0.3384 (slopes 3.09 and 3.41 in place of 3.06 and 3.30: the -30 dBm Q product is the one that one step tighter moves by 1.09 dB, doc/notes/iip3-slope-and-floor.md). The switch core is its extracted layout in every bench that holds it (From: extracted core), and the other cells are schematics; signoff prints every row as met on the schematic because its configuration is of kind models. The noise figures are estimates (see Noise figure). The circuit is the one with the TIA's blocker filter (C_TIA 2.2 pF, C_in 2.4 pF) and its 640 um input pair.
 
 | Row | Limit | Worst | Corner | Range | From | Status |
 |---|---|---|---|---|---|---|
@@ -47,7 +47,7 @@ The rows below come from the clean-clone CI run of commit c5f22ae on 2026-12-24 
 | image_rejection_mismatch | at least 30 dB | 44.167 | tt sample 1 | 44.167 to 56.297 over 3 draws | extracted core | met |
 | iq_phase_mismatch | 87 to 93 deg | 90.302 | tt sample 1 | 89.714 to 90.302 over 3 draws | extracted core | met |
 
-The worst IIP2 draw fell from +57.3 to +49.3 dBm when the model gained its tia term, since each draw's TIA mismatch turns the TIA's common-mode product of the two tones into a differential one (doc/notes/tia-second-order-term.md). The transistor checks of IIP2 (below) cover only part of the changed circuit, and two items stay on the pending list.
+The worst IIP2 draw fell from +57.3 to +49.3 dBm when the model gained its tia term, since each draw's TIA mismatch turns the TIA's common-mode product of the two tones into a differential one (doc/notes/tia-second-order-term.md). On the changed circuit the transistor check of IIP2 and six transistor draws (below) read 2.3 to 4.4 dB (check, at the gate-bias offsets) and about 10 dB (draws) under the model, and that gap stays on the pending list with CI's time.
 
 The bench tables below come from one run of `make report` (tools/report.py) on 2026-12-23, on the circuit before the TIA's blocker filter, and have not been run again. The gm bench no longer runs the switching transient that gave k (the model_if bench prints the model's k).
 
@@ -374,7 +374,7 @@ What it shows:
 - The gate-bias products are again clean second order: slopes of 2.00 to 2.02, 0.02 dB or less one step tighter, halves within 0.1 dB, 42 dB or more over the floor.
 - The model reads high by 2.3 dB (I) and 3.3 dB (Q) at +200 mV, against 1.6 and 5.0 dB on the earlier TIA. The Q gap narrowed as the blocker filter took the 40 and 48 MHz swing off the TIAs. At +50 mV it reads high by 4.4 and 3.9 dB.
 - A late lo90 and an unequal RF drive add 0.3 to 1.2 dB to the circuit's own no-imbalance product, so the check prints bounds on I (at least +51.6 and +51.8 dBm), which the model's +83.9 and +82.6 dBm meet. On Q the window's halves differ by 0.86 to 0.98 dB at -44 dBm, where the product is smallest, so Q is refused for both and for the no-imbalance case.
-- The no-imbalance product on I (+57.9 dBm, +59.9 on the earlier TIA) comes from the drawn core. With the switch core's schematic in place of its extraction (the no-imbalance runs at -32 and -38 dBm, scratch cells file, same header and deck, 2026-12-24) it falls into the floor: +101.8 dBm or more on I and +106.7 dBm or more on Q. The extraction adds capacitance only, and the model takes no capacitance of the core from its block deck, so it cannot carry this product. Removing the extraction's 34 gate-to-IF capacitors (one more such run at -38 dBm) left it at +57.1 dBm on I, so the gates' coupling to the IF nodes is not the cause; which other difference of the drawn core is, was not run.
+- The no-imbalance product on I (+57.9 dBm, +59.9 on the earlier TIA) comes from the drawn core. With the switch core's schematic in place of its extraction (the no-imbalance runs at -32 and -38 dBm, scratch cells file, same header and deck, 2026-12-24) it falls into the floor: +101.8 dBm or more on I and +106.7 dBm or more on Q. The extraction adds capacitance only, and the model takes no capacitance of the core from its block deck, so it cannot carry this product. Removing the extraction's 34 gate-to-IF capacitors (one more such run, at -38 dBm alone, so with no slope or tighter run) left it at +57.1 dBm on I, so the gates' coupling to the IF nodes is not the cause; which other difference of the drawn core is, was not run.
 - Subtracting the no-imbalance phasor from each offset's (a scratch reading of the same run folders) does not close the +50 mV gap: the two stand 170 to 180 degrees apart, so each offset's own product reads +42.9 dBm (I) and +52.3 dBm (Q) at +50 mV, further from the model. The offset's own product on I grows by 9.2 dB from +50 to +200 mV, and the model's by 12.6 dB, as a term linear in the offset does.
 - So the model agrees within 3 dB at the +200 mV offset on I only, reads 3.3 to 4.4 dB high at the other three gate-bias figures after the three attempts of doc/notes/iip2-check-model-gap.md, and lacks the drawn core's own product, shown above to come from the extraction. The item stays on the pending list.
 
@@ -396,7 +396,7 @@ On the changed circuit `make iip2-draws` ran all six draws on 2026-12-24 (tt, ex
 Worst of I and Q over the draws: transistors +44.5 dBm (median +50.4), model +54.5 dBm (median +62.7). A bound counts as the figure in these two lines.
 
 What the six draws show:
-- Every product rises at 1.99 to 2.02 dB per dB, its halves agree within 0.25 dB, and it stands 30 dB or more over its floor (signoff's summary of the six runs).
+- Every product rises at 1.99 to 2.02 dB per dB, its halves agree within 0.25 dB, and it stands 30 dB or more over its floor (signoff's summary of the six runs). No draw was run one step tighter; the check's runs at the same step limit and tolerance moved by 0.39 dB or less at reltol=1e-5 (table above).
 - On I every draw's product stands within 6 dB of the check's no-imbalance product (+57.9 dBm), the drawn core's own, so only bounds are printed. On Q that product is far lower (+76.6 dBm), and every Q figure is the draw's own: +44.5 to +62.7 dBm.
 - The worst transistor draw, +44.5 dBm (draw 6, Q), meets the specification's +40 dBm, as every draw does (the iip2_transistor_draws row of checks/iip2_check.toml, met on 6 of 6).
 - The transistor deck and the model's deck do not see the same device draws: the eight R_on deviations correlate by -0.23 to +0.61. The two runs are compared as distributions. The model's draws read about 10 dB high, worst and median, as the check found at a known imbalance: the model lacks the drawn core's own product and reads 2 to 4 dB high at the gate-bias offsets.

@@ -69,7 +69,7 @@ Attempts on the Q gap, in order:
 2. The model's own resolution (time steps, LO harmonics at the IF nodes). Nothing moved by more than 0.3 dB.
 3. The TIA's own second order as a model term, from a TIA block deck with differential and common-mode current tones. It closed 0.8 dB of Q's 5.0 dB on the earlier TIA. On the changed circuit the Q gap at +200 mV is 3.3 dB, partly because the filter took the tones' swing off the TIAs.
 
-What remains. At +200 mV the model reads 2.3 dB high on I and 3.3 dB on Q, just outside the 3 dB aimed at on Q. At +50 mV both read about 4 dB high, and there the circuit's own no-imbalance product on I (+57.9 dBm, 13.3 dB under the offset's product, absent from the model) can move the figure by up to 2 dB. That product survived the TIA change almost unchanged (+59.9 dBm before), so it comes from the core and the stage. Finding it is the next step. The lo90 and RF-drive cases were not rerun.
+What remains. At +200 mV the model reads 2.3 dB high on I and 3.3 dB on Q, just outside the 3 dB aimed at on Q. At +50 mV both read about 4 dB high, and there the circuit's own no-imbalance product on I (+57.9 dBm, 13.3 dB under the offset's product, absent from the model) can move the figure by up to 2 dB. That product survived the TIA change almost unchanged (+59.9 dBm before), so it comes from the core and the stage. Finding it is the next step. The lo90 and RF-drive cases were not rerun then; they ran later the same day (README, On the changed circuit), and the paragraphs below follow.
 
 The no-imbalance product does not explain the +50 mV gap. Subtracting the no-imbalance run's 8 MHz phasor from the offset run's (same tones, level and window; a scratch reading of the check's run folders, 2026-12-24) leaves each offset's own product. The two phasors stand 170 to 180 degrees apart, so the offset's own product is larger than the total, and the model reads further high against it:
 
@@ -82,4 +82,4 @@ The offset's own product on I grows by 9.2 dB from +50 to +200 mV, and the model
 
 The no-imbalance product comes from the drawn core. The check's no-imbalance runs at -32 and -38 dBm ran again with the switch core's schematic in place of its extraction (a scratch copy of the check's cells file, the same header and deck, tt, 2026-12-24). The 8 MHz product fell into the floor: +111.3 and +101.8 dBm on I (slope 0.41, the floor's) and +106.7 and +107.4 dBm on Q, against +58.0 and +57.9 dBm on I and +76.6 dBm on Q with the extraction. The extracted core differs from the schematic by its capacitance alone, and the model takes from the core's block deck its conductances and gate waveforms but no capacitance of the core, so the model cannot carry this product. The extraction's largest differences between the two sides are at the IF nodes (ifin 23.6 fF and ifip 10.2 fF to ground, ifqn 23.9 fF and ifqp 9.5 fF), at mixp and mixn (4.1 and 6.4 fF to ground), and in gate-to-IF coupling (g270p to ifip 1.5 fF, most of the others 0.02 to 0.45 fF).
 
-Not the gate-to-IF coupling. The -38 dBm no-imbalance run ran once more on the extraction with its 34 capacitors between a gate or gate-bias node and an IF node removed (scratch cells file, same date): +57.1 dBm on I and +69.2 dBm on Q, against +57.9 and +76.6 dBm with them. Which of the other differences of the drawn core makes the product (the IF nodes' or mixp and mixn's capacitance to ground, or the couplings at the degeneration nodes) was not run.
+Not the gate-to-IF coupling. The -38 dBm no-imbalance run (that level alone, so with no slope or tighter run) ran once more on the extraction with its 34 capacitors between a gate or gate-bias node and an IF node removed (scratch cells file, same date): +57.1 dBm on I and +69.2 dBm on Q, against +57.9 and +76.6 dBm with them. Which of the other differences of the drawn core makes the product (the IF nodes' or mixp and mixn's capacitance to ground, or the couplings at the degeneration nodes) was not run.

@@ -19,4 +19,4 @@ Fix. benches/iip3.sp now starts the four TIA outputs and each TIA's ocm at vcm, 
 | .nodeset on the TIA outputs, ocm, ibias and the four IF nodes | none warned | none warned | tt, ss_cold and ss_hot: none warned; ff_cold: all four runs warned, at mixn |
 | .nodeset on the TIA outputs, ocm and ibias (kept) | (within draws 1 to 6) | none warned | none warned at any of the four |
 
-A start on the IF nodes pulls them to vcm while mixp and mixn, which reach DC only through the switches, start elsewhere, and at ff_cold that left mixn singular; so the IF nodes get no start. Without mismatch the kept deck finds the same operating point: over the first 2 ns of the -38 dBm run every saved node moved by at most 13 nV at tt and 3.6 uV at ff_cold against the deck before.
+At ff_cold the start on the IF nodes left mixn singular; why was not looked into, and the IF nodes get no start. Without mismatch the kept deck finds the same operating point: over the first 2 ns of the -38 dBm run every saved node moved by at most 3.6 uV at ff_cold against the deck before, and by at most 13 nV at tt against the deck that also started the IF nodes (the deck before was not compared at tt). The clean-clone CI run of 2327127, with the kept deck, gave the figures of c5f22ae for the blocker and model_gain benches to the digits the README shows but for 0.33839 against 0.3384 dB of desense and 0.16132 against 0.16133 dB of model gain error, and moved the iip3 bench's intercept from +11.427 to +11.400 dBm.
