@@ -49,22 +49,29 @@ cloqp outqp 0 2p
 cloqn outqn 0 2p
 
 * LOOP BREAK
-* Tian probes between each amplifier output (inside the cell) and its pin. The cell's 40 ohm
-* isolation resistors are opened by alter below, so the probe carries the whole output current.
-vzip outip xdut.xtiai.aop dc 0 ac 0
-vzin outin xdut.xtiai.aon dc 0 ac 0
-vzqp outqp xdut.xtiaq.aop dc 0 ac 0
-vzqn outqn xdut.xtiaq.aon dc 0 ac 0
+* Tian probes between each amplifier output (inside the cell) and its pin. The cell's output
+* resistors are opened by alter below, and a copy of each stands in series with its probe on the
+* amplifier side, so that the pole it makes with the pin's capacitance stays inside both loops.
+* The copies must match the cell's Rop and Ron, which the control section checks.
+xrbip xdut.xtiai.aop bip 0 rppd w=4e-6 l=0.5e-6 b=0
+xrbin xdut.xtiai.aon bin 0 rppd w=4e-6 l=0.5e-6 b=0
+xrbqp xdut.xtiaq.aop bqp 0 rppd w=4e-6 l=0.5e-6 b=0
+xrbqn xdut.xtiaq.aon bqn 0 rppd w=4e-6 l=0.5e-6 b=0
+vzip outip bip dc 0 ac 0
+vzin outin bin dc 0 ac 0
+vzqp outqp bqp dc 0 ac 0
+vzqn outqn bqn dc 0 ac 0
 izip 0 outip dc 0 ac 0
 izin 0 outin dc 0 ac 0
 izqp 0 outqp dc 0 ac 0
 izqn 0 outqn dc 0 ac 0
 
-* Each AC run makes its own operating point, and without a start at the reference diode and the
-* TIA outputs, plus 1 Tohm from every node to ground, most of them fell back to gmin or source
-* stepping, which took most of the bench's time. The shunt adds under 1 pA at any node.
+* Each AC run makes its own operating point, and without a start at the reference diode, the
+* TIA outputs and the probe nodes, plus 1 Tohm from every node to ground, most of them fell back to
+* gmin or source stepping, which took most of the bench's time. The shunt adds under 1 pA at any node.
 .nodeset v(ibias)={ibiasset} v(vcm)={vcmset}
 .nodeset v(outip)={vcmset} v(outin)={vcmset} v(outqp)={vcmset} v(outqn)={vcmset}
+.nodeset v(bip)={vcmset} v(bin)={vcmset} v(bqp)={vcmset} v(bqn)={vcmset}
 .option rshunt=1e12
 
 * The gate nodes settle through R_g C_g in about 4 ns, so they start near their low level.
@@ -126,7 +133,17 @@ foreach s 0p 0n 90p 90n 180p 180n 270p 270n
 end
 let failed = failed + (vecmax(von) gt 1e29) + (vecmax(voff) gt 1e29)
 
-* OPEN THE 40 OHM RESISTORS
+* OPEN THE OUTPUT RESISTORS
+* Each copy in the bench must have the length and width of the resistor that it replaces.
+foreach tia i q
+  foreach side p n
+    let copy_l = @n.xrb{$tia}{$side}.nr1[l]
+    let copy_w = @n.xrb{$tia}{$side}.nr1[w]
+    let cell_l = @n.xdut.xtia{$tia}.xro{$side}.nr1[l]
+    let cell_w = @n.xdut.xtia{$tia}.xro{$side}.nr1[w]
+    let failed = failed + (abs(copy_l - cell_l) gt 1e-12) + (abs(copy_w - cell_w) gt 1e-12)
+  end
+end
 alter @n.xdut.xtiai.xrop.nr1[l]=1
 alter @n.xdut.xtiai.xron.nr1[l]=1
 alter @n.xdut.xtiaq.xrop.nr1[l]=1
@@ -135,7 +152,7 @@ alter @n.xdut.xtiaq.xron.nr1[l]=1
 * FROZEN PHASES
 * Each phase is held on at its measured levels, the others off. Both TIAs are read in every
 * phase, since one of them sees its switches on and the other sees them all off.
-save v(outip) v(outqp) v(xdut.xtiai.aop) v(xdut.xtiaq.aop) i(vzip) i(vzqp)
+save v(outip) v(outqp) v(bip) v(bqp) i(vzip) i(vzqp)
 foreach ph 0 90 180 270
   let k = 0
   foreach s 0p 0n 90p 90n 180p 180n 270p 270n
@@ -160,7 +177,7 @@ foreach ph 0 90 180 270
       if $same = 0
         let failed = failed + 1
       end
-      let tv = -v(xdut.xtia{$tia}.aop)/v(out{$tia}p)
+      let tv = -v(b{$tia}p)/v(out{$tia}p)
       set vplot = $curplot
 
       * current injection

@@ -1,7 +1,7 @@
 """Each block's shortest bench at the crossings of the specification's ranges, outside CI.
 
-Writes build/crossings/results.md. The configuration is signoff/megrim_quad.toml with its corners
-replaced by the crossings below; rows are read from the locked limits and the project's own.
+Writes build/crossings/results.md. The crossings are the corners of signoff/crossings.toml, and
+the benches and rows are those of signoff/megrim_quad.toml, the locked limits and the project's own.
 """
 
 import os
@@ -15,18 +15,9 @@ from report import run  # noqa: E402
 
 CONFIG = Path("signoff/megrim_quad.toml")
 LIMITS = Path("signoff/megrim_quad.limits.toml")
+CROSSINGS = Path("signoff/crossings.toml")
 OUT = Path("build/crossings")
 BENCHES = ("gm", "core", "loop", "startup")
-
-# name, process, vdd, vddlo, temperature, passives
-CROSSINGS = [
-    ("ss_cold_fast_passives", "ss", 1.08, 1.08, -20, "bcs"),
-    ("ss_hot_fast_passives", "ss", 1.08, 1.08, 85, "bcs"),
-    ("ff_hot_low_supply", "ff", 1.08, 1.08, 85, "bcs"),
-    ("ff_cold_slow_passives", "ff", 1.32, 1.32, -20, "wcs"),
-    ("vdd_low_vddlo_high", "tt", 1.08, 1.32, 27, None),
-    ("vdd_high_vddlo_low", "tt", 1.32, 1.08, 27, None),
-]
 
 
 def toml_value(value):
@@ -37,29 +28,22 @@ def toml_value(value):
     return repr(value)
 
 
+def load(path):
+    with open(path, "rb") as handle:
+        return tomllib.load(handle)
+
+
 def configuration():
-    """The project's configuration, its benches and library, at the crossings instead of the corners."""
-    with open(LIMITS, "rb") as handle:
-        limits = tomllib.load(handle)
-    with open(CONFIG, "rb") as handle:
-        base = tomllib.load(handle)
-    lines = [f'kind = "{limits["kind"]}"', f'kit = "{limits["kit"]}"', "", "[models]",
-             f'no_liberty = {toml_value(limits["models"]["no_liberty"])}', "", "[library]"]
-    lines += [f"{key} = {toml_value(value)}" for key, value in base["library"].items()]
-    for cell in base.get("cell", []):
-        lines += ["", "[[cell]]"] + [f"{key} = {toml_value(value)}" for key, value in cell.items()]
-    lines += ["", "[spice]"] + [f"{key} = {toml_value(value)}" for key, value in base["spice"].items()]
-    for name, process, vdd, vddlo, temp, passives in CROSSINGS:
-        lines += ["", "[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}",
-                  f"temp = {temp}", f"params = {{vddlo = {vddlo}}}"]
-        if passives:
-            lines += [f'{key} = "{passives}"' for key in ("res", "cap", "hbt")]
+    """The crossings' configuration, with the receiver's other block benches added to its loop bench."""
+    limits, base, crossings = load(LIMITS), load(CONFIG), load(CROSSINGS)
+    lines = [f"include = {toml_value(str(CROSSINGS))}"]
+    held = {bench["name"] for bench in crossings["bench"]}
     for bench in base["bench"]:
-        if bench["name"] in BENCHES:
+        if bench["name"] in BENCHES and bench["name"] not in held:
             lines += ["", "[[bench]]"] + [f"{key} = {toml_value(value)}" for key, value in bench.items()]
     path = OUT / "crossings.toml"
     path.write_text("\n".join(lines) + "\n")
-    return path, limits["spec"] + base.get("spec", [])
+    return path, crossings["corner"], limits["spec"] + base.get("spec", [])
 
 
 def verdict(spec, value):
@@ -70,8 +54,8 @@ def verdict(spec, value):
 
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
-    config, specs = configuration()
-    jobs = [(bench, name, config, OUT) for name, *_ in CROSSINGS for bench in BENCHES]
+    config, corners, specs = configuration()
+    jobs = [(bench, corner["name"], config, OUT) for corner in corners for bench in BENCHES]
     with ThreadPoolExecutor(max_workers=int(os.environ.get("JOBS", "4"))) as pool:
         results = list(pool.map(lambda job: run(*job), jobs))
 
@@ -79,7 +63,7 @@ def main():
             "|---|---|---|---|---|---|---|---|---|"]
     failed = 0
     for (bench, name, *_), result in zip(jobs, results):
-        crossing = next(item for item in CROSSINGS if item[0] == name)
+        corner = next(item for item in corners if item["name"] == name)
         rows = []
         for spec in specs:
             figure_bench, figure = spec["figure"].split(".", 1)
@@ -91,8 +75,9 @@ def main():
         shown = ", ".join(f"{key} {value:.4g}" for key, value in result["figures"].items())
         status = "" if result["status"] == 0 else f"exit {result['status']}; "
         failed += result["status"] != 0
-        _, process, vdd, vddlo, temp, passives = crossing
-        text.append(f"| {name} | {process} | {vdd} | {vddlo} | {temp} | {passives or 'typical'} | {bench} | "
+        process, vdd, temp = corner["process"], corner["vdd"], corner["temp"]
+        vddlo, passives = corner["params"]["vddlo"], corner.get("res", "typical")
+        text.append(f"| {name} | {process} | {vdd} | {vddlo} | {temp} | {passives} | {bench} | "
                     f"{status}{shown} | {'; '.join(rows)} |")
     cpu = sum(result["cpu"] for result in results)
     text += ["", f"{len(results)} runs, {cpu / 60:.1f} CPU minutes, {failed} missed rows or failed runs."]
