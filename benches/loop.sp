@@ -53,10 +53,10 @@ cloqn outqn 0 2p
 * resistors are opened by alter below, and a copy of each stands in series with its probe on the
 * amplifier side, so that the pole it makes with the pin's capacitance stays inside both loops.
 * The copies must match the cell's Rop and Ron, which the control section checks.
-xrbip xdut.xtiai.aop bip 0 rppd w=4e-6 l=0.5e-6 b=0
-xrbin xdut.xtiai.aon bin 0 rppd w=4e-6 l=0.5e-6 b=0
-xrbqp xdut.xtiaq.aop bqp 0 rppd w=4e-6 l=0.5e-6 b=0
-xrbqn xdut.xtiaq.aon bqn 0 rppd w=4e-6 l=0.5e-6 b=0
+xrbip xdut.xtiai.aop bip 0 rppd w=40e-6 l=0.5e-6 b=0
+xrbin xdut.xtiai.aon bin 0 rppd w=40e-6 l=0.5e-6 b=0
+xrbqp xdut.xtiaq.aop bqp 0 rppd w=40e-6 l=0.5e-6 b=0
+xrbqn xdut.xtiaq.aon bqn 0 rppd w=40e-6 l=0.5e-6 b=0
 vzip outip bip dc 0 ac 0
 vzin outin bin dc 0 ac 0
 vzqp outqp bqp dc 0 ac 0

@@ -185,12 +185,12 @@ N 800 -180 850 -180 {lab=su}
 C {lab_pin.sym} -850 -180 0 0 {name=l20 lab=su}
 C {lab_pin.sym} 850 -180 0 1 {name=l21 lab=su}
 
-C {sg13g2_pr/rppd.sym} -1230 -400 1 0 {name=Rop w=4e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1230 -400 3 1 {name=Ron w=4e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -1230 -400 1 0 {name=Rop w=40e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1230 -400 3 1 {name=Ron w=40e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cpara.sym} -1350 -300 0 0 {name=Cw3 model=cparasitic C=20f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 1350 -300 0 1 {name=Cw4 model=cparasitic C=20f spiceprefix=X}
-T {40 ohm output isolation, the loop bench breaks the loop here} -1150 -440 0 1 0.2 0.2 {}
-T {40 ohm output isolation, the loop bench breaks the loop here} 1150 -440 0 0 0.2 0.2 {}
+T {5 ohm loop break, wide so its pole with the pin load sits near 7 GHz} -1150 -440 0 1 0.2 0.2 {}
+T {5 ohm loop break, wide so its pole with the pin load sits near 7 GHz} 1150 -440 0 0 0.2 0.2 {}
 T {wire estimate} -1380 -310 0 1 0.2 0.2 {}
 T {wire estimate} 1380 -310 0 0 0.2 0.2 {}
 N -1100 -400 -1200 -400 {lab=aop}

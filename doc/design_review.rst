@@ -392,3 +392,10 @@ says that none does yet.
      - iip3 bench in CI; scratch runs at reltol=1e-6 on 2026-12-24,
        outside CI
      - yes
+   * - V8
+     - The loop bench shorted the TIA output resistors. With them in both
+       loops, tia_cm_pm read 43.9 and 44.8 degrees at two crossings.
+     - medium
+     - Resistors 5 ohm, the bench keeps a copy in each loop.
+     - loop bench at corners and crossings
+     - yes

@@ -237,38 +237,38 @@ The drawn core spreads R_on by 0.4% between phases with no mismatch at all, from
 
 ## Crossings
 
-`make crossings` (tools/crossings.py, outside CI) runs each block's shortest bench (gm for gm_cccg, core for the switch core and LO path, loop and startup for the TIAs and bias) at six crossings of the specification's ranges, on the drawn core, and holds the rows that those benches carry.
+`make crossings` (tools/crossings.py, outside CI) runs each block's shortest bench (gm for gm_cccg, core for the switch core and LO path, loop and startup for the TIAs and bias) at the six crossings of the specification's ranges, on the drawn core, and holds the rows that those benches carry. The crossings are the corners of `signoff/crossings.toml`, which also holds the loop bench's two rows at every crossing in CI (tia_dm_pm_crossings and tia_cm_pm_crossings), since the common-mode loop comes closest to its limit there.
 
-Run on 2026-12-23 after the last circuit change, 24 runs, every row met and every block working at every crossing. ss_cold_fast_passives covers both the slow cold crossing at 1.08 V and the slow transistors with fast passives. k at the slow crossings (0.26 with fast passives) is the lowest we saw, and no whole-receiver gain was run there.
+Run on 2026-12-25 after the TIA's output resistors were widened to 5 ohm (doc/notes/tia-output-resistor-pole.md), 24 runs, every row met and every block working at every crossing. ss_cold_fast_passives covers both the slow cold crossing at 1.08 V and the slow transistors with fast passives. No whole-receiver gain was run at the crossings.
 
 | Crossing | Process | vdd (V) | vddlo (V) | Temp (C) | Passives | Bench | Figures | Rows |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold_fast_passives | ss | 1.08 | 1.08 | -20 | bcs | gm | gm_drain_ms 17.85, k 0.3367, id_ma 0.6747, vds_v 0.4751, vdsat_margin_v 0.34, gm_over_id 14.66, gm_ms 10.41, a 0.9023, rin_ohm 46.21 |  |
+| ss_cold_fast_passives | ss | 1.08 | 1.08 | -20 | bcs | gm | id_ma 0.6747, vds_v 0.4751, vdsat_margin_v 0.34, gm_over_id 14.66, gm_ms 10.41, a 0.9023, rin_ohm 46.21, gm_drain_ms 17.85 |  |
 | ss_cold_fast_passives | ss | 1.08 | 1.08 | -20 | bcs | core | rdeg_over_ron 2.219, ron_max_ohm 125.3, rdeg_ohm 278.1, a_div 0.8723, von_v 1.589, voff_v 0.6478, pulse_ps 93.28, phase_gap_ps 22.84, pulse_0_ps 80.13, pulse_90_ps 78.31, pulse_180_ps 78.09, pulse_270_ps 78.35, pulse_spread_ps 2.042, vth_switch_v 0.5778, ron_sigma_rel 0.006084, ron_0p_ohm 124.2, ron_0n_ohm 123.6, ron_90p_ohm 125, ron_90n_ohm 124.6, ron_180p_ohm 125.3, ron_180n_ohm 125, ron_270p_ohm 123.6, ron_270n_ohm 123.3, idd_lo_ma 2.901 | rdeg_over_ron met |
-| ss_cold_fast_passives | ss | 1.08 | 1.08 | -20 | bcs | loop | dm_pm_deg 65.28, dm_ugf_mhz 66.45, dm_gain_db 41.02, dm_pm_on_deg 68.24, dm_pm_off_deg 65.28, cm_pm_deg 51.56, cm_ugf_mhz 133.6, cm_gain_db 46.29, cm_pm_on_deg 51.56, cm_pm_off_deg 53.4, gate_on_v 1.556, gate_off_v 0.6215 | tia_dm_pm met; tia_cm_pm met |
-| ss_cold_fast_passives | ss | 1.08 | 1.08 | -20 | bcs | startup | cm_err_mv_preset0 1.382, cm_err_mv_preset1 1.382, cm_err_mv 1.382, dm_mv 5.917e-09 | tia_startup met |
-| ss_hot_fast_passives | ss | 1.08 | 1.08 | 85 | bcs | gm | gm_drain_ms 15.86, k 0.3419, id_ma 0.6793, vds_v 0.4626, vdsat_margin_v 0.3002, gm_over_id 12.81, gm_ms 9.202, a 0.9114, rin_ohm 51.29 |  |
+| ss_cold_fast_passives | ss | 1.08 | 1.08 | -20 | bcs | loop | dm_pm_deg 72.38, dm_ugf_mhz 78.81, dm_gain_db 40.95, dm_pm_on_deg 76.15, dm_pm_off_deg 72.38, cm_pm_deg 48.27, cm_ugf_mhz 122.2, cm_gain_db 46.35, cm_pm_on_deg 48.27, cm_pm_off_deg 50.81, gate_on_v 1.558, gate_off_v 0.6224 | tia_dm_pm met; tia_cm_pm met |
+| ss_cold_fast_passives | ss | 1.08 | 1.08 | -20 | bcs | startup | cm_err_mv_preset0 1.048, cm_err_mv_preset1 1.048, cm_err_mv 1.048, dm_mv 6.313e-09 | tia_startup met |
+| ss_hot_fast_passives | ss | 1.08 | 1.08 | 85 | bcs | gm | id_ma 0.6793, vds_v 0.4626, vdsat_margin_v 0.3002, gm_over_id 12.81, gm_ms 9.202, a 0.9114, rin_ohm 51.29, gm_drain_ms 15.86 |  |
 | ss_hot_fast_passives | ss | 1.08 | 1.08 | 85 | bcs | core | rdeg_over_ron 2.231, ron_max_ohm 126, rdeg_ohm 281.1, a_div 0.8549, von_v 1.532, voff_v 0.6086, pulse_ps 91, phase_gap_ps 20.8, pulse_0_ps 82.2, pulse_90_ps 80.41, pulse_180_ps 80.19, pulse_270_ps 80.43, pulse_spread_ps 2.008, vth_switch_v 0.5378, ron_sigma_rel 0.005525, ron_0p_ohm 124.7, ron_0n_ohm 124.2, ron_90p_ohm 125.7, ron_90n_ohm 125.4, ron_180p_ohm 126, ron_180n_ohm 125.7, ron_270p_ohm 124.6, ron_270n_ohm 124.4, idd_lo_ma 2.871 | rdeg_over_ron met |
-| ss_hot_fast_passives | ss | 1.08 | 1.08 | 85 | bcs | loop | dm_pm_deg 60.95, dm_ugf_mhz 54.58, dm_gain_db 39.36, dm_pm_on_deg 63.19, dm_pm_off_deg 60.95, cm_pm_deg 49.33, cm_ugf_mhz 109.9, cm_gain_db 44.54, cm_pm_on_deg 49.33, cm_pm_off_deg 51.27, gate_on_v 1.502, gate_off_v 0.5852 | tia_dm_pm met; tia_cm_pm met |
-| ss_hot_fast_passives | ss | 1.08 | 1.08 | 85 | bcs | startup | cm_err_mv_preset0 4.618, cm_err_mv_preset1 4.618, cm_err_mv 4.618, dm_mv 1.612e-09 | tia_startup met |
-| ff_hot_low_supply | ff | 1.08 | 1.08 | 85 | bcs | gm | gm_drain_ms 15.74, k 0.4448, id_ma 0.6958, vds_v 0.4476, vdsat_margin_v 0.2739, gm_over_id 12.46, gm_ms 9.104, a 0.9077, rin_ohm 51.71 |  |
+| ss_hot_fast_passives | ss | 1.08 | 1.08 | 85 | bcs | loop | dm_pm_deg 70.88, dm_ugf_mhz 61.34, dm_gain_db 38.83, dm_pm_on_deg 74.29, dm_pm_off_deg 70.88, cm_pm_deg 46.21, cm_ugf_mhz 101.2, cm_gain_db 44.62, cm_pm_on_deg 46.21, cm_pm_off_deg 49.06, gate_on_v 1.502, gate_off_v 0.5853 | tia_dm_pm met; tia_cm_pm met |
+| ss_hot_fast_passives | ss | 1.08 | 1.08 | 85 | bcs | startup | cm_err_mv_preset0 6.233, cm_err_mv_preset1 6.233, cm_err_mv 6.233, dm_mv 2.253e-08 | tia_startup met |
+| ff_hot_low_supply | ff | 1.08 | 1.08 | 85 | bcs | gm | id_ma 0.6958, vds_v 0.4476, vdsat_margin_v 0.2739, gm_over_id 12.46, gm_ms 9.104, a 0.9077, rin_ohm 51.71, gm_drain_ms 15.74 |  |
 | ff_hot_low_supply | ff | 1.08 | 1.08 | 85 | bcs | core | rdeg_over_ron 3.016, ron_max_ohm 93.22, rdeg_ohm 281.1, a_div 0.8559, von_v 1.44, voff_v 0.5167, pulse_ps 94.53, phase_gap_ps 5.756, pulse_0_ps 97.04, pulse_90_ps 96.21, pulse_180_ps 96.09, pulse_270_ps 96.14, pulse_spread_ps 0.9495, vth_switch_v 0.4272, ron_sigma_rel 0.002796, ron_0p_ohm 92.96, ron_0n_ohm 92.73, ron_90p_ohm 93.07, ron_90n_ohm 92.94, ron_180p_ohm 93.22, ron_180n_ohm 93.08, ron_270p_ohm 92.59, ron_270n_ohm 92.48, idd_lo_ma 3.116 | rdeg_over_ron met |
-| ff_hot_low_supply | ff | 1.08 | 1.08 | 85 | bcs | loop | dm_pm_deg 62.55, dm_ugf_mhz 59.2, dm_gain_db 40.4, dm_pm_on_deg 64.81, dm_pm_off_deg 62.55, cm_pm_deg 50.19, cm_ugf_mhz 116.8, cm_gain_db 42.47, cm_pm_on_deg 50.19, cm_pm_off_deg 52.05, gate_on_v 1.413, gate_off_v 0.4991 | tia_dm_pm met; tia_cm_pm met |
-| ff_hot_low_supply | ff | 1.08 | 1.08 | 85 | bcs | startup | cm_err_mv_preset0 7.798, cm_err_mv_preset1 7.798, cm_err_mv 7.798, dm_mv 2.348e-10 | tia_startup met |
-| ff_cold_slow_passives | ff | 1.32 | 1.32 | -20 | wcs | gm | gm_drain_ms 17.8, k 0.49, id_ma 0.7042, vds_v 0.5541, vdsat_margin_v 0.4108, gm_over_id 13.87, gm_ms 10.01, a 0.9111, rin_ohm 48.08 |  |
+| ff_hot_low_supply | ff | 1.08 | 1.08 | 85 | bcs | loop | dm_pm_deg 71.02, dm_ugf_mhz 68.58, dm_gain_db 40.4, dm_pm_on_deg 74.51, dm_pm_off_deg 71.02, cm_pm_deg 47.3, cm_ugf_mhz 107.6, cm_gain_db 42.56, cm_pm_on_deg 47.3, cm_pm_off_deg 50.18, gate_on_v 1.413, gate_off_v 0.4991 | tia_dm_pm met; tia_cm_pm met |
+| ff_hot_low_supply | ff | 1.08 | 1.08 | 85 | bcs | startup | cm_err_mv_preset0 8.931, cm_err_mv_preset1 8.931, cm_err_mv 8.931, dm_mv 4.848e-09 | tia_startup met |
+| ff_cold_slow_passives | ff | 1.32 | 1.32 | -20 | wcs | gm | id_ma 0.7042, vds_v 0.5541, vdsat_margin_v 0.4108, gm_over_id 13.87, gm_ms 10.01, a 0.9111, rin_ohm 48.08, gm_drain_ms 17.8 |  |
 | ff_cold_slow_passives | ff | 1.32 | 1.32 | -20 | wcs | core | rdeg_over_ron 6.051, ron_max_ohm 55.5, rdeg_ohm 335.8, a_div 0.8877, von_v 1.802, voff_v 0.6309, pulse_ps 97.69, phase_gap_ps 1.59, pulse_0_ps 101.2, pulse_90_ps 100.7, pulse_180_ps 100.6, pulse_270_ps 100.6, pulse_spread_ps 0.6345, vth_switch_v 0.4788, ron_sigma_rel 0.002129, ron_0p_ohm 55.37, ron_0n_ohm 55.27, ron_90p_ohm 55.43, ron_90n_ohm 55.37, ron_180p_ohm 55.5, ron_180n_ohm 55.43, ron_270p_ohm 55.21, ron_270n_ohm 55.16, idd_lo_ma 3.849 | rdeg_over_ron met |
-| ff_cold_slow_passives | ff | 1.32 | 1.32 | -20 | wcs | loop | dm_pm_deg 77.45, dm_ugf_mhz 67.2, dm_gain_db 44.22, dm_pm_on_deg 80.94, dm_pm_off_deg 77.45, cm_pm_deg 66.76, cm_ugf_mhz 144.7, cm_gain_db 46.14, cm_pm_on_deg 66.76, cm_pm_off_deg 69.11, gate_on_v 1.76, gate_off_v 0.5954 | tia_dm_pm met; tia_cm_pm met |
-| ff_cold_slow_passives | ff | 1.32 | 1.32 | -20 | wcs | startup | cm_err_mv_preset0 1.102, cm_err_mv_preset1 1.102, cm_err_mv 1.102, dm_mv 7.64e-09 | tia_startup met |
-| vdd_low_vddlo_high | tt | 1.08 | 1.32 | 27 | typical | gm | gm_drain_ms 16.66, k 0.4574, id_ma 0.6754, vds_v 0.4064, vdsat_margin_v 0.2509, gm_over_id 13.53, gm_ms 9.424, a 0.9113, rin_ohm 50.54 |  |
+| ff_cold_slow_passives | ff | 1.32 | 1.32 | -20 | wcs | loop | dm_pm_deg 79.95, dm_ugf_mhz 89.56, dm_gain_db 44.96, dm_pm_on_deg 83.67, dm_pm_off_deg 79.95, cm_pm_deg 63.93, cm_ugf_mhz 132.2, cm_gain_db 46.28, cm_pm_on_deg 63.93, cm_pm_off_deg 66.55, gate_on_v 1.761, gate_off_v 0.5957 | tia_dm_pm met; tia_cm_pm met |
+| ff_cold_slow_passives | ff | 1.32 | 1.32 | -20 | wcs | startup | cm_err_mv_preset0 0.626, cm_err_mv_preset1 0.626, cm_err_mv 0.626, dm_mv 9.323e-10 | tia_startup met |
+| vdd_low_vddlo_high | tt | 1.08 | 1.32 | 27 | typical | gm | id_ma 0.6754, vds_v 0.4064, vdsat_margin_v 0.2509, gm_over_id 13.53, gm_ms 9.424, a 0.9113, rin_ohm 50.54, gm_drain_ms 16.66 |  |
 | vdd_low_vddlo_high | tt | 1.08 | 1.32 | 27 | typical | core | rdeg_over_ron 4.584, ron_max_ohm 67.25, rdeg_ohm 308.3, a_div 0.874, von_v 1.719, voff_v 0.5669, pulse_ps 97.38, phase_gap_ps 4.302, pulse_0_ps 98.51, pulse_90_ps 97.78, pulse_180_ps 97.68, pulse_270_ps 97.69, pulse_spread_ps 0.8285, vth_switch_v 0.5134, ron_sigma_rel 0.002838, ron_0p_ohm 67.04, ron_0n_ohm 66.88, ron_90p_ohm 67.14, ron_90n_ohm 67.04, ron_180p_ohm 67.25, ron_180n_ohm 67.14, ron_270p_ohm 66.78, ron_270n_ohm 66.71, idd_lo_ma 3.774 | rdeg_over_ron met |
-| vdd_low_vddlo_high | tt | 1.08 | 1.32 | 27 | typical | loop | dm_pm_deg 68.43, dm_ugf_mhz 57.09, dm_gain_db 40.52, dm_pm_on_deg 70.95, dm_pm_off_deg 68.43, cm_pm_deg 57.39, cm_ugf_mhz 118.9, cm_gain_db 44.85, cm_pm_on_deg 57.39, cm_pm_off_deg 59.78, gate_on_v 1.681, gate_off_v 0.5374 | tia_dm_pm met; tia_cm_pm met |
-| vdd_low_vddlo_high | tt | 1.08 | 1.32 | 27 | typical | startup | cm_err_mv_preset0 1.309, cm_err_mv_preset1 1.309, cm_err_mv 1.309, dm_mv 1.433e-08 | tia_startup met |
-| vdd_high_vddlo_low | tt | 1.32 | 1.08 | 27 | typical | gm | gm_drain_ms 16.94, k 0.4198, id_ma 0.7088, vds_v 0.6131, vdsat_margin_v 0.4614, gm_over_id 13.09, gm_ms 9.722, a 0.9126, rin_ohm 49.39 |  |
+| vdd_low_vddlo_high | tt | 1.08 | 1.32 | 27 | typical | loop | dm_pm_deg 75.31, dm_ugf_mhz 68.03, dm_gain_db 40.27, dm_pm_on_deg 78.96, dm_pm_off_deg 75.31, cm_pm_deg 54.29, cm_ugf_mhz 109.1, cm_gain_db 44.9, cm_pm_on_deg 54.29, cm_pm_off_deg 57.56, gate_on_v 1.682, gate_off_v 0.5377 | tia_dm_pm met; tia_cm_pm met |
+| vdd_low_vddlo_high | tt | 1.08 | 1.32 | 27 | typical | startup | cm_err_mv_preset0 1.829, cm_err_mv_preset1 1.829, cm_err_mv 1.829, dm_mv 7.951e-10 | tia_startup met |
+| vdd_high_vddlo_low | tt | 1.32 | 1.08 | 27 | typical | gm | id_ma 0.7088, vds_v 0.6131, vdsat_margin_v 0.4614, gm_over_id 13.09, gm_ms 9.722, a 0.9126, rin_ohm 49.39, gm_drain_ms 16.94 |  |
 | vdd_high_vddlo_low | tt | 1.32 | 1.08 | 27 | typical | core | rdeg_over_ron 3.248, ron_max_ohm 94.92, rdeg_ohm 308.3, a_div 0.8768, von_v 1.599, voff_v 0.6538, pulse_ps 95.28, phase_gap_ps 9.741, pulse_0_ps 93.13, pulse_90_ps 91.97, pulse_180_ps 91.8, pulse_270_ps 91.89, pulse_spread_ps 1.329, vth_switch_v 0.515, ron_sigma_rel 0.003887, ron_0p_ohm 94.92, ron_0n_ohm 94.64, ron_90p_ohm 94.65, ron_90n_ohm 94.5, ron_180p_ohm 94.75, ron_180n_ohm 94.58, ron_270p_ohm 94, ron_270n_ohm 93.87, idd_lo_ma 3.045 | rdeg_over_ron met |
-| vdd_high_vddlo_low | tt | 1.32 | 1.08 | 27 | typical | loop | dm_pm_deg 69.4, dm_ugf_mhz 62.09, dm_gain_db 43.13, dm_pm_on_deg 72.38, dm_pm_off_deg 69.4, cm_pm_deg 58.13, cm_ugf_mhz 127.5, cm_gain_db 46.03, cm_pm_on_deg 58.13, cm_pm_off_deg 60.3, gate_on_v 1.564, gate_off_v 0.6263 | tia_dm_pm met; tia_cm_pm met |
-| vdd_high_vddlo_low | tt | 1.32 | 1.08 | 27 | typical | startup | cm_err_mv_preset0 1.694, cm_err_mv_preset1 1.694, cm_err_mv 1.694, dm_mv 1.497e-08 | tia_startup met |
+| vdd_high_vddlo_low | tt | 1.32 | 1.08 | 27 | typical | loop | dm_pm_deg 74.5, dm_ugf_mhz 78.66, dm_gain_db 43.63, dm_pm_on_deg 78.34, dm_pm_off_deg 74.5, cm_pm_deg 55.01, cm_ugf_mhz 117.4, cm_gain_db 46.16, cm_pm_on_deg 55.01, cm_pm_off_deg 57.77, gate_on_v 1.565, gate_off_v 0.6264 | tia_dm_pm met; tia_cm_pm met |
+| vdd_high_vddlo_low | tt | 1.32 | 1.08 | 27 | typical | startup | cm_err_mv_preset0 1.994, cm_err_mv_preset1 1.994, cm_err_mv 1.994, dm_mv 1.407e-08 | tia_startup met |
 
-24 runs, 22.1 CPU minutes, 0 missed rows or failed runs.
+24 runs, 3.7 CPU minutes, 0 missed rows or failed runs.
 
 ## Layout of the switch core
 
@@ -595,7 +595,7 @@ The noise adds about 1 CPU s a corner to model_if: the stage deck's eight noise 
 
 ## Sign-off
 
-The project needs `signoff`, the installed sign-off command (see `signoff help`). `signoff/megrim_quad.toml` runs the receiver's benches at the corners of `signoff/megrim_quad.limits.toml`, a copy of the locked limits, with the switch core extracted, and holds every figure to the specification and to the project's own rows (switch device voltage and the mismatch rows). `signoff/switch_core.toml` judges the drawn core alone against `signoff/switch_core.limits.toml`. signoff labels the receiver's rows "on the schematic", because the other cells in those benches are schematics. The switch core in them is the extracted layout, which each run's cells.spice shows. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which also names each part not built yet with its reason.
+The project needs `signoff`, the installed sign-off command (see `signoff help`). `signoff/megrim_quad.toml` runs the receiver's benches at the corners of `signoff/megrim_quad.limits.toml`, a copy of the locked limits, with the switch core extracted, and holds every figure to the specification and to the project's own rows (switch device voltage and the mismatch rows). `signoff/switch_core.toml` judges the drawn core alone against `signoff/switch_core.limits.toml`. `signoff/crossings.toml` holds the TIA loop rows, with the specification's limits, at the six crossings of the ranges. signoff labels the receiver's rows "on the schematic", because the other cells in those benches are schematics. The switch core in them is the extracted layout, which each run's cells.spice shows. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which also names each part not built yet with its reason.
 
 ## Use
 

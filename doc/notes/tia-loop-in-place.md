@@ -1,6 +1,6 @@
 # TIA loops with the mixer in place
 
-The loop bench first loaded each TIA with a stand-in for the core (C_c, and 1.1 kohm with 2 pF per side). It now holds the whole of mixer_top: bias_tree, gm_cccg, the LO drivers, the switch core and both TIAs. A short switching run of the whole circuit gives each gate's on and off level at mid-pulse, as the core bench reads them. Each of the four LO phases is then frozen in turn through the gate-bias pins, and both TIAs are measured in every phase with the same 40 ohm loop break as before. In each phase one TIA sees its own switches on and the other sees all of its switches off.
+The loop bench first loaded each TIA with a stand-in for the core (C_c, and 1.1 kohm with 2 pF per side). It now holds the whole of mixer_top: bias_tree, gm_cccg, the LO drivers, the switch core and both TIAs. A short switching run of the whole circuit gives each gate's on and off level at mid-pulse, as the core bench reads them. Each of the four LO phases is then frozen in turn through the gate-bias pins, and both TIAs are measured in every phase with the loop break at the output resistors (doc/notes/tia-loop-break.md). In each phase one TIA sees its own switches on and the other sees all of its switches off.
 
 At tt the two states differ:
 
