@@ -20,34 +20,36 @@ rfn ─┘    │             │ switch │            └─ outin
 
 ## Results
 
-The rows below come from the clean-clone CI run of commit c5f22ae on 2026-12-24 (`.ci/run` with an empty HOME and only the distribution's Python on PATH), which ended SIGNOFF PASS for both configurations. The clean-clone CI run of commit 2327127 on the same date, after the iip3 deck gained its start for the TIA nodes, also ended SIGNOFF PASS for both, with every figure of this table the same to the digits shown except iip3_oob, +11.400 dBm in place of +11.427, the least model_gain, 0.16132 in place of 0.16133, and blocker_desense, 0.33839 in place of 0.3384 (slopes 3.09 and 3.41 in place of 3.06 and 3.30: the -30 dBm Q product is the one that one step tighter moves by 1.09 dB, doc/notes/iip3-slope-and-floor.md). The switch core is its extracted layout in every bench that holds it (From: extracted core), and the other cells are schematics; signoff prints every row as met on the schematic because its configuration is of kind models. The noise figures are estimates (see Noise figure). The circuit is the one with the TIA's blocker filter (C_TIA 2.2 pF, C_in 2.4 pF) and its 640 um input pair.
+The rows below come from the clean-clone CI run of commit f458107 on 2026-12-25 (`.ci/run` with an empty HOME and only the distribution's Python on PATH), which ended SIGNOFF PASS for all three configurations. The switch core is its extracted layout in every bench that holds it (From: extracted core), and the other cells are schematics; signoff prints every row as met on the schematic because its configuration is of kind models. The noise figures are estimates (see Noise figure). The circuit is the one with the TIA's blocker filter (C_TIA 2.2 pF, C_in 2.4 pF), its 640 um input pair and its 5 ohm output resistors (doc/notes/tia-output-resistor-pole.md). The iip3 bench's slopes read 3.06 (I) and 3.43 (Q).
 
 | Row | Limit | Worst | Corner | Range | From | Status |
 |---|---|---|---|---|---|---|
-| conv_gain | at least 20 dB | 20.771 | ss_hot | 20.771 to 24.864 | extracted core | met |
-| nf_dsb | at most 11 dB | 9.5912 | ss_hot | 8.0211 to 9.5912 | extracted core | met |
-| s11 | at most -8 dB | -13.904 | ss_cold | -14.404 to -13.904 | extracted core | met |
-| iip3_oob | at least -8 dBm | 11.427 | tt | | extracted core | met |
-| iip2 | at least 40 dBm | 49.269 | tt sample 113 | 49.269 to 77.267 over 200 draws | model | met |
+| conv_gain | at least 20 dB | 20.767 | ss_hot | 20.767 to 24.861 | extracted core | met |
+| nf_dsb | at most 11 dB | 9.5924 | ss_hot | 8.0241 to 9.5924 | extracted core | met |
+| s11 | at most -8 dB | -13.907 | ss_cold | -14.41 to -13.907 | extracted core | met |
+| iip3_oob | at least -8 dBm | 11.66 | tt | | extracted core | met |
+| iip2 | at least 40 dBm | 49.647 | tt sample 113 | 49.647 to 78.039 over 200 draws | model | met |
 | idd | at most 10 mA | 8.7512 | tt | | extracted core | met |
 | rdeg_over_ron | at least 1 | 3.145 | ss_hot | 3.145 to 4.5759 | extracted core | met |
 | iq_phase | 87 to 93 deg | 89.965 | tt | | extracted core | met |
-| image_rejection | at least 30 dB | 49.833 | ss_hot | 49.833 to 72.317 | extracted core | met |
-| tia_dm_pm | at least 55 deg | 72.672 | ff_cold | 72.672 to 79.662 | extracted core | met |
-| tia_cm_pm | at least 45 deg | 49.6 | ff_cold | 49.6 to 62.687 | extracted core | met |
-| model_gain | at most 1 dB | 0.51425 | tt | 0.16133 to 0.51425 | model and extracted core | met |
+| image_rejection | at least 30 dB | 49.824 | ss_hot | 49.824 to 72.302 | extracted core | met |
+| tia_dm_pm | at least 55 deg | 72.218 | ff_cold | 72.218 to 79.249 | extracted core | met |
+| tia_cm_pm | at least 45 deg | 49.119 | ff_cold | 49.119 to 62.183 | extracted core | met |
+| model_gain | at most 1 dB | 0.51421 | tt | 0.16093 to 0.51421 | model and extracted core | met |
 | tia_startup | at most 20 mV | 2.7784 | ss_hot | 1.648 to 2.7784 | schematic | met |
-| nf_dsb_stretch | at most 9 dB | 8.6547 | tt | | extracted core | met, stretch |
-| iip2_median_stretch | at least 0.505 | 0.815 | tt | 163 of 200 draws at +55 dBm or more | model | met, stretch |
-| passband | within 3 dB | 2.6584 | ss_hot | 1.3359 to 2.6584 | model | met |
-| blocker_im2 | at most -90 dBm | -91.721 | ss_cold | -98.674 to -91.721 | extracted core | met |
-| blocker_desense | at most 1 dB | 0.3384 | ss_cold | 0.30899 to 0.3384 | extracted core | met |
-| switch_voltage | at most 1.32 V | 1.1151 | ff_cold | 0.98747 to 1.1151 | extracted core | met |
+| nf_dsb_stretch | at most 9 dB | 8.6568 | tt | | extracted core | met, stretch |
+| iip2_median_stretch | at least 0.505 | 0.85 | tt | 170 of 200 draws at +55 dBm or more | model | met, stretch |
+| passband | within 3 dB | 2.6716 | ss_hot | 1.3428 to 2.6716 | model | met |
+| blocker_im2 | at most -90 dBm | -91.612 | ss_cold | -99.258 to -91.612 | extracted core | met |
+| blocker_desense | at most 1 dB | 0.33282 | ss_cold | 0.29641 to 0.33282 | extracted core | met |
+| switch_voltage | at most 1.32 V | 1.1151 | ff_cold | 0.98744 to 1.1151 | extracted core | met |
 | rdeg_over_ron_mismatch | at least 1 | 3.7878 | tt sample 6 | 3.7878 to 3.9026 over 20 draws | extracted core | met |
-| image_rejection_mismatch | at least 30 dB | 44.167 | tt sample 1 | 44.167 to 56.297 over 3 draws | extracted core | met |
-| iq_phase_mismatch | 87 to 93 deg | 90.302 | tt sample 1 | 89.714 to 90.302 over 3 draws | extracted core | met |
+| image_rejection_mismatch | at least 30 dB | 44.152 | tt sample 1 | 44.152 to 56.318 over 3 draws | extracted core | met |
+| iq_phase_mismatch | 87 to 93 deg | 90.304 | tt sample 1 | 89.715 to 90.304 over 3 draws | extracted core | met |
+| tia_dm_pm_crossings | at least 55 deg | 70.882 | ss_hot_fast_passives | 70.882 to 79.948 over six crossings | extracted core | met |
+| tia_cm_pm_crossings | at least 45 deg | 46.206 | ss_hot_fast_passives | 46.206 to 63.93 over six crossings | extracted core | met |
 
-The worst IIP2 draw fell from +57.3 to +49.3 dBm when the model gained its tia term, since each draw's TIA mismatch turns the TIA's common-mode product of the two tones into a differential one (doc/notes/tia-second-order-term.md). On the changed circuit the transistor check of IIP2 and six transistor draws (below) read 2.3 to 4.4 dB (check, at the gate-bias offsets) and about 10 dB (draws) under the model, and that gap stays on the pending list with CI's time.
+The worst IIP2 draw fell from +57.3 to +49.3 dBm when the model gained its tia term, since each draw's TIA mismatch turns the TIA's common-mode product of the two tones into a differential one (doc/notes/tia-second-order-term.md). With the 5 ohm output resistors it reads +49.6 dBm. The transistor check of IIP2 and six transistor draws (below), run with the 50 ohm output resistors and not run again since, read 2.3 to 4.4 dB (check, at the gate-bias offsets) and about 10 dB (draws) under the model, and that gap stays on the pending list with CI's time.
 
 The bench tables below come from one run of `make report` (tools/report.py) on 2026-12-23, on the circuit before the TIA's blocker filter, and have not been run again. The gm bench no longer runs the switching transient that gave k (the model_if bench prints the model's k).
 
@@ -634,3 +636,5 @@ Changes made for CI time in this round, each measured by `signoff sim` at tt on 
 So the nf and rx windows saved about 35 and 28 CPU minutes measured alone, and the iip3 tolerance and the tia term took back about 30. Under load the total did not fall. The next candidates are the bench order (the blocker bench's transients of 400 ns at a 2 ps step limit start late and end last, and set the wall time) and fewer runs at once.
 
 The clean-clone CI run of commit 2327127 (2026-12-24, same machine and command, nothing else running) took 32.2 minutes of wall time and 214 CPU minutes (12724 s user, 131 s system), 255 tests passing. Its benches and figures are those of c5f22ae but for the iip3 deck's start for the TIA nodes, which changes no operating point, and the benches' order in signoff/megrim_quad.toml, longest first. signoff does not start runs in that order: the blocker bench's runs again began about 16 minutes in. The 26 CPU minutes and 5.6 minutes of wall time less than c5f22ae are therefore the spread between two runs of nearly the same work, not a saving that was made. Both figures stay over the 180 CPU minutes and 30 minutes that CI aims at, and ci_cpu stays on the pending list.
+
+The clean-clone CI run of commit f458107 (2026-12-25, same machine and command, nothing else running) took 28.0 minutes of wall time and 183 CPU minutes (10879 s user, 117 s system), 255 tests passing. It ran the benches of 2327127 on the circuit with 5 ohm TIA output resistors, and signoff/crossings.toml beside them (six loop runs, 8 s of wall time). The wall time is under the 30 minutes that CI aims at, and the CPU time is 3 minutes over the 180, so ci_cpu stays on the pending list. The 31 CPU minutes less than 2327127 were not traced to any change, since the benches' work is nearly the same, and are taken as the spread between runs.

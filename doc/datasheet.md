@@ -49,35 +49,35 @@ The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C)
 
 ## Performance
 
-Minimum, typical (tt) and maximum over the four corners, and over the mismatch draws where a row has them. "Extracted core" means that the switch core is its extracted layout (capacitance only) and the other cells are schematics. Noise figures are estimates from frozen-phase `.noise`, because ngspice has no periodic noise analysis. The circuit has the TIA's blocker filter (C_TIA 2.2 pF, C_in 2.4 pF) and its 640 um input pair.
+Minimum, typical (tt) and maximum over the four corners, and over the mismatch draws where a row has them. "Extracted core" means that the switch core is its extracted layout (capacitance only) and the other cells are schematics. Noise figures are estimates from frozen-phase `.noise`, because ngspice has no periodic noise analysis. The circuit has the TIA's blocker filter (C_TIA 2.2 pF, C_in 2.4 pF), its 640 um input pair and its 5 ohm output resistors.
 
 | Figure | Min | Typ | Max | Specification | From | Run |
 |---|---|---|---|---|---|---|
-| Conversion gain at 8 MHz (dB) | 20.77 (ss_hot) | 23.46 | 24.86 (ff_cold) | at least 20 | extracted core | C2 |
+| Conversion gain at 8 MHz (dB) | 20.77 (ss_hot) | 23.46 | 24.86 (ff_cold) | at least 20 | extracted core | C3 |
 | Conversion gain at 2 MHz (dB) | 22.94 (ss_hot) | 25.29 | 26.15 (ff_cold) | | model | R4 |
-| Gain at 2 MHz less gain at 10 MHz (dB) | 1.34 (ff_cold) | 1.94 | 2.66 (ss_hot) | within 3 (project row) | model | C2 |
-| DSB NF estimate, worse of 2 and 8 MHz (dB) | 8.02 (ff_cold) | 8.65 | 9.59 (ss_hot) | at most 11; stretch 9 at tt | extracted core | C2 |
-| S11, 2.40 to 2.48 GHz (dB) | -14.40 (tt) | -14.40 | -13.90 (ss_cold) | at most -8 | extracted core | C2 |
-| Out-of-band IIP3, tones 2.52 and 2.60 GHz (dBm) | | 11.43 | | at least -8 at tt | extracted core | C2 |
-| Uncalibrated IIP2, 200 draws at tt, tones 40 and 48 MHz from the LO (dBm) | 49.3 (worst draw) | 59.6 (median) | 77.3 | worst at least 40; median 55 (stretch) | model | C2 |
+| Gain at 2 MHz less gain at 10 MHz (dB) | 1.34 (ff_cold) | 1.95 | 2.67 (ss_hot) | within 3 (project row) | model | C3 |
+| DSB NF estimate, worse of 2 and 8 MHz (dB) | 8.02 (ff_cold) | 8.66 | 9.59 (ss_hot) | at most 11; stretch 9 at tt | extracted core | C3 |
+| S11, 2.40 to 2.48 GHz (dB) | -14.41 (tt) | -14.41 | -13.91 (ss_cold) | at most -8 | extracted core | C3 |
+| Out-of-band IIP3, tones 2.52 and 2.60 GHz (dBm) | | 11.66 | | at least -8 at tt | extracted core | C3 |
+| Uncalibrated IIP2, 200 draws at tt, tones 40 and 48 MHz from the LO (dBm) | 49.6 (worst draw) | 60.1 (median) | 78.0 | worst at least 40; median 55 (stretch) | model | C3 |
 | Uncalibrated IIP2 through the transistors, 6 draws at tt, same tones, -38 dBm (dBm) | 44.5 (worst draw) | 50.4 (median) | 53.6 | at least 40 (project row, outside CI) | extracted core | R5 |
-| 8 MHz product of two -20 dBm blockers at f_LO + 40 and + 48 MHz, referred to the input (dBm) | -98.7 (ff_cold) | | -91.7 (ss_cold) | at most -90 at ff_cold and ss_cold (project row) | extracted core | C2 |
-| Desense of a 12 MHz tone beside those blockers (dB) | 0.31 (ff_cold) | | 0.34 (ss_cold) | at most 1 (project row) | extracted core | C2 |
-| Supply current, vdd and vddlo (mA) | | 8.75 | | at most 10 at tt | extracted core | C2 |
-| Image rejection at 8 MHz (dB) | 44.2 (tt draw) | 65.1 | 72.3 | at least 30 (project row) | extracted core | C2 |
-| Q phase relative to I (deg) | 89.71 (tt draw) | 89.97 | 90.30 (tt draw) | 87 to 93 (project row) | extracted core | C2 |
-| R_deg over R_on, least of eight | 3.15 (ss_hot) | | 4.58 | at least 1 (project row) | extracted core | C2 |
-| TIA differential phase margin (deg) | 72.7 (ff_cold) | | 79.7 | at least 55 | extracted core | C2 |
-| TIA common-mode phase margin (deg) | 49.6 (ff_cold) | | 62.7 | at least 45 | extracted core | C2 |
-| Output common mode after start-up (mV from vcm) | 1.65 | | 2.78 (ss_hot) | at most 20 | schematic | C2 |
-| Largest switch gate voltage (V) | 0.99 | | 1.12 (ff_cold) | at most 1.32 (project row) | extracted core | C2 |
-| Model gain error at 8 MHz (dB) | 0.16 | 0.51 | 0.51 (tt) | at most 1 | model and extracted core | C2 |
+| 8 MHz product of two -20 dBm blockers at f_LO + 40 and + 48 MHz, referred to the input (dBm) | -99.3 (ff_cold) | | -91.6 (ss_cold) | at most -90 at ff_cold and ss_cold (project row) | extracted core | C3 |
+| Desense of a 12 MHz tone beside those blockers (dB) | 0.30 (ff_cold) | | 0.33 (ss_cold) | at most 1 (project row) | extracted core | C3 |
+| Supply current, vdd and vddlo (mA) | | 8.75 | | at most 10 at tt | extracted core | C3 |
+| Image rejection at 8 MHz (dB) | 44.2 (tt draw) | 65.1 | 72.3 | at least 30 (project row) | extracted core | C3 |
+| Q phase relative to I (deg) | 89.72 (tt draw) | 89.97 | 90.30 (tt draw) | 87 to 93 (project row) | extracted core | C3 |
+| R_deg over R_on, least of eight | 3.15 (ss_hot) | | 4.58 | at least 1 (project row) | extracted core | C3 |
+| TIA differential phase margin (deg) | 72.2 (ff_cold) | 74.9 | 79.2 (ss_cold) | at least 55; also at the six crossings, least 70.9 | extracted core | C3 |
+| TIA common-mode phase margin (deg) | 49.1 (ff_cold) | 54.6 | 62.2 (ss_cold) | at least 45; also at the six crossings, least 46.2 | extracted core | C3 |
+| Output common mode after start-up (mV from vcm) | 1.65 | | 2.78 (ss_hot) | at most 20 | schematic | C3 |
+| Largest switch gate voltage (V) | 0.99 | | 1.12 (ff_cold) | at most 1.32 (project row) | extracted core | C3 |
+| Model gain error at 8 MHz (dB) | 0.16 | 0.51 | 0.51 (tt) | at most 1 | model and extracted core | C3 |
 
 Runs:
-- C2: the clean-clone CI run (`.ci/run`) of commit c5f22ae on 2026-12-24, SIGNOFF PASS. Its mismatch rows ran 3 rx draws and 20 core draws at tt, and 200 model draws at tt.
-- The clean-clone CI run of commit 2327127 on the same date (after the iip3 deck gained its start for the TIA nodes) also ended SIGNOFF PASS, with the same figures to the digits shown here except the IIP3, +11.40 dBm.
-- R4: `signoff sim signoff/megrim_quad.toml model_if --corner CORNER --samples 0` at each corner on 2026-12-24 (doc/data/if_response.csv), on the same circuit.
-- R5: `make iip2-draws` on 2026-12-24 (six fixed-seed draws, build/iip2-draws.md), after the iip3 deck gained its start for the TIA nodes; the commit that CI ran after it holds the same deck. I gives only bounds there, and a bound counts as the figure.
+- C3: the clean-clone CI run (`.ci/run`) of commit f458107 on 2026-12-25, SIGNOFF PASS for all three configurations. Its mismatch rows ran 3 rx draws and 20 core draws at tt, and 200 model draws at tt. The phase margins at the six crossings come from its run of signoff/crossings.toml.
+- C2: the clean-clone CI run of commit c5f22ae on 2026-12-24, SIGNOFF PASS, on the circuit with 50 ohm output resistors, whose loop bench shorted them. The plots and the IIP2 terms below come from it.
+- R4: `signoff sim signoff/megrim_quad.toml model_if --corner CORNER --samples 0` at each corner on 2026-12-24 (doc/data/if_response.csv), on the circuit of C2.
+- R5: `make iip2-draws` on 2026-12-24 (six fixed-seed draws, build/iip2-draws.md), on the circuit of C2, after the iip3 deck gained its start for the TIA nodes. I gives only bounds there, and a bound counts as the figure.
 - The model's IIP2 draws of the plots and tables below are those of C2 (doc/data/iip2_draws.csv, collected from its run folders), and the transistors' draws those of R5.
 
 ## Main curves
@@ -102,7 +102,7 @@ The plots are made by `tools/datasheet_plots.py plot` from the tables in doc/dat
 
 ## Why R_deg is 310 ohm
 
-The R_deg sweep shows no noise optimum between 30 ohm and 1.2 kohm: the gain falls and the noise factor rises over the whole range, because the conversion gain falls faster than the TIA's noise gain 1 + 2 R_TIA/R_mix (Kim, Aparin and Larson, Section II, equation 1). From 2 to 10 kohm (tt only, schematic core, `make sweep-rdeg` on 2026-12-24) the noise estimate is refused, and the gain falls from 15.7 dB to -6.0 dB, below the specification's 20 dB throughout. R_deg is therefore set by IIP2 against the gain margin. 310 ohm keeps R_deg 3.1 times R_on or more at every corner on the drawn core, and left about 2 dB of gain margin at ss_hot (22.45 dB against 20) before the TIA's blocker filter. With the filter the margin is 0.77 dB (20.77 dB, C2), so R_deg cannot grow without more TIA gain.
+The R_deg sweep shows no noise optimum between 30 ohm and 1.2 kohm: the gain falls and the noise factor rises over the whole range, because the conversion gain falls faster than the TIA's noise gain 1 + 2 R_TIA/R_mix (Kim, Aparin and Larson, Section II, equation 1). From 2 to 10 kohm (tt only, schematic core, `make sweep-rdeg` on 2026-12-24) the noise estimate is refused, and the gain falls from 15.7 dB to -6.0 dB, below the specification's 20 dB throughout. R_deg is therefore set by IIP2 against the gain margin. 310 ohm keeps R_deg 3.1 times R_on or more at every corner on the drawn core, and left about 2 dB of gain margin at ss_hot (22.45 dB against 20) before the TIA's blocker filter. With the filter the margin is 0.77 dB (20.77 dB, C3), so R_deg cannot grow without more TIA gain.
 
 ## Which term limits IIP2
 
