@@ -20,7 +20,7 @@ rfn ─┘    │             │ switch │            └─ outin
 
 ## Results
 
-The rows below come from the clean-clone CI run of commit f458107 on 2026-12-25 (`.ci/run` with an empty HOME and only the distribution's Python on PATH), which ended SIGNOFF PASS for all three configurations. The switch core is its extracted layout in every bench that holds it (From: extracted core), and the other cells are schematics; signoff prints every row as met on the schematic because its configuration is of kind models. The noise figures are estimates (see Noise figure). The circuit is the one with the TIA's blocker filter (C_TIA 2.2 pF, C_in 2.4 pF), its 640 um input pair and its 5 ohm output resistors (doc/notes/tia-output-resistor-pole.md). The iip3 bench's slopes read 3.06 (I) and 3.43 (Q).
+The rows below come from the clean-clone CI run of commit f458107 on 2026-12-25 (`.ci/run` with an empty HOME and only the distribution's Python on PATH), which ended SIGNOFF PASS for all three configurations. The switch core is its extracted layout in every bench that holds it (From: extracted core), and the other cells are schematics; signoff prints every row as met on the schematic because its configuration is of kind models. The noise figures are estimates (see Noise figure). The circuit is the one with the TIA's blocker filter (C_TIA 2.2 pF, C_in 2.4 pF), its 640 um input pair and its 5 ohm output resistors (doc/notes/tia-output-resistor-pole.md). The iip3 bench's slopes read 3.06 (I) and 3.43 (Q). The runs one step tighter that hold the iip3 and blocker_im2 products converged (doc/notes/iip3-slope-and-floor.md and make blocker-check, below) were made on the circuit with 50 ohm output resistors and were not repeated on this one.
 
 | Row | Limit | Worst | Corner | Range | From | Status |
 |---|---|---|---|---|---|---|

@@ -74,7 +74,7 @@ Minimum, typical (tt) and maximum over the four corners, and over the mismatch d
 | Model gain error at 8 MHz (dB) | 0.16 | 0.51 | 0.51 (tt) | at most 1 | model and extracted core | C3 |
 
 Runs:
-- C3: the clean-clone CI run (`.ci/run`) of commit f458107 on 2026-12-25, SIGNOFF PASS for all three configurations. Its mismatch rows ran 3 rx draws and 20 core draws at tt, and 200 model draws at tt. The phase margins at the six crossings come from its run of signoff/crossings.toml.
+- C3: the clean-clone CI run (`.ci/run`) of commit f458107 on 2026-12-25, SIGNOFF PASS for all three configurations. Its mismatch rows ran 3 rx draws and 20 core draws at tt, and 200 model draws at tt. The phase margins at the six crossings come from its run of signoff/crossings.toml. The runs one step tighter behind its IIP3 and blocker products were made on the circuit of C2 and not repeated on this one.
 - C2: the clean-clone CI run of commit c5f22ae on 2026-12-24, SIGNOFF PASS, on the circuit with 50 ohm output resistors, whose loop bench shorted them. The plots and the IIP2 terms below come from it.
 - R4: `signoff sim signoff/megrim_quad.toml model_if --corner CORNER --samples 0` at each corner on 2026-12-24 (doc/data/if_response.csv), on the circuit of C2.
 - R5: `make iip2-draws` on 2026-12-24 (six fixed-seed draws, build/iip2-draws.md), on the circuit of C2, after the iip3 deck gained its start for the TIA nodes. I gives only bounds there, and a bound counts as the figure.
